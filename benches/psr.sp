@@ -1,0 +1,22 @@
+* tick-steer full-scale shift over AVDD 2.7 to 3.6 V, code 1023, both ranges
+.include $ROOT/benches/ts_harness.inc
+.include $ROOT/benches/ts_loads.inc
+
+.param code=1023 range=0
+XFIX AVDD DVDD 0 IREF IOUTP IOUTN ts_static code={code} range={range}
+
+.control
+dc VAVDD 2.7 3.6 0.05
+let ifs = i(VMP)
+let lsb = mean(ifs) / 1023
+let fs_shift_hi_lsb = (vecmax(ifs) - vecmin(ifs)) / lsb
+print fs_shift_hi_lsb
+alterparam range=1
+reset
+dc VAVDD 2.7 3.6 0.05
+let ifs = i(VMP)
+let lsb = mean(ifs) / 1023
+let fs_shift_lo_lsb = (vecmax(ifs) - vecmin(ifs)) / lsb
+print fs_shift_lo_lsb
+.endc
+.end

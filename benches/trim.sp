@@ -1,0 +1,24 @@
+* tick-steer trim: the trim state machine in d_cosim on the whole DAC, then read-back and carry codes
+* scripts/trim.py sets rng and tstop, and copies the stimulus of the range into the run folder
+.model ts_stimulus d_source(input_file="trim.vec")
+.include $ROOT/benches/ts_system.inc
+
+.control
+save i(VMP) i(VMN) v(RDATA0) v(RDATA1) v(RDATA2) v(RDATA3) v(FLAG0) v(FLAG1) v(TRIM_DONE)
++ v(TRIM_BUSY)
+tran 1n $&tstop
+let ioutp = i(VMP)
+let ioutn = i(VMN)
+let rdata0 = v(RDATA0)
+let rdata1 = v(RDATA1)
+let rdata2 = v(RDATA2)
+let rdata3 = v(RDATA3)
+let flag0 = v(FLAG0)
+let flag1 = v(FLAG1)
+let done = v(TRIM_DONE)
+let busy = v(TRIM_BUSY)
+set wr_singlescale
+set wr_vecnames
+wrdata trim.txt ioutp ioutn rdata0 rdata1 rdata2 rdata3 flag0 flag1 done busy
+.endc
+.end

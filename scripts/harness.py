@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Writes benches/ts_harness.inc: ts_dac behind kit buffers, driven by ts_logic in d_cosim
+(ts_harness) or by static sources at a code (ts_static)."""
+
+import sys
+
+INPUTS = (["CLK", "RST_N"] + [f"DIN{i}" for i in range(10)] + ["RANGE", "REG_WE", "REG_BANK"]
+          + [f"REG_ADDR{i}" for i in range(5)] + [f"REG_WDATA{i}" for i in range(4)]
+          + [f"REG_WAIT{i}" for i in range(4)] + ["TRIM_START"])
+CONTROLS = ([f"P{i}" for i in range(23)] + [f"N{i}" for i in range(23)] + [f"D{i}" for i in range(23)]
+            + [f"C{i}" for i in range(68)] + ["CMPCLK", "TRIM", "PD"])
+STATUS = [f"RDATA{i}" for i in range(4)] + ["TRIM_BUSY", "TRIM_DONE", "FLAG0", "FLAG1"]
+ANALOG = ["AVDD", "DVDD", "VSS", "IREF", "IOUTP", "IOUTN"]
+
+
+def wrap(words, indent="+ ", width=100):
+    lines, line = [], words[0]
+    for word in words[1:]:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = indent.rstrip()
+        line += " " + word
+    lines.append(line)
+    return lines
+
+
+def static_fixture():
+    """ts_static: every control held by a DC source at a code given as a parameter, through the
+    same kit buffers, for the benches that need no sequence."""
+    out = ["", "* static controls for a code, every trim code at 8, through kit buffers"]
+    out.append(".subckt ts_static AVDD DVDD VSS IREF IOUTP IOUTN params: code=1023 range=0")
+    for index in range(23):
+        if index < 7 and index != 4:
+            bit = [1, 2, 4, 8, 0, 16, 32][index]
+            on = f"(floor(code/{bit})-2*floor(code/{2 * bit}))"
+        elif 7 <= index < 22:
+            on = f"(floor(code/64) >= {index - 6} ? 1 : 0)"
+        else:
+            on = None
+        if on is None:
+            levels = {"P": "0", "N": "0", "D": "dvdd"}
+        else:
+            levels = {"P": f"dvdd*{on}", "N": f"dvdd*(1-{on})", "D": "0"}
+        for side in "PND":
+            out.append(f"V_{side}{index} s_{side}{index} VSS {{{levels[side]}}}")
+    for bit in range(68):
+        out.append(f"V_C{bit} s_C{bit} VSS {{{'dvdd' if bit % 4 == 3 else '0'}}}")
+    out.append("V_RANGE s_RANGE VSS {dvdd*range}")
+    for name in ("PD", "TRIM", "CMPCLK"):
+        out.append(f"V_{name} s_{name} VSS 0")
+    for name in CONTROLS + ["RANGE"]:
+        out.append(f"Xbuf_{name} b_{name} s_{name} DVDD VSS sg13g2_buf_1")
+    ports = (["AVDD", "DVDD", "VSS", "IREF", "IOUTP", "IOUTN", "b_RANGE", "b_PD", "b_TRIM", "b_CMPCLK",
+              "b_CMP"] + [f"b_{name}" for name in CONTROLS[:137]])
+    out += wrap(["Xdac"] + ports + ["ts_dac"])
+    out.append(".ends ts_static")
+    return out
+
+
+def main(path):
+    out = ["* written by scripts/harness.py; ts_dac driven by ts_logic (d_cosim) or by static sources"]
+    out += wrap([".subckt ts_harness"] + INPUTS + STATUS + ANALOG + ["ARANGE"])
+    out.append("")
+    out.append("* logic, built by make into build/")
+    out.append('.model ts_logic_model d_cosim simulation="$ROOT/build/ts_logic_cosim.so" delay=0.2n')
+    dout = [f"dout{i}" for i in range(148)]
+    out += wrap(["Alogic", "["] + INPUTS + ["cmp_d", "]", "["] + dout + ["]", "ts_logic_model"])
+    out.append("")
+    out.append("* bridges with set edges, one kit buffer per control")
+    out.append(".model ts_to_analog dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd/2}")
+    out.append("+ t_rise=100p t_fall=100p input_load=1e-15)")
+    out.append(".model ts_to_digital adc_bridge(in_low={dvdd/2} in_high={dvdd/2}")
+    out.append("+ rise_delay=10p fall_delay=10p)")
+    bridged = [f"a_{name}" for name in CONTROLS]
+    out += wrap(["Acontrols", "["] + dout[:len(CONTROLS)] + ["]", "["] + bridged + ["]", "ts_to_analog"])
+    out += wrap(["Astatus", "["] + dout[140:148] + ["]", "["] + STATUS + ["]", "ts_to_analog"])
+    out.append("Acmp [ b_CMP ] [ cmp_d ] ts_to_digital")
+    for name in CONTROLS:
+        out.append(f"Xbuf_{name} b_{name} a_{name} DVDD VSS sg13g2_buf_1")
+    out.append("* the bench sets the analog range select, so one run can hold both ranges")
+    out.append("Xbuf_RANGE b_RANGE ARANGE DVDD VSS sg13g2_buf_1")
+    out.append("")
+    out.append("* analog top")
+    ports = (["AVDD", "DVDD", "VSS", "IREF", "IOUTP", "IOUTN", "b_RANGE", "b_PD", "b_TRIM", "b_CMPCLK",
+              "b_CMP"] + [f"b_{name}" for name in CONTROLS[:137]])
+    out += wrap(["Xdac"] + ports + ["ts_dac"])
+    out.append(".ends ts_harness")
+    out += static_fixture()
+    with open(path, "w") as handle:
+        handle.write("\n".join(out) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "benches/ts_harness.inc")

@@ -1,0 +1,302 @@
+#!/usr/bin/env python3
+"""Figures of the tick-steer benches from the data that their decks write."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# data files
+
+def read_table(path, columns):
+    """Read a whitespace table whose first line names its columns (ngspice wrdata with
+    wr_vecnames and wr_singlescale). Returns a dict of arrays for the columns asked for."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(value) for value in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    data = np.array(rows)
+    table = {}
+    for name in columns:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name} (has {' '.join(header)})")
+        table[name] = data[:, header.index(name)]
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: data holds nan or inf")
+    return table
+
+
+def read_schedule(path):
+    """Read a sampling schedule: lines 'time_s code [tag]', '#' starts a comment."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    entries = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            text = line.split("#", 1)[0].split()
+            if not text:
+                continue
+            if len(text) not in (2, 3):
+                raise MeasureError(f"{path}:{number}: expected 'time code [tag]'")
+            try:
+                time, code = float(text[0]), int(text[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a time and a code: {line.strip()}")
+            if not 0 <= code <= 1023:
+                raise MeasureError(f"{path}:{number}: code {code} out of range")
+            entries.append((time, code, text[2] if len(text) == 3 else "ramp"))
+    if len(entries) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    return entries
+
+
+def sample(time, value, at):
+    """Value of a waveform at the instants given, by linear interpolation inside its span."""
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if at.min() < time[0] or at.max() > time[-1]:
+        raise MeasureError(f"sample time outside the waveform ({time[0]:g} to {time[-1]:g} s)")
+    return np.interp(at, time, value)
+
+
+# ramp
+
+def step_errors(codes, currents, extra=(), zero=None):
+    """Largest step error in LSB of a ramp.
+
+    codes, currents: the ramp, in order. The LSB is the end-point slope of the ramp. extra holds
+    (code, current) pairs that are each compared with zero, a (code, current) pair taken just before
+    them, which is how single-bit codes are checked."""
+    codes = np.asarray(codes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if len(codes) < 2 or len(codes) != len(currents):
+        raise MeasureError("a ramp needs two or more codes, each with a current")
+    span = codes[-1] - codes[0]
+    if span == 0:
+        raise MeasureError("ramp has no span")
+    lsb = (currents[-1] - currents[0]) / span
+    if lsb == 0:
+        raise MeasureError("ramp output does not move")
+    errors = np.diff(currents) / lsb - np.diff(codes)
+    worst = float(np.max(np.abs(errors)))
+    if extra and zero is None:
+        raise MeasureError("single-bit codes need a reference code")
+    for code, current in extra:
+        error = (current - zero[1]) / lsb - (code - zero[0])
+        worst = max(worst, abs(error))
+    return worst, lsb
+
+
+# settling
+
+def settling_time(time, value, start, final, band):
+    """Time from start until value enters and stays within final +- band.
+
+    The last sample of the waveform must already be inside the band."""
+    if band <= 0:
+        raise MeasureError("settling band must be positive")
+    mask = time >= start
+    if not np.any(mask):
+        raise MeasureError("settling start after the waveform")
+    window_time, window_value = time[mask], value[mask]
+    outside = np.abs(window_value - final) > band
+    if outside[-1]:
+        raise MeasureError("waveform has not settled by its end")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    # interpolate the crossing back into the band
+    t0, t1 = window_time[last], window_time[last + 1]
+    e0 = abs(window_value[last] - final) - band
+    e1 = abs(window_value[last + 1] - final) - band
+    crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+    return float(crossing - start)
+
+
+# trim sense
+
+def flip_point(levels, decisions):
+    """Flip level of a comparator from a bisection record.
+
+    levels[i] was applied and gave decisions[i] (1 or 0); decisions must rise with the level.
+    Returns the midpoint between the highest level that gave 0 and the lowest that gave 1."""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if len(levels) == 0 or len(levels) != len(decisions):
+        raise MeasureError("flip point needs decisions, one for each level")
+    if not set(np.unique(decisions)) <= {0, 1}:
+        raise MeasureError("decisions must be 0 or 1")
+    low = levels[decisions == 0]
+    high = levels[decisions == 1]
+    if len(low) == 0 or len(high) == 0:
+        raise MeasureError("the search never saw both decisions")
+    below, above = low.max(), high.min()
+    if below > above:
+        raise MeasureError(f"decisions are not monotonic ({below:g} gave 0, {above:g} gave 1)")
+    return 0.5 * (below + above)
+
+
+def sense_figures(flip_a, flip_b):
+    """Offset before the swap and error after it, from the flip levels of orientations A and B,
+    both given as the differential sense voltage at the flip."""
+    return 0.5 * (flip_a + flip_b), 0.5 * (flip_a - flip_b)
+
+
+# trim read-back
+
+SOURCE_NAMES = ["b4", "b5"] + [f"m{j}" for j in range(1, 16)]
+CARRIES = [16, 32] + [64 * j for j in range(1, 16)]
+
+
+def logic_level(value, supply):
+    """0 or 1 from a bridged logic level; anything between a quarter and three quarters fails."""
+    if value < 0.25 * supply:
+        return 0
+    if value > 0.75 * supply:
+        return 1
+    raise MeasureError(f"logic level {value:.3f} V is neither 0 nor 1")
+
+
+def trim_report(schedule, wave, supply):
+    """Per trimmed source: stored code, flags (A, B) and the DNL at its carry in LSB.
+
+    The DNL at the carry of source s is I(c) - I(c - 1) against the end-point LSB, less one LSB:
+    exactly the balance of s against every lower source and the spare that the trim aimed at."""
+    times = [entry[0] for entry in schedule]
+    levels = {name: sample(wave["time"], wave[name], times)
+              for name in ("rdata0", "rdata1", "rdata2", "rdata3", "flag0", "flag1", "done", "busy")}
+    current = sample(wave["time"], wave["ioutp"], times)
+    codes, flags, conversion = {}, {}, {}
+    for index, (time, value, tag) in enumerate(schedule):
+        if tag == "register":
+            if logic_level(levels["done"][index], supply) != 1 or logic_level(levels["busy"][index], supply):
+                raise MeasureError("trim had not finished at the read-back")
+            codes[value] = sum(logic_level(levels[f"rdata{bit}"][index], supply) << bit for bit in range(4))
+            flags[value] = (logic_level(levels["flag0"][index], supply),
+                            logic_level(levels["flag1"][index], supply))
+        elif tag == "conversion":
+            conversion[value] = current[index]
+    missing = [code for code in [0, 1023] + CARRIES + [c - 1 for c in CARRIES] if code not in conversion]
+    if missing or sorted(codes) != list(range(len(SOURCE_NAMES))):
+        raise MeasureError(f"schedule lacks read-back or conversion codes {missing}")
+    lsb = (conversion[1023] - conversion[0]) / 1023
+    rows = []
+    for address, (name, carry) in enumerate(zip(SOURCE_NAMES, CARRIES)):
+        dnl = (conversion[carry] - conversion[carry - 1]) / lsb - 1
+        rows.append((name, codes[address], flags[address], dnl))
+    return rows, lsb
+
+
+# bench entry points
+
+def ramp_bench(folder, stimulus):
+    schedule = read_schedule(os.path.join(stimulus, "ramp_schedule.txt"))
+    wave = read_table(os.path.join(folder, "ramp.txt"), ["time", "ioutp", "ioutn"])
+    times = [entry[0] for entry in schedule]
+    worst = 0.0
+    for side, sign in (("ioutp", 1.0), ("ioutn", -1.0)):
+        values = sample(wave["time"], wave[side], times)
+        ramp = [(code, value) for (t, code, tag), value in zip(schedule, values) if tag == "ramp"]
+        extra = [(sign * code, value) for (t, code, tag), value in zip(schedule, values) if tag == "bit"]
+        zero = [(sign * code, value) for (t, code, tag), value in zip(schedule, values) if tag == "zero"]
+        if len(ramp) < 2 or len(zero) != 1 or not extra:
+            raise MeasureError("schedule needs a ramp, one zero and single-bit codes")
+        codes = [sign * code for code, _ in ramp]
+        error, _ = step_errors(codes, [value for _, value in ramp], extra, zero[0])
+        worst = max(worst, error)
+    print(f"step_err_lsb = {worst:.4f}")
+
+
+def settle_bench(folder, stimulus):
+    """Each mark is the clock edge that switches the output to a new code; its step runs until
+    the next mark. The deck runs the same marks once on each range."""
+    marks = read_schedule(os.path.join(stimulus, "settle_schedule.txt"))
+    for range_name in ("hi", "lo"):
+        wave = read_table(os.path.join(folder, f"settle_{range_name}.txt"), ["time", "ioutp", "ioutn"])
+        ends = [mark[0] for mark in marks[1:]] + [wave["time"][-1]]
+        worst = 0.0
+        for (edge, code, tag), end in zip(marks, ends):
+            if not 1 <= code <= 1022:
+                raise MeasureError(f"a settling step to code {code} leaves one side without current")
+            mask = (wave["time"] >= edge) & (wave["time"] < end)
+            if np.count_nonzero(mask) < 2:
+                raise MeasureError(f"no waveform between {edge:g} and {end:g} s")
+            for side, units in (("ioutp", code), ("ioutn", 1023 - code)):
+                final = wave[side][mask][-1]
+                band = 0.5 * abs(final / units)
+                worst = max(worst, settling_time(wave["time"][mask], wave[side][mask], edge, final, band))
+        print(f"t_{range_name}_ns = {worst * 1e9:.3f}")
+
+
+def sense_bench(folder, stimulus):
+    """Flip points from the bisection record, then the offset before the swap and the error
+    after it, worst of the steps run."""
+    record = read_table(os.path.join(folder, "sense_record.txt"), ["segment", "level", "decision"])
+    steps = read_table(os.path.join(folder, "sense_levels.txt"),
+                       ["segment_a", "segment_b", "vstar_a", "vstar_b", "rsense"])
+    worst_error, worst_offset = 0.0, 0.0
+    for row in range(len(steps["rsense"])):
+        flips = []
+        for segment in (steps["segment_a"][row], steps["segment_b"][row]):
+            mask = record["segment"] == segment
+            flips.append(flip_point(record["level"][mask], record["decision"][mask].astype(int)))
+        offset, _ = sense_figures(*flips)
+        _, error = sense_figures(steps["vstar_a"][row], steps["vstar_b"][row])
+        worst_offset = max(worst_offset, abs(offset * steps["rsense"][row]))
+        worst_error = max(worst_error, abs(error))
+    print(f"err_mv = {worst_error * 1e3:.5f}")
+    print(f"offset_mv = {worst_offset * 1e3:.4f}")
+
+
+def trim_bench(folder, stimulus):
+    schedule = read_schedule(os.path.join(stimulus, "trim_schedule.txt"))
+    wave = read_table(os.path.join(folder, "trim.txt"),
+                      ["time", "ioutp", "rdata0", "rdata1", "rdata2", "rdata3", "flag0", "flag1",
+                       "done", "busy"])
+    rows, lsb = trim_report(schedule, wave, float(os.environ.get("TS_DVDD", "1.2")))
+    print(f"{'source':<8}{'code':>5}{'flag A':>8}{'flag B':>8}{'DNL at carry (LSB)':>21}")
+    for name, code, (flag_a, flag_b), dnl in rows:
+        print(f"{name:<8}{code:>5}{flag_a:>8}{flag_b:>8}{dnl:>21.3f}")
+    print(f"LSB {lsb * 1e6:.4f} uA; worst DNL at a carry {max(abs(row[3]) for row in rows):.3f} LSB")
+
+
+BENCHES = {"ramp": ramp_bench, "settle": settle_bench, "sense": sense_bench, "trim": trim_bench}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}  (reads $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    stimulus = os.environ.get("TS_STIMULUS", os.path.join("build", "stimulus"))
+    try:
+        BENCHES[argv[1]](folder, stimulus)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

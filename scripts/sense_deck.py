@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Writes benches/sense.sp from the step list below and the control block in benches/sense_control.txt."""
+
+import os
+import sys
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+combos = sys.argv[1].split(',') if len(sys.argv) > 1 else ['b4lo', 'm8hi']
+dest = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, 'benches', 'sense.sp')
+NSET, NDEC, NHOLD = 2, 14, 1
+NPER = NSET + NDEC + NHOLD
+TDEC = {'lo': 500e-9, 'hi': 200e-9}
+ILSB = {'lo': 0.244e-6, 'hi': 0.976e-6}
+EDGE = 0.2e-9
+
+def sets(step):
+    if step == 'b4':
+        return {5, 22}, set(range(5))
+    return {14, 22}, set(range(7))
+
+segs = []
+t = 0.0
+for c in combos:
+    step, rng = c[:-2], c[-2:]
+    for o in (0, 1):
+        segs.append(dict(combo=c, step=step, rng=rng, o=o, t0=t, T=TDEC[rng], il=ILSB[rng]))
+        t += NPER * TDEC[rng]
+tend = t
+
+def fmt(x):
+    return f"{x * 1e9:.6g}n"
+
+def pwl(levels):
+    """levels: list of (t0, value 0/1) per segment; returns pwl text in dvdd units."""
+    pts = []
+    prev = None
+    for t0, v in levels:
+        if prev is None:
+            pts.append((0.0, v))
+        elif v != prev:
+            pts.append((t0, prev)); pts.append((t0 + EDGE, v))
+        prev = v
+    if len(pts) == 1:
+        return "{dvdd}" if pts[0][1] else "0"
+    body = " ".join(f"{fmt(a)} {'{dvdd}' if b else '0'}" for a, b in pts)
+    return f"pwl({body})"
+
+def wrap(prefix, text, width=100):
+    words = text.split(); lines = []; cur = prefix
+    for wd in words:
+        if len(cur) + len(wd) + 1 > width and cur.strip() not in ('', '+'):
+            lines.append(cur); cur = "+ " + wd
+        else:
+            cur = (cur + " " + wd) if cur else wd
+    lines.append(cur)
+    return lines
+
+out = []
+w = out.append
+w("* tick-steer trim sense: flip points by bisection in both orientations")
+w("* written by scripts/sense_deck.py from benches/sense_control.txt")
+w("")
+w("* supplies")
+w("VAVDD AVDD 0 {vdd}")
+w("VDVDD DVDD 0 {dvdd}")
+w("")
+w("* reference current from its own fixed rail, 50 Mohm beside it")
+w("VREFRAIL REFRAIL 0 3.3")
+w("IREF REFRAIL IREF 10u")
+w("RREF REFRAIL IREF 50meg")
+w("")
+w("* isolated outputs")
+w("RLP IOUTP 0 500")
+w("RLN IOUTN 0 500")
+w("CLP IOUTP 0 5p")
+w("CLN IOUTN 0 5p")
+w("")
+w("* mode controls")
+w("VTRIM sTRIM 0 {dvdd}")
+w("VPD sPD 0 0")
+for l in wrap("", "VRANGE sRANGE 0 " + pwl([(s['t0'], s['rng'] == 'lo') for s in segs])):
+    w(l)
+w("XBTRIM TRIM sTRIM DVDD 0 sg13g2_buf_1")
+w("XBPD PD sPD DVDD 0 sg13g2_buf_1")
+w("XBRANGE RANGE sRANGE DVDD 0 sg13g2_buf_1")
+w("")
+w("* one CMPCLK pulse a decision, rising 60 ns before the end of its period, high for 50 ns")
+clk = [(0.0, 0)]
+for s in segs:
+    for k in range(1, NDEC + 1):
+        tr = s['t0'] + (NSET + k) * s['T'] - 60e-9
+        clk += [(tr, 0), (tr + EDGE, 1), (tr + 50e-9, 1), (tr + 50e-9 + EDGE, 0)]
+body = " ".join(f"{fmt(a)} {'{dvdd}' if b else '0'}" for a, b in clk)
+for l in wrap("", f"VCLK sCMPCLK 0 pwl({body})"):
+    w(l)
+w("XBCLK CMPCLK sCMPCLK DVDD 0 sg13g2_buf_1")
+w("")
+w("* steering by segment, one source and buffer for each distinct waveform")
+w("* A: source under test and half step on P, reference on N, the rest on DUMP; B swaps P and N")
+wave = {}
+pin = {}
+for i in range(23):
+    lp, ln, ld = [], [], []
+    for s in segs:
+        test, ref = sets(s['step'])
+        a, b = (test, ref) if s['o'] == 0 else (ref, test)
+        lp.append((s['t0'], i in a)); ln.append((s['t0'], i in b)); ld.append((s['t0'], i not in test | ref))
+    for name, lv in (('P', lp), ('N', ln), ('D', ld)):
+        text = pwl(lv)
+        if text not in wave:
+            wave[text] = f"W{len(wave)}"
+        pin[f"{name}{i}"] = wave[text]
+for text, net in wave.items():
+    for l in wrap("", f"V{net} s{net} 0 {text}"):
+        w(l)
+    w(f"XB{net} {net} s{net} DVDD 0 sg13g2_buf_1")
+w("")
+w("* every trim code at 8, one buffer a level")
+w("VCLO sCLO 0 0")
+w("VCHI sCHI 0 {dvdd}")
+w("XBCLO CLO sCLO DVDD 0 sg13g2_buf_1")
+w("XBCHI CHI sCHI DVDD 0 sg13g2_buf_1")
+w("")
+w("* DAC in trim mode")
+ports = " ".join([pin[f"P{i}"] for i in range(23)] + [pin[f"N{i}"] for i in range(23)] + [pin[f"D{i}"] for i in range(23)]
+                 + [("CHI" if j % 4 == 3 else "CLO") for j in range(68)])
+for l in wrap("", "XDAC AVDD DVDD 0 IREF IOUTP IOUTN RANGE PD TRIM CMPCLK CMP " + ports + " ts_dac"):
+    w(l)
+w("XBCMP CMPL CMP DVDD 0 sg13g2_buf_1")
+w("")
+w("* current injected at the P sense node, 1 uA per volt of VINJ, with a 1 ns edge")
+w("VINJ INJC 0 dc 0 ac 1")
+w("RINJ INJC INJF 1k")
+w("CINJ INJF 0 1p")
+w("GINJ 0 XDAC.OUTP_I INJF 0 1u")
+w("")
+w(".options method=gear reltol=1e-4")
+w("")
+ctl = open(os.path.join(ROOT, 'benches', 'sense_control.txt')).read()
+seg_t0 = " ".join(f"{s['t0']:.6g}" for s in segs)
+seg_T = " ".join(f"{s['T']:.6g}" for s in segs)
+seg_il = " ".join(f"{s['il']:.6g}" for s in segs)
+ctl = ctl.replace('@T0@', seg_t0).replace('@TDEC@', seg_T).replace('@ILSB@', seg_il)
+ctl = ctl.replace('@NSEG@', str(len(segs))).replace('@TEND@', f"{tend:.6g}")
+ctl = ctl.replace('@NAMES@', " ".join(combos))
+w(ctl.rstrip())
+w(".end")
+open(dest, 'w').write("\n".join(out) + "\n")

@@ -1,0 +1,279 @@
+"""Known-answer tests of the bench measurements."""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# step error
+
+def ideal_ramp(lsb=1e-6):
+    codes = np.arange(0, 1024, 16)
+    return codes, codes * lsb
+
+
+def test_ideal_ramp_has_no_step_error():
+    codes, currents = ideal_ramp()
+    error, lsb = measure.step_errors(codes, currents)
+    assert error == pytest.approx(0, abs=1e-9)
+    assert lsb == pytest.approx(1e-6)
+
+
+def test_one_short_step_is_found_wherever_it_sits():
+    codes, currents = ideal_ramp()
+    for position, size in ((5, 0.3), (40, -0.7)):
+        bent = currents.copy()
+        bent[position:] += size * 1e-6
+        error, _ = measure.step_errors(codes, bent)
+        # the end-point LSB absorbs a little of the step
+        assert error == pytest.approx(abs(size) * (1 - 16 / 1008), rel=0.02)
+
+
+def test_largest_of_two_steps_in_either_order():
+    codes, currents = ideal_ramp()
+    first = currents.copy()
+    first[10:] += 0.2e-6
+    first[30:] += 0.6e-6
+    second = currents.copy()
+    second[10:] += 0.6e-6
+    second[30:] += 0.2e-6
+    assert measure.step_errors(codes, first)[0] == pytest.approx(measure.step_errors(codes, second)[0])
+    assert measure.step_errors(codes, first)[0] > 0.55
+
+
+def test_swapped_lsb_wiring_shows_in_the_bit_codes():
+    codes, currents = ideal_ramp()
+    lsb = 1e-6
+    swapped = {1: 8, 2: 2, 4: 4, 8: 1}
+    extra = [(code, swapped[code] * lsb) for code in (1, 2, 4, 8)]
+    error, _ = measure.step_errors(codes, currents, extra, (0, 0.0))
+    assert error == pytest.approx(7, rel=1e-6)
+
+
+def test_falling_ramp_of_the_other_output():
+    codes, currents = ideal_ramp()
+    error, lsb = measure.step_errors(-codes, currents[::-1] * 0 + (1008 - codes) * 1e-6)
+    assert error == pytest.approx(0, abs=1e-9)
+    assert lsb == pytest.approx(1e-6)
+
+
+def test_ramp_that_does_not_move_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.step_errors([0, 16, 32], [1e-6, 1e-6, 1e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.step_errors([0], [0.0])
+
+
+# settling
+
+def exponential(tau=2e-9, step=512e-6, start=10e-9, stop=200e-9):
+    time = np.linspace(0, stop, 20001)
+    value = np.where(time < start, 0.0, step * (1 - np.exp(-(time - start) / tau)))
+    return time, value
+
+
+def test_settling_of_an_exponential():
+    tau, step, lsb = 2e-9, 512e-6, 1e-6
+    time, value = exponential(tau, step)
+    result = measure.settling_time(time, value, 10e-9, step, 0.5 * lsb)
+    assert result == pytest.approx(tau * math.log(step / (0.5 * lsb)), rel=1e-3)
+
+
+def test_settling_takes_the_last_exit_of_a_ringing_step():
+    time = np.linspace(0, 200e-9, 20001)
+    ring = np.where(time < 10e-9, 0.0,
+                    1 - np.exp(-(time - 10e-9) / 8e-9) * np.cos(2 * np.pi * (time - 10e-9) / 10e-9))
+    result = measure.settling_time(time, ring, 10e-9, 1.0, 1e-3)
+    assert 8e-9 * math.log(1 / 1e-3) - 5e-9 < result < 8e-9 * math.log(1 / 1e-3) + 1e-9
+
+
+def test_settling_that_never_ends_fails():
+    time, value = exponential(tau=100e-9, stop=100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, value, 10e-9, 512e-6, 0.5e-6)
+
+
+# flip points
+
+def test_flip_point_of_a_bisection():
+    flip = 0.37e-3
+    low, high, levels, decisions = -2e-3, 2e-3, [], []
+    for _ in range(14):
+        level = 0.5 * (low + high)
+        decision = int(level > flip)
+        levels.append(level)
+        decisions.append(decision)
+        if decision:
+            high = level
+        else:
+            low = level
+    assert measure.flip_point(levels, decisions) == pytest.approx(flip, abs=4e-3 / 2 ** 14)
+
+
+def test_flip_point_that_never_flipped_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point([0.1, 0.2, 0.3], [0, 0, 0])
+
+
+def test_flip_point_of_a_contradicting_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point([0.1, 0.2, 0.3], [0, 1, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point([0.1, 0.2], [0, 2])
+
+
+def test_sense_figures_separate_offset_from_error():
+    offset, error = measure.sense_figures(1.3e-3, 0.9e-3)
+    assert offset == pytest.approx(1.1e-3)
+    assert error == pytest.approx(0.2e-3)
+    offset, error = measure.sense_figures(0.9e-3, 1.3e-3)
+    assert error == pytest.approx(-0.2e-3)
+
+
+# files
+
+def test_table_with_a_missing_column_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time ioutp\n0 1\n1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path), ["time", "ioutp", "ioutn"])
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time ioutp ioutn\n0 1 2\n1 x 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path), ["time", "ioutp", "ioutn"])
+    path.write_text("time ioutp ioutn\n0 1 2\n1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path), ["time", "ioutp", "ioutn"])
+    path.write_text("time ioutp ioutn\n0 nan 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path), ["time", "ioutp", "ioutn"])
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "none.txt"), ["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_schedule(str(tmp_path / "none.txt"))
+
+
+def test_sample_outside_the_waveform_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [2.0])
+
+
+def run_bench(bench, folder, stimulus):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), TS_STIMULUS=str(stimulus))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), bench],
+                          env=env, capture_output=True, text=True)
+
+
+def test_ramp_bench_on_a_written_case(tmp_path):
+    (tmp_path / "ramp_schedule.txt").write_text(open(os.path.join(CASES, "ramp_schedule.txt")).read())
+    schedule = measure.read_schedule(str(tmp_path / "ramp_schedule.txt"))
+    time = np.linspace(0, schedule[-1][0] + 50e-9, 4001)
+    lsb = 0.9775e-6
+    codes = np.zeros_like(time)
+    for t, code, tag in schedule:
+        codes[time >= t - 25e-9] = code
+    codes[time >= schedule[-1][0] - 25e-9] = schedule[-1][1]
+    # b2 one LSB heavy, seen only by the single-bit codes and by the ramp's carries
+    bent = codes + np.where((codes.astype(int) & 4) != 0, 1.0, 0.0)
+    lines = ["time ioutp ioutn"] + [f"{t:.6e} {p:.6e} {n:.6e}" for t, p, n in
+                                    zip(time, bent * lsb, (1023 - codes) * lsb)]
+    (tmp_path / "ramp.txt").write_text("\n".join(lines) + "\n")
+    result = run_bench("ramp", tmp_path, tmp_path)
+    assert result.returncode == 0, result.stderr
+    value = float(result.stdout.split("=")[1])
+    assert value == pytest.approx(1.0, abs=0.05)
+
+
+def test_ramp_bench_with_no_waveform_fails(tmp_path):
+    (tmp_path / "ramp_schedule.txt").write_text(open(os.path.join(CASES, "ramp_schedule.txt")).read())
+    result = run_bench("ramp", tmp_path, tmp_path)
+    assert result.returncode != 0
+    assert "step_err_lsb" not in result.stdout
+
+
+def write_steps(path, taus, lsb):
+    """Steps 511 to 512 at 100 ns and back at 700 ns, each a single pole of its own tau."""
+    time = np.linspace(0, 1300e-9, 26001)
+    ioutp = np.full_like(time, 511 * lsb)
+    for edge, tau, direction in ((100e-9, taus[0], 1.0), (700e-9, taus[1], -1.0)):
+        later = time >= edge
+        ioutp = np.where(later, ioutp + direction * lsb * (1 - np.exp(-(time - edge) / tau)), ioutp)
+    ioutn = 1023 * lsb - ioutp
+    lines = ["time ioutp ioutn"] + [f"{t:.9e} {p:.9e} {n:.9e}" for t, p, n in zip(time, ioutp, ioutn)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_settle_bench_on_written_steps(tmp_path):
+    (tmp_path / "settle_schedule.txt").write_text("100e-9 512 step\n700e-9 511 step\n")
+    # the slower step comes first on one range and second on the other
+    write_steps(tmp_path / "settle_hi.txt", (3e-9, 2e-9), 1e-6)
+    write_steps(tmp_path / "settle_lo.txt", (10e-9, 12e-9), 0.25e-6)
+    result = run_bench("settle", tmp_path, tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    # one LSB step into a 0.5 LSB band: tau ln 2
+    assert float(figures["t_hi_ns"]) == pytest.approx(3 * math.log(2), rel=0.02)
+    assert float(figures["t_lo_ns"]) == pytest.approx(12 * math.log(2), rel=0.02)
+
+
+def test_settle_bench_with_one_range_missing_fails(tmp_path):
+    (tmp_path / "settle_schedule.txt").write_text("100e-9 512 step\n700e-9 511 step\n")
+    write_steps(tmp_path / "settle_hi.txt", (3e-9, 2e-9), 1e-6)
+    result = run_bench("settle", tmp_path, tmp_path)
+    assert result.returncode != 0
+
+
+def bisection(flip, span, segment, count=14):
+    low, high, rows = -span, span, []
+    for _ in range(count):
+        level = 0.5 * (low + high)
+        decision = int(level > flip)
+        rows.append(f"{segment} {level:.9e} {decision}")
+        if decision:
+            high = level
+        else:
+            low = level
+    return rows
+
+
+def test_sense_bench_on_a_written_record(tmp_path):
+    # two steps; the larger error sits in the first, the larger offset in the second
+    record = (["segment level decision"] + bisection(0.3e-6, 1e-6, 0) + bisection(0.1e-6, 1e-6, 1)
+              + bisection(-0.5e-6, 4e-6, 2) + bisection(1.7e-6, 4e-6, 3))
+    (tmp_path / "sense_record.txt").write_text("\n".join(record) + "\n")
+    (tmp_path / "sense_levels.txt").write_text(
+        "segment_a segment_b vstar_a vstar_b rsense\n"
+        "0 1 1.0e-3 0.2e-3 32e3\n"
+        "2 3 0.5e-3 0.3e-3 8e3\n")
+    result = run_bench("sense", tmp_path, tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert float(figures["err_mv"]) == pytest.approx(0.4, rel=1e-6)
+    # 32 kohm x 0.2 uA = 6.4 mV against 8 kohm x 0.6 uA = 4.8 mV
+    assert float(figures["offset_mv"]) == pytest.approx(6.4, rel=2e-3)
+
+
+def test_sense_bench_with_a_search_that_never_flipped_fails(tmp_path):
+    record = ["segment level decision"] + bisection(0.3e-6, 1e-6, 0) + bisection(5e-6, 1e-6, 1)
+    (tmp_path / "sense_record.txt").write_text("\n".join(record) + "\n")
+    (tmp_path / "sense_levels.txt").write_text(
+        "segment_a segment_b vstar_a vstar_b rsense\n0 1 1.0e-3 0.2e-3 32e3\n")
+    result = run_bench("sense", tmp_path, tmp_path)
+    assert result.returncode != 0
+    assert "err_mv" not in result.stdout
