@@ -9,10 +9,10 @@
 
 .control
 save i(VAVDD) i(VDVDD)
-tran 0.5n 4.0u
+tran 5n 1.4u
 * the window of build/stimulus/power_schedule.txt, one sine period
-meas tran iavdd avg i(VAVDD) from=2.925u to=3.925u
-meas tran idvdd avg i(VDVDD) from=2.925u to=3.925u
+meas tran iavdd avg i(VAVDD) from=0.325u to=1.325u
+meas tran idvdd avg i(VDVDD) from=0.325u to=1.325u
 let avdd_mw = -iavdd * avdd_volts * 1e3
 let dvdd_buffers_mw = -idvdd * dvdd_volts * 1e3
 print avdd_mw dvdd_buffers_mw

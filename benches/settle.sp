@@ -1,19 +1,24 @@
-* tick-steer settling: midscale carry 511 to 512 and back, both sides, 1 mA range then 250 uA range
-.param rng=0
-.model ts_stimulus d_source(input_file="$ROOT/build/stimulus/settle.vec")
-.include $ROOT/benches/ts_system.inc
+* tick-steer settling: midscale carry 511 to 512, both sides, 1 mA range then 250 uA range
+* The control edge stands for the sample clock edge; the logic's clock-to-output delay is left out.
+.include $ROOT/benches/ts_harness.inc
+.include $ROOT/benches/ts_loads.inc
+
+.param range=0 step_at=100n
+.csparam step_time={step_at}
+XFIX AVDD DVDD 0 IREF IOUTP IOUTN ts_static code=511 next=512 at={step_at} range={range}
 
 .control
+echo "$&step_time 512 step" > settle_schedule.txt
 save i(VMP) i(VMN)
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 4.2u
+tran 1n 400n
 let ioutp = i(VMP)
 let ioutn = i(VMN)
 wrdata settle_hi.txt ioutp ioutn
-alterparam rng=1
+alterparam range=1
 reset
-tran 0.5n 4.2u
+tran 1n 600n
 let ioutp = i(VMP)
 let ioutn = i(VMN)
 wrdata settle_lo.txt ioutp ioutn

@@ -6,7 +6,7 @@
 .control
 save i(VMP) i(VMN) v(RDATA0) v(RDATA1) v(RDATA2) v(RDATA3) v(FLAG0) v(FLAG1) v(TRIM_DONE)
 + v(TRIM_BUSY)
-tran 1n $&tstop
+tran 5n $&tstop
 let ioutp = i(VMP)
 let ioutn = i(VMN)
 let rdata0 = v(RDATA0)

@@ -203,77 +203,77 @@ Xdac AVDD DVDD VSS IREF IOUTP IOUTN b_RANGE b_PD b_TRIM b_CMPCLK b_CMP b_P0 b_P1
 + b_C56 b_C57 b_C58 b_C59 b_C60 b_C61 b_C62 b_C63 b_C64 b_C65 b_C66 b_C67 ts_dac
 .ends ts_harness
 
-* static controls for a code, every trim code at 8, through kit buffers
-.subckt ts_static AVDD DVDD VSS IREF IOUTP IOUTN params: code=1023 range=0
-V_P0 s_P0 VSS {dvdd*(floor(code/1)-2*floor(code/2))}
-V_N0 s_N0 VSS {dvdd*(1-(floor(code/1)-2*floor(code/2)))}
-V_D0 s_D0 VSS {0}
-V_P1 s_P1 VSS {dvdd*(floor(code/2)-2*floor(code/4))}
-V_N1 s_N1 VSS {dvdd*(1-(floor(code/2)-2*floor(code/4)))}
-V_D1 s_D1 VSS {0}
-V_P2 s_P2 VSS {dvdd*(floor(code/4)-2*floor(code/8))}
-V_N2 s_N2 VSS {dvdd*(1-(floor(code/4)-2*floor(code/8)))}
-V_D2 s_D2 VSS {0}
-V_P3 s_P3 VSS {dvdd*(floor(code/8)-2*floor(code/16))}
-V_N3 s_N3 VSS {dvdd*(1-(floor(code/8)-2*floor(code/16)))}
-V_D3 s_D3 VSS {0}
-V_P4 s_P4 VSS {0}
-V_N4 s_N4 VSS {0}
-V_D4 s_D4 VSS {dvdd}
-V_P5 s_P5 VSS {dvdd*(floor(code/16)-2*floor(code/32))}
-V_N5 s_N5 VSS {dvdd*(1-(floor(code/16)-2*floor(code/32)))}
-V_D5 s_D5 VSS {0}
-V_P6 s_P6 VSS {dvdd*(floor(code/32)-2*floor(code/64))}
-V_N6 s_N6 VSS {dvdd*(1-(floor(code/32)-2*floor(code/64)))}
-V_D6 s_D6 VSS {0}
-V_P7 s_P7 VSS {dvdd*(floor(code/64) >= 1 ? 1 : 0)}
-V_N7 s_N7 VSS {dvdd*(1-(floor(code/64) >= 1 ? 1 : 0))}
-V_D7 s_D7 VSS {0}
-V_P8 s_P8 VSS {dvdd*(floor(code/64) >= 2 ? 1 : 0)}
-V_N8 s_N8 VSS {dvdd*(1-(floor(code/64) >= 2 ? 1 : 0))}
-V_D8 s_D8 VSS {0}
-V_P9 s_P9 VSS {dvdd*(floor(code/64) >= 3 ? 1 : 0)}
-V_N9 s_N9 VSS {dvdd*(1-(floor(code/64) >= 3 ? 1 : 0))}
-V_D9 s_D9 VSS {0}
-V_P10 s_P10 VSS {dvdd*(floor(code/64) >= 4 ? 1 : 0)}
-V_N10 s_N10 VSS {dvdd*(1-(floor(code/64) >= 4 ? 1 : 0))}
-V_D10 s_D10 VSS {0}
-V_P11 s_P11 VSS {dvdd*(floor(code/64) >= 5 ? 1 : 0)}
-V_N11 s_N11 VSS {dvdd*(1-(floor(code/64) >= 5 ? 1 : 0))}
-V_D11 s_D11 VSS {0}
-V_P12 s_P12 VSS {dvdd*(floor(code/64) >= 6 ? 1 : 0)}
-V_N12 s_N12 VSS {dvdd*(1-(floor(code/64) >= 6 ? 1 : 0))}
-V_D12 s_D12 VSS {0}
-V_P13 s_P13 VSS {dvdd*(floor(code/64) >= 7 ? 1 : 0)}
-V_N13 s_N13 VSS {dvdd*(1-(floor(code/64) >= 7 ? 1 : 0))}
-V_D13 s_D13 VSS {0}
-V_P14 s_P14 VSS {dvdd*(floor(code/64) >= 8 ? 1 : 0)}
-V_N14 s_N14 VSS {dvdd*(1-(floor(code/64) >= 8 ? 1 : 0))}
-V_D14 s_D14 VSS {0}
-V_P15 s_P15 VSS {dvdd*(floor(code/64) >= 9 ? 1 : 0)}
-V_N15 s_N15 VSS {dvdd*(1-(floor(code/64) >= 9 ? 1 : 0))}
-V_D15 s_D15 VSS {0}
-V_P16 s_P16 VSS {dvdd*(floor(code/64) >= 10 ? 1 : 0)}
-V_N16 s_N16 VSS {dvdd*(1-(floor(code/64) >= 10 ? 1 : 0))}
-V_D16 s_D16 VSS {0}
-V_P17 s_P17 VSS {dvdd*(floor(code/64) >= 11 ? 1 : 0)}
-V_N17 s_N17 VSS {dvdd*(1-(floor(code/64) >= 11 ? 1 : 0))}
-V_D17 s_D17 VSS {0}
-V_P18 s_P18 VSS {dvdd*(floor(code/64) >= 12 ? 1 : 0)}
-V_N18 s_N18 VSS {dvdd*(1-(floor(code/64) >= 12 ? 1 : 0))}
-V_D18 s_D18 VSS {0}
-V_P19 s_P19 VSS {dvdd*(floor(code/64) >= 13 ? 1 : 0)}
-V_N19 s_N19 VSS {dvdd*(1-(floor(code/64) >= 13 ? 1 : 0))}
-V_D19 s_D19 VSS {0}
-V_P20 s_P20 VSS {dvdd*(floor(code/64) >= 14 ? 1 : 0)}
-V_N20 s_N20 VSS {dvdd*(1-(floor(code/64) >= 14 ? 1 : 0))}
-V_D20 s_D20 VSS {0}
-V_P21 s_P21 VSS {dvdd*(floor(code/64) >= 15 ? 1 : 0)}
-V_N21 s_N21 VSS {dvdd*(1-(floor(code/64) >= 15 ? 1 : 0))}
-V_D21 s_D21 VSS {0}
-V_P22 s_P22 VSS {0}
-V_N22 s_N22 VSS {0}
-V_D22 s_D22 VSS {dvdd}
+* bench-driven controls through kit buffers, code then next from time at
+.subckt ts_static AVDD DVDD VSS IREF IOUTP IOUTN params: code=1023 next=1023 at=1 range=0
+V_P0 s_P0 VSS pwl(0 {dvdd*(floor(code/1)-2*floor(code/2))} {at} {dvdd*(floor(code/1)-2*floor(code/2))} {at+100p} {dvdd*(floor(next/1)-2*floor(next/2))})
+V_N0 s_N0 VSS pwl(0 {dvdd*(1-(floor(code/1)-2*floor(code/2)))} {at} {dvdd*(1-(floor(code/1)-2*floor(code/2)))} {at+100p} {dvdd*(1-(floor(next/1)-2*floor(next/2)))})
+V_D0 s_D0 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P1 s_P1 VSS pwl(0 {dvdd*(floor(code/2)-2*floor(code/4))} {at} {dvdd*(floor(code/2)-2*floor(code/4))} {at+100p} {dvdd*(floor(next/2)-2*floor(next/4))})
+V_N1 s_N1 VSS pwl(0 {dvdd*(1-(floor(code/2)-2*floor(code/4)))} {at} {dvdd*(1-(floor(code/2)-2*floor(code/4)))} {at+100p} {dvdd*(1-(floor(next/2)-2*floor(next/4)))})
+V_D1 s_D1 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P2 s_P2 VSS pwl(0 {dvdd*(floor(code/4)-2*floor(code/8))} {at} {dvdd*(floor(code/4)-2*floor(code/8))} {at+100p} {dvdd*(floor(next/4)-2*floor(next/8))})
+V_N2 s_N2 VSS pwl(0 {dvdd*(1-(floor(code/4)-2*floor(code/8)))} {at} {dvdd*(1-(floor(code/4)-2*floor(code/8)))} {at+100p} {dvdd*(1-(floor(next/4)-2*floor(next/8)))})
+V_D2 s_D2 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P3 s_P3 VSS pwl(0 {dvdd*(floor(code/8)-2*floor(code/16))} {at} {dvdd*(floor(code/8)-2*floor(code/16))} {at+100p} {dvdd*(floor(next/8)-2*floor(next/16))})
+V_N3 s_N3 VSS pwl(0 {dvdd*(1-(floor(code/8)-2*floor(code/16)))} {at} {dvdd*(1-(floor(code/8)-2*floor(code/16)))} {at+100p} {dvdd*(1-(floor(next/8)-2*floor(next/16)))})
+V_D3 s_D3 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P4 s_P4 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_N4 s_N4 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_D4 s_D4 VSS pwl(0 {dvdd} {at} {dvdd} {at+100p} {dvdd})
+V_P5 s_P5 VSS pwl(0 {dvdd*(floor(code/16)-2*floor(code/32))} {at} {dvdd*(floor(code/16)-2*floor(code/32))} {at+100p} {dvdd*(floor(next/16)-2*floor(next/32))})
+V_N5 s_N5 VSS pwl(0 {dvdd*(1-(floor(code/16)-2*floor(code/32)))} {at} {dvdd*(1-(floor(code/16)-2*floor(code/32)))} {at+100p} {dvdd*(1-(floor(next/16)-2*floor(next/32)))})
+V_D5 s_D5 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P6 s_P6 VSS pwl(0 {dvdd*(floor(code/32)-2*floor(code/64))} {at} {dvdd*(floor(code/32)-2*floor(code/64))} {at+100p} {dvdd*(floor(next/32)-2*floor(next/64))})
+V_N6 s_N6 VSS pwl(0 {dvdd*(1-(floor(code/32)-2*floor(code/64)))} {at} {dvdd*(1-(floor(code/32)-2*floor(code/64)))} {at+100p} {dvdd*(1-(floor(next/32)-2*floor(next/64)))})
+V_D6 s_D6 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P7 s_P7 VSS pwl(0 {dvdd*(floor(code/64) >= 1 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 1 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 1 ? 1 : 0)})
+V_N7 s_N7 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 1 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 1 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 1 ? 1 : 0))})
+V_D7 s_D7 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P8 s_P8 VSS pwl(0 {dvdd*(floor(code/64) >= 2 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 2 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 2 ? 1 : 0)})
+V_N8 s_N8 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 2 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 2 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 2 ? 1 : 0))})
+V_D8 s_D8 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P9 s_P9 VSS pwl(0 {dvdd*(floor(code/64) >= 3 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 3 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 3 ? 1 : 0)})
+V_N9 s_N9 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 3 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 3 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 3 ? 1 : 0))})
+V_D9 s_D9 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P10 s_P10 VSS pwl(0 {dvdd*(floor(code/64) >= 4 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 4 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 4 ? 1 : 0)})
+V_N10 s_N10 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 4 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 4 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 4 ? 1 : 0))})
+V_D10 s_D10 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P11 s_P11 VSS pwl(0 {dvdd*(floor(code/64) >= 5 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 5 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 5 ? 1 : 0)})
+V_N11 s_N11 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 5 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 5 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 5 ? 1 : 0))})
+V_D11 s_D11 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P12 s_P12 VSS pwl(0 {dvdd*(floor(code/64) >= 6 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 6 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 6 ? 1 : 0)})
+V_N12 s_N12 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 6 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 6 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 6 ? 1 : 0))})
+V_D12 s_D12 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P13 s_P13 VSS pwl(0 {dvdd*(floor(code/64) >= 7 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 7 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 7 ? 1 : 0)})
+V_N13 s_N13 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 7 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 7 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 7 ? 1 : 0))})
+V_D13 s_D13 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P14 s_P14 VSS pwl(0 {dvdd*(floor(code/64) >= 8 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 8 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 8 ? 1 : 0)})
+V_N14 s_N14 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 8 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 8 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 8 ? 1 : 0))})
+V_D14 s_D14 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P15 s_P15 VSS pwl(0 {dvdd*(floor(code/64) >= 9 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 9 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 9 ? 1 : 0)})
+V_N15 s_N15 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 9 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 9 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 9 ? 1 : 0))})
+V_D15 s_D15 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P16 s_P16 VSS pwl(0 {dvdd*(floor(code/64) >= 10 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 10 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 10 ? 1 : 0)})
+V_N16 s_N16 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 10 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 10 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 10 ? 1 : 0))})
+V_D16 s_D16 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P17 s_P17 VSS pwl(0 {dvdd*(floor(code/64) >= 11 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 11 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 11 ? 1 : 0)})
+V_N17 s_N17 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 11 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 11 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 11 ? 1 : 0))})
+V_D17 s_D17 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P18 s_P18 VSS pwl(0 {dvdd*(floor(code/64) >= 12 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 12 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 12 ? 1 : 0)})
+V_N18 s_N18 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 12 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 12 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 12 ? 1 : 0))})
+V_D18 s_D18 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P19 s_P19 VSS pwl(0 {dvdd*(floor(code/64) >= 13 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 13 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 13 ? 1 : 0)})
+V_N19 s_N19 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 13 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 13 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 13 ? 1 : 0))})
+V_D19 s_D19 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P20 s_P20 VSS pwl(0 {dvdd*(floor(code/64) >= 14 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 14 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 14 ? 1 : 0)})
+V_N20 s_N20 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 14 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 14 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 14 ? 1 : 0))})
+V_D20 s_D20 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P21 s_P21 VSS pwl(0 {dvdd*(floor(code/64) >= 15 ? 1 : 0)} {at} {dvdd*(floor(code/64) >= 15 ? 1 : 0)} {at+100p} {dvdd*(floor(next/64) >= 15 ? 1 : 0)})
+V_N21 s_N21 VSS pwl(0 {dvdd*(1-(floor(code/64) >= 15 ? 1 : 0))} {at} {dvdd*(1-(floor(code/64) >= 15 ? 1 : 0))} {at+100p} {dvdd*(1-(floor(next/64) >= 15 ? 1 : 0))})
+V_D21 s_D21 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_P22 s_P22 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_N22 s_N22 VSS pwl(0 {0} {at} {0} {at+100p} {0})
+V_D22 s_D22 VSS pwl(0 {dvdd} {at} {dvdd} {at+100p} {dvdd})
 V_C0 s_C0 VSS {0}
 V_C1 s_C1 VSS {0}
 V_C2 s_C2 VSS {0}

@@ -24,25 +24,29 @@ def wrap(words, indent="+ ", width=100):
     return lines
 
 
+def steering(index, code):
+    """Levels of P, N and D of source index for a code, as ngspice expressions of the parameter."""
+    binary = {0: 1, 1: 2, 2: 4, 3: 8, 5: 16, 6: 32}
+    if index in binary:
+        bit = binary[index]
+        on = f"(floor({code}/{bit})-2*floor({code}/{2 * bit}))"
+    elif 7 <= index < 22:
+        on = f"(floor({code}/64) >= {index - 6} ? 1 : 0)"
+    else:
+        return {"P": "0", "N": "0", "D": "dvdd"}
+    return {"P": f"dvdd*{on}", "N": f"dvdd*(1-{on})", "D": "0"}
+
+
 def static_fixture():
-    """ts_static: every control held by a DC source at a code given as a parameter, through the
-    same kit buffers, for the benches that need no sequence."""
-    out = ["", "* static controls for a code, every trim code at 8, through kit buffers"]
-    out.append(".subckt ts_static AVDD DVDD VSS IREF IOUTP IOUTN params: code=1023 range=0")
+    """ts_static: every control from a bench source through the same kit buffers. The controls
+    hold code and step to next at time at, with 100 ps edges; every trim code is at 8."""
+    out = ["", "* bench-driven controls through kit buffers, code then next from time at"]
+    out.append(".subckt ts_static AVDD DVDD VSS IREF IOUTP IOUTN params: code=1023 next=1023 at=1 range=0")
     for index in range(23):
-        if index < 7 and index != 4:
-            bit = [1, 2, 4, 8, 0, 16, 32][index]
-            on = f"(floor(code/{bit})-2*floor(code/{2 * bit}))"
-        elif 7 <= index < 22:
-            on = f"(floor(code/64) >= {index - 6} ? 1 : 0)"
-        else:
-            on = None
-        if on is None:
-            levels = {"P": "0", "N": "0", "D": "dvdd"}
-        else:
-            levels = {"P": f"dvdd*{on}", "N": f"dvdd*(1-{on})", "D": "0"}
+        now, later = steering(index, "code"), steering(index, "next")
         for side in "PND":
-            out.append(f"V_{side}{index} s_{side}{index} VSS {{{levels[side]}}}")
+            out.append(f"V_{side}{index} s_{side}{index} VSS pwl(0 {{{now[side]}}} {{at}} {{{now[side]}}}"
+                       f" {{at+100p}} {{{later[side]}}})")
     for bit in range(68):
         out.append(f"V_C{bit} s_C{bit} VSS {{{'dvdd' if bit % 4 == 3 else '0'}}}")
     out.append("V_RANGE s_RANGE VSS {dvdd*range}")

@@ -45,7 +45,7 @@ def read_table(path, columns):
     return table
 
 
-def read_schedule(path):
+def read_schedule(path, least=2):
     """Read a sampling schedule: lines 'time_s code [tag]', '#' starts a comment."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -64,8 +64,8 @@ def read_schedule(path):
             if not 0 <= code <= 1023:
                 raise MeasureError(f"{path}:{number}: code {code} out of range")
             entries.append((time, code, text[2] if len(text) == 3 else "ramp"))
-    if len(entries) < 2:
-        raise MeasureError(f"{path}: fewer than two samples")
+    if len(entries) < least:
+        raise MeasureError(f"{path}: fewer than {least} samples")
     return entries
 
 
@@ -226,9 +226,9 @@ def ramp_bench(folder, stimulus):
 
 
 def settle_bench(folder, stimulus):
-    """Each mark is the clock edge that switches the output to a new code; its step runs until
-    the next mark. The deck runs the same marks once on each range."""
-    marks = read_schedule(os.path.join(stimulus, "settle_schedule.txt"))
+    """Each mark, written by the deck, is the edge that switches the output to a new code; its
+    step runs until the next mark. The deck runs the same marks once on each range."""
+    marks = read_schedule(os.path.join(folder, "settle_schedule.txt"), least=1)
     for range_name in ("hi", "lo"):
         wave = read_table(os.path.join(folder, f"settle_{range_name}.txt"), ["time", "ioutp", "ioutn"])
         ends = [mark[0] for mark in marks[1:]] + [wave["time"][-1]]

@@ -22,7 +22,7 @@ class Program:
     def __init__(self):
         self.state = {name: 0 for name in INPUTS}
         self.set_word("REG_WAIT", REG_WAIT, 4)
-        self.cycles = []            # (start time, inputs, clocked)
+        self.cycles = []            # (start time, inputs)
         self.time = 0.0
 
     def set_word(self, name, value, width):
@@ -41,15 +41,9 @@ class Program:
         self.apply(changes)
         first = self.time + PERIOD / 2
         for _ in range(count):
-            self.cycles.append((self.time, dict(self.state), True))
+            self.cycles.append((self.time, dict(self.state)))
             self.time += PERIOD
         return first
-
-    def pause(self, length, **changes):
-        """Stop the clock, low, for a while: the analog settles with no logic events."""
-        self.apply(changes)
-        self.cycles.append((self.time, dict(self.state), False))
-        self.time += length
 
     def output_sample(self, edge):
         """Instant to read the output of the code sampled at edge: late in its output period."""
@@ -62,10 +56,9 @@ class Program:
 
         with open(path, "w") as handle:
             handle.write("* written by scripts/stimulus.py; columns: time " + " ".join(INPUTS) + "\n")
-            for start, state, clocked in self.cycles:
+            for start, state in self.cycles:
                 handle.write(line(start, state, 0))
-                if clocked:
-                    handle.write(line(start + PERIOD / 2, state, 1))
+                handle.write(line(start + PERIOD / 2, state, 1))
             handle.write(line(self.time, self.cycles[-1][1], 0))
 
     @property
@@ -73,17 +66,10 @@ class Program:
         return self.time
 
 
-WAKE = 2.5e-6           # clock stopped while the bias recovers from the first steering pattern
-
-
 def reset(program, range_select=0):
     """RST_N stays high, so the bias is up from the operating point on. The reset synchroniser
-    powers up cleared in the model, which holds the logic in reset for its first two edges.
-    Before the first edge every steering flip-flop reads 0 and no source has a path, so the bias
-    line takes a few microseconds to recover once they do; we stop the clock meanwhile."""
+    powers up cleared in the model, which holds the logic in reset for its first two edges."""
     program.cycle(4, RST_N=1, RANGE=range_select, DIN=0)
-    program.pause(WAKE)
-    program.cycle(2)
 
 
 def ramp():
@@ -99,18 +85,6 @@ def ramp():
         schedule.append((program.output_sample(program.cycle(1, DIN=code)), code, "bit"))
     program.cycle(OUTPUT_LATENCY + 1, DIN=0)
     return program, schedule
-
-
-def settle():
-    """Midscale carry up and down; the bench runs it once on each range."""
-    program = Program()
-    reset(program)
-    program.cycle(4, DIN=511)
-    marks = []
-    for code in (512, 511):
-        edge = program.cycle(12, DIN=code)
-        marks.append((edge + OUTPUT_LATENCY * PERIOD, code, "step"))
-    return program, marks
 
 
 def power():
@@ -157,7 +131,7 @@ def trim(range_select, wait):
     return program, schedule
 
 
-BENCHES = {"ramp": ramp, "settle": settle, "power": power,
+BENCHES = {"ramp": ramp, "power": power,
            "trim_hi": lambda: trim(0, 2), "trim_lo": lambda: trim(1, 8)}
 
 

@@ -17,6 +17,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
 OSDI = os.path.join(KIT, "libs.tech", "ngspice", "osdi")
+SPICE_OPTIONS = "method=gear reltol=1e-4 klu rshunt=1e12"
 CELLS = ["ts_lshift", "ts_bias", "ts_array", "ts_trimdac", "ts_cell", "ts_driver", "ts_sense",
          "ts_preamp", "ts_latch", "ts_dac"]
 
@@ -26,7 +27,8 @@ def header(seed):
     for library, section in (("cornerMOSlv.lib", "mos_tt_mismatch"), ("cornerMOShv.lib", "mos_tt_mismatch"),
                              ("cornerRES.lib", "res_typ_mismatch"), ("cornerCAP.lib", "cap_typ_mismatch")):
         lines.append(f".lib {os.path.join(MODELS, library)} {section}")
-    lines += [f".option seed={seed}", ".temp 27", ".param vdd=3.3", ".param dvdd=1.2"]
+    # the simulator options of signoff/tick_steer.toml
+    lines += [f".option seed={seed} {SPICE_OPTIONS}", ".temp 27", ".param vdd=3.3", ".param dvdd=1.2"]
     lines += [f".include {os.path.join(ROOT, 'spice', cell + '.spice')}" for cell in CELLS]
     lines.append(f".include {os.path.join(KIT, 'libs.ref', 'sg13g2_stdcell', 'spice', 'sg13g2_stdcell.spice')}")
     return lines
@@ -51,8 +53,18 @@ def main():
         handle.write("set num_threads=1\nset ng_nomodcheck\n")
         for model in sorted(glob.glob(os.path.join(OSDI, "*.osdi"))):
             handle.write(f"osdi {model}\n")
+    # the bench's includes and a private copy of the logic, so a rebuild cannot pull it from the run
+    shutil.copy(os.path.join(ROOT, "build", "ts_logic_cosim.so"), os.path.join(folder, "ts_logic_cosim.so"))
+
+    def local(text):
+        text = text.replace("$ROOT/build/ts_logic_cosim.so", os.path.join(folder, "ts_logic_cosim.so"))
+        return text.replace("$ROOT/benches/", folder + "/").replace("$ROOT", ROOT)
+
+    for include in glob.glob(os.path.join(ROOT, "benches", "*.inc")):
+        with open(include) as source, open(os.path.join(folder, os.path.basename(include)), "w") as copy:
+            copy.write(local(source.read()))
     with open(os.path.join(ROOT, "benches", "trim.sp")) as handle:
-        bench = handle.read().replace("$ROOT", ROOT).splitlines()[1:]
+        bench = local(handle.read()).splitlines()[1:]
     with open(os.path.join(folder, "trim.sp"), "w") as handle:
         handle.write("\n".join(header(args.seed) + [f".param rng={1 if args.range == 'lo' else 0}",
                                                       f".csparam tstop={duration:.4e}"] + bench) + "\n")

@@ -36,11 +36,20 @@ directly, and the benches keep RST_N high, so the bias is up at the operating po
 time after RST_N is released is not characterised yet.
 
 ## Every source without a path at the operating point
-Before the first clock edge the steering flip-flops of the d_cosim model read 0, so no switch of any
-source is on. When the first edge turns them on, the change in channel charge of every U kicks VBP
-by about 9 % of full scale, and VBP recovers with a time constant near 0.4 us on the 1 mA range. The
-benches now stop the clock for 2.5 us after the first edges, which costs little simulation time
-because nothing switches meanwhile.
+The d_cosim library gives 0 on every output at the operating point, so no switch of any source was
+on there. When the first clock edges turned them on, the change in channel charge of every U kicked
+VBP by up to 40 % of full scale, and VBP recovered with a time constant of about 0.55 us on the
+1 mA range and 1.1 us on the 250 uA range (C of the U gates over gm of the 41 U diode). Settling read
+589 ns, all of it this tail. ts_driver now sends a source to DUMP whenever neither P nor N is asked
+for, so a source always has a path, whatever its controls, also on silicon before the logic's first
+clock edge.
+
+## Two ranges in one d_cosim run
+The settling bench first ran the 1 mA range, then changed a parameter and reset the circuit for the
+250 uA range. The d_cosim model kept its state across the reset while the stimulus started again at
+time 0, and the second run steered nonsense (IOUTN carried 16 uA at code 511). The settling bench now
+drives the controls from bench sources through kit buffers, at a clock edge of its own, and the
+logic's clock-to-output delay (under 1 ns) is left out.
 
 ## Rebuilding the d_cosim library killed the running benches
 `make` copied a new ts_logic_cosim.so over the one that three running ngspice jobs had loaded, and
