@@ -9,7 +9,7 @@
 
 .control
 save i(VAVDD) i(VDVDD)
-tran 5n 1.4u
+tran 0.5n 1.4u
 * the window of build/stimulus/power_schedule.txt, one sine period
 meas tran iavdd avg i(VAVDD) from=0.325u to=1.325u
 meas tran idvdd avg i(VDVDD) from=0.325u to=1.325u

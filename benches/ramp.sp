@@ -5,7 +5,7 @@
 
 .control
 save i(VMP) i(VMN)
-tran 5n 3.9u
+tran 0.5n 3.9u
 let ioutp = i(VMP)
 let ioutn = i(VMN)
 set wr_singlescale

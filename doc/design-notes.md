@@ -62,3 +62,12 @@ gives a port's first node to the vector's top bit. The d_cosim wrapper has ascen
 or fewer, and the make rule checks their order in the generated header. vlnggen also names its
 library only after a .v source and exits 0 on a failed build, so the rule renames the library and
 tests that it exists.
+
+## A long transient step stops at steering edges
+With a print step of 5 ns, which lets ngspice take long steps between events, the transient stopped
+with 'timestep too small' at the first step after a steering edge: the ramp at 775 ns (at a cell's
+common node) and the trim bench at its entry into trim (at OUTP_I). The node voltages there matched
+those of a passing run to within 11 uV, and no change in the sense path moved the failure, while a
+maximum step of 2.5 ns or less ran through. The benches keep a 0.5 ns step. Note also that the gate
+that dumps an idle source (NOR of P and N) may pulse while P and N cross; we have not looked at that
+on a waveform yet.
