@@ -40,8 +40,9 @@ not built yet (those parts stand in ``signoff/pending``).
      - serious
      - Unit finger U of 12 um2 (sg13_hv_pmos, 1.2 um by 10 um), every source built from it by
        finger count or series stacks, each source its own instance.
-     - ``spice/ts_array.spice`` and ``spice/ts_trimdac.spice``; ``make trim`` prints each search's
-       flags and residual. The model bench over 16 samples is not built yet.
+     - ``spice/ts_array.spice`` and ``spice/ts_trimdac.spice``. ``make trim`` prints each search's
+       flags and the DNL at each carry, but has not been run to the end yet. The model bench over
+       16 samples is not built yet.
    * - 4
      - A sense run that ramps its input in 0.1 mV steps takes about 190 latch clocks, and the
        model fault reran it 48 times, about 6 hours of CI on 2 cores.
@@ -54,7 +55,8 @@ not built yet (those parts stand in ``signoff/pending``).
        250 uA range at the fast corner the b4 trim sits at 0.097 V, below the preamp's floor.
      - moderate
      - Trim compliance of 0.6 V at 2.7 V in ts_cell, and a preamp input range of 0.09 to 0.6 V.
-     - The ``sense`` bench runs the b4 step and an MSB step at every corner.
+     - The ``sense`` bench runs the b4 step on the 250 uA range and an MSB step on the 1 mA range
+       at every corner (the slow corner does not yet finish, see ``signoff/pending``).
 
 A second reading of the plan added three cases.
 

@@ -86,6 +86,64 @@ about 0.8 % sigma on the 250 uA range). Larger weights are more fingers of U on 
 A trim takes 170 decisions of REG_WAIT + 2 cycles each (34 us with REG_WAIT = 2 at 20 MHz, enough on
 the 1 mA range, and 85 us with REG_WAIT = 8 on the 250 uA range).
 
+## Results
+
+Figures on the schematic (transistors, with estimated wire loads), every trim code at 8 unless the
+row says otherwise. The run that made each figure is named beside it.
+
+| Row | Limit | Figure | Corners | Run |
+|---|---|---|---|---|
+| ramp_typ, step error, 1 mA, 20 MS/s | 0.5 LSB | 0.649 LSB, missed (open) | typ | A |
+| ramp, step error | 1.0 LSB | 0.65 (typ), 0.56 (fast), 0.66 (slow) | all three | A |
+| full_scale_hi | 0.97 to 1.03 mA | 1.0027 to 1.0048 mA | all three | A |
+| full_scale_lo | 0.2425 to 0.2575 mA | 0.2507 to 0.2511 mA | all three | A |
+| supply_shift_hi, AVDD 2.7 to 3.6 V | 1 LSB | 0.53 LSB worst (fast, 125 C) | all three, -40, 27, 125 C | A |
+| supply_shift_lo | 1 LSB | 0.30 LSB worst (fast, -40 C) | all three, -40, 27, 125 C | A |
+| settling_hi, 511 to 512, 500 ohm and 5 pF | 40 ns | 6.5 to 7.0 ns | all three | A |
+| settling_lo | 150 ns | 8.0 to 8.7 ns | all three | A |
+| sense_error, after the swap | 1 mV | 0.041 mV worst of 8 samples (typ); slow: see below | typ, slow, fast | A |
+| sense_noise (stretch), .noise estimate | 0.3 mV | 0.164 mV worst of 8 samples (typ) | typ | A |
+| raw sense offset before the swap (no row) | | 1.94 mV worst of 8 samples (typ) | typ | A |
+
+Run A is `signoff run signoff/tick_steer.toml` from `make test` in a clean clone of commit 895a8b1
+(the circuits and benches as committed here), stopped once every row above had its figures; its
+fault was the one replaced since by a cheaper one. The ramp misses ramp_typ because the bias still
+drifts over the first microsecond (see the design notes). At the slow corner the sense runs stop in the operating point that .noise needs (the sparse solver,
+since .noise does not run under KLU), so sense_error has no slow figure and stays open.
+
+Not built yet, and so open in `signoff/pending`: the real-number model and its rows (dnl, inl,
+agreement, SFDR), the power row (the logic must first run as its synthesised kit cells at
+transistor level), the logic's bench around the model, its reset test and flow, the drawn array
+with its extracted settling, and the make targets `layout extract`, `model-test` and `datasheet`.
+
+## Benches and CPU time
+
+| Bench | What it runs | CPU a run, measured | Budget of the plan |
+|---|---|---|---|
+| ramp | whole DAC with ts_logic in d_cosim, 64 codes in steps of 16 at 20 MS/s, then 0, 1, 2, 4, 8 | about 30 min | 4 min |
+| fs | ts_dac static at code 1023, both ranges, operating points | 1.0 min | 20 s |
+| psr | fs with AVDD swept 2.7 to 3.6 V, both ranges | 1.4 min | 40 s |
+| settle | 511 to 512, both sides, both ranges, controls from bench sources | 1.9 min | 2 min |
+| sense | trim mode, b4 step on 250 uA and m8 step on 1 mA, 14 decisions an orientation | 9.4 min (typ), about 16 min (slow) | 45 s |
+| power | one period of a 1 MHz full-scale sine at 20 MS/s, analog part only | 10.9 min | 15 min |
+
+The CPU times of fs, psr, settle, sense and power were measured with `signoff sim ... --corner typ`
+(sense: mean of its 8 mismatch samples) on this machine; the slow sense figure is from a run that
+shared the cores and was stopped before it finished. Every bench is over the plan's budget except
+settle and power. The whole DAC is about 2,400 PSP transistors, most of them in the static level
+shifters of the trim DACs and the drivers and in the kit buffers between the logic and the DAC, and
+ngspice spends about 28 ms on each Newton iteration of it.
+
+## Trim on the transistors
+
+`make trim SEED=3 RANGE=hi` runs the trim state machine in d_cosim on the whole ts_dac at the typical
+corner for mismatch sample 3, with REG_WAIT = 2 (34 us of trim at 20 MHz), then reads the bank back
+through the register port and converts the codes on both sides of each trimmed source's carry. It
+prints each source's stored code, its two flags and the DNL at its carry in LSB, which is exactly
+the balance that the trim aimed at. The run passes the entry into trim and the first decisions, at
+4.7 CPU minutes per simulated microsecond, so the whole run needs about 3.5 CPU hours. It has not
+been run to the end yet, so there is no printout to show, for RANGE=hi or RANGE=lo.
+
 ## Set-up and use
 
 The project needs the machine's ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog,

@@ -44,6 +44,13 @@ VBP by up to 40 % of full scale, and VBP recovered with a time constant of about
 for, so a source always has a path, whatever its controls, also on silicon before the logic's first
 clock edge.
 
+## The ramp still starts on a drifting bias
+With every source given a path at the operating point, the sum of IOUTP and IOUTN still falls from
+1010 uA to 1003.5 uA over the first microsecond of the ramp, and step_err_lsb reads 0.65 LSB at the
+typical corner against 0.29 LSB in an earlier run that waited 2.5 us with the clock stopped before
+the ramp. Sending idle sources to IOUTN instead of DUMP gave the same 0.649 LSB, so the cause is not
+the steering at the operating point. The cause is still open; ramp_typ stays in signoff/pending.
+
 ## Two ranges in one d_cosim run
 The settling bench first ran the 1 mA range, then changed a parameter and reset the circuit for the
 250 uA range. The d_cosim model kept its state across the reset while the stimulus started again at
@@ -68,6 +75,4 @@ With a print step of 5 ns, which lets ngspice take long steps between events, th
 with 'timestep too small' at the first step after a steering edge: the ramp at 775 ns (at a cell's
 common node) and the trim bench at its entry into trim (at OUTP_I). The node voltages there matched
 those of a passing run to within 11 uV, and no change in the sense path moved the failure, while a
-maximum step of 2.5 ns or less ran through. The benches keep a 0.5 ns step. Note also that the gate
-that dumps an idle source (NOR of P and N) may pulse while P and N cross; we have not looked at that
-on a waveform yet.
+maximum step of 2.5 ns or less ran through. The benches keep a 0.5 ns step.
