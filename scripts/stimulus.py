@@ -88,7 +88,7 @@ def ramp():
 
 
 def power():
-    """One period of a full-scale 1 MHz sine at 20 MS/s, after the wake-up; the schedule marks
+    """One period of a full-scale 1 MHz sine at 20 MS/s after the reset edges; the schedule marks
     the window that the power is averaged over."""
     program = Program()
     reset(program)

@@ -9,6 +9,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(__file__))
 import measure  # noqa: E402
@@ -17,9 +18,14 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
 OSDI = os.path.join(KIT, "libs.tech", "ngspice", "osdi")
-SPICE_OPTIONS = "method=gear reltol=1e-4 klu rshunt=1e12"
 CELLS = ["ts_lshift", "ts_bias", "ts_array", "ts_trimdac", "ts_cell", "ts_driver", "ts_sense",
          "ts_preamp", "ts_latch", "ts_dac"]
+
+
+def spice_options():
+    """The simulator options of the sign-off configuration, so both runs simulate alike."""
+    with open(os.path.join(ROOT, "signoff", "tick_steer.toml"), "rb") as handle:
+        return tomllib.load(handle)["spice"]["options"]
 
 
 def header(seed):
@@ -27,8 +33,7 @@ def header(seed):
     for library, section in (("cornerMOSlv.lib", "mos_tt_mismatch"), ("cornerMOShv.lib", "mos_tt_mismatch"),
                              ("cornerRES.lib", "res_typ_mismatch"), ("cornerCAP.lib", "cap_typ_mismatch")):
         lines.append(f".lib {os.path.join(MODELS, library)} {section}")
-    # the simulator options of signoff/tick_steer.toml
-    lines += [f".option seed={seed} {SPICE_OPTIONS}", ".temp 27", ".param vdd=3.3", ".param dvdd=1.2"]
+    lines += [f".option seed={seed} {spice_options()}", ".temp 27", ".param vdd=3.3", ".param dvdd=1.2"]
     lines += [f".include {os.path.join(ROOT, 'spice', cell + '.spice')}" for cell in CELLS]
     lines.append(f".include {os.path.join(KIT, 'libs.ref', 'sg13g2_stdcell', 'spice', 'sg13g2_stdcell.spice')}")
     return lines
