@@ -6,9 +6,9 @@
 .control
 save i(VMP) i(VMN) v(RDATA0) v(RDATA1) v(RDATA2) v(RDATA3) v(FLAG0) v(FLAG1) v(TRIM_DONE)
 + v(TRIM_BUSY)
-* keep the step at 0.5 ns or less: after 4 to 5 ns steps, gear could not step past the logic's
-* output edge at the trim entry (timestep too small on OUTP_I), whatever the analog circuit
-tran 0.5n $&tstop
+* keep the step at 1 ns or less: after 2 ns steps, gear could not step past the logic's
+* output edge at the trim entry (timestep too small on the DVDD branch), whatever the analog circuit
+tran 1n $&tstop
 let ioutp = i(VMP)
 let ioutn = i(VMN)
 let rdata0 = v(RDATA0)

@@ -191,16 +191,17 @@ Xbuf_PD b_PD a_PD DVDD VSS sg13g2_buf_1
 * the bench sets the analog range select, so one run can hold both ranges
 Xbuf_RANGE b_RANGE ARANGE DVDD VSS sg13g2_buf_1
 
-* analog top
-Xdac AVDD DVDD VSS IREF IOUTP IOUTN b_RANGE b_PD b_TRIM b_CMPCLK b_CMP b_P0 b_P1 b_P2 b_P3 b_P4 b_P5
-+ b_P6 b_P7 b_P8 b_P9 b_P10 b_P11 b_P12 b_P13 b_P14 b_P15 b_P16 b_P17 b_P18 b_P19 b_P20 b_P21 b_P22
-+ b_N0 b_N1 b_N2 b_N3 b_N4 b_N5 b_N6 b_N7 b_N8 b_N9 b_N10 b_N11 b_N12 b_N13 b_N14 b_N15 b_N16 b_N17
-+ b_N18 b_N19 b_N20 b_N21 b_N22 b_D0 b_D1 b_D2 b_D3 b_D4 b_D5 b_D6 b_D7 b_D8 b_D9 b_D10 b_D11 b_D12
-+ b_D13 b_D14 b_D15 b_D16 b_D17 b_D18 b_D19 b_D20 b_D21 b_D22 b_C0 b_C1 b_C2 b_C3 b_C4 b_C5 b_C6
-+ b_C7 b_C8 b_C9 b_C10 b_C11 b_C12 b_C13 b_C14 b_C15 b_C16 b_C17 b_C18 b_C19 b_C20 b_C21 b_C22 b_C23
-+ b_C24 b_C25 b_C26 b_C27 b_C28 b_C29 b_C30 b_C31 b_C32 b_C33 b_C34 b_C35 b_C36 b_C37 b_C38 b_C39
-+ b_C40 b_C41 b_C42 b_C43 b_C44 b_C45 b_C46 b_C47 b_C48 b_C49 b_C50 b_C51 b_C52 b_C53 b_C54 b_C55
-+ b_C56 b_C57 b_C58 b_C59 b_C60 b_C61 b_C62 b_C63 b_C64 b_C65 b_C66 b_C67 ts_dac
+* analog top, its logic supply read apart from the bench buffers
+Vdac_dvdd DVDD DVDD_DAC 0
+Xdac AVDD DVDD_DAC VSS IREF IOUTP IOUTN b_RANGE b_PD b_TRIM b_CMPCLK b_CMP b_P0 b_P1 b_P2 b_P3 b_P4
++ b_P5 b_P6 b_P7 b_P8 b_P9 b_P10 b_P11 b_P12 b_P13 b_P14 b_P15 b_P16 b_P17 b_P18 b_P19 b_P20 b_P21
++ b_P22 b_N0 b_N1 b_N2 b_N3 b_N4 b_N5 b_N6 b_N7 b_N8 b_N9 b_N10 b_N11 b_N12 b_N13 b_N14 b_N15 b_N16
++ b_N17 b_N18 b_N19 b_N20 b_N21 b_N22 b_D0 b_D1 b_D2 b_D3 b_D4 b_D5 b_D6 b_D7 b_D8 b_D9 b_D10 b_D11
++ b_D12 b_D13 b_D14 b_D15 b_D16 b_D17 b_D18 b_D19 b_D20 b_D21 b_D22 b_C0 b_C1 b_C2 b_C3 b_C4 b_C5
++ b_C6 b_C7 b_C8 b_C9 b_C10 b_C11 b_C12 b_C13 b_C14 b_C15 b_C16 b_C17 b_C18 b_C19 b_C20 b_C21 b_C22
++ b_C23 b_C24 b_C25 b_C26 b_C27 b_C28 b_C29 b_C30 b_C31 b_C32 b_C33 b_C34 b_C35 b_C36 b_C37 b_C38
++ b_C39 b_C40 b_C41 b_C42 b_C43 b_C44 b_C45 b_C46 b_C47 b_C48 b_C49 b_C50 b_C51 b_C52 b_C53 b_C54
++ b_C55 b_C56 b_C57 b_C58 b_C59 b_C60 b_C61 b_C62 b_C63 b_C64 b_C65 b_C66 b_C67 ts_dac
 .ends ts_harness
 
 * bench-driven controls through kit buffers, code then next from time at
@@ -274,74 +275,9 @@ V_D21 s_D21 VSS pwl(0 {0} {at} {0} {at+100p} {0})
 V_P22 s_P22 VSS pwl(0 {0} {at} {0} {at+100p} {0})
 V_N22 s_N22 VSS pwl(0 {0} {at} {0} {at+100p} {0})
 V_D22 s_D22 VSS pwl(0 {dvdd} {at} {dvdd} {at+100p} {dvdd})
-V_C0 s_C0 VSS {0}
-V_C1 s_C1 VSS {0}
-V_C2 s_C2 VSS {0}
-V_C3 s_C3 VSS {dvdd}
-V_C4 s_C4 VSS {0}
-V_C5 s_C5 VSS {0}
-V_C6 s_C6 VSS {0}
-V_C7 s_C7 VSS {dvdd}
-V_C8 s_C8 VSS {0}
-V_C9 s_C9 VSS {0}
-V_C10 s_C10 VSS {0}
-V_C11 s_C11 VSS {dvdd}
-V_C12 s_C12 VSS {0}
-V_C13 s_C13 VSS {0}
-V_C14 s_C14 VSS {0}
-V_C15 s_C15 VSS {dvdd}
-V_C16 s_C16 VSS {0}
-V_C17 s_C17 VSS {0}
-V_C18 s_C18 VSS {0}
-V_C19 s_C19 VSS {dvdd}
-V_C20 s_C20 VSS {0}
-V_C21 s_C21 VSS {0}
-V_C22 s_C22 VSS {0}
-V_C23 s_C23 VSS {dvdd}
-V_C24 s_C24 VSS {0}
-V_C25 s_C25 VSS {0}
-V_C26 s_C26 VSS {0}
-V_C27 s_C27 VSS {dvdd}
-V_C28 s_C28 VSS {0}
-V_C29 s_C29 VSS {0}
-V_C30 s_C30 VSS {0}
-V_C31 s_C31 VSS {dvdd}
-V_C32 s_C32 VSS {0}
-V_C33 s_C33 VSS {0}
-V_C34 s_C34 VSS {0}
-V_C35 s_C35 VSS {dvdd}
-V_C36 s_C36 VSS {0}
-V_C37 s_C37 VSS {0}
-V_C38 s_C38 VSS {0}
-V_C39 s_C39 VSS {dvdd}
-V_C40 s_C40 VSS {0}
-V_C41 s_C41 VSS {0}
-V_C42 s_C42 VSS {0}
-V_C43 s_C43 VSS {dvdd}
-V_C44 s_C44 VSS {0}
-V_C45 s_C45 VSS {0}
-V_C46 s_C46 VSS {0}
-V_C47 s_C47 VSS {dvdd}
-V_C48 s_C48 VSS {0}
-V_C49 s_C49 VSS {0}
-V_C50 s_C50 VSS {0}
-V_C51 s_C51 VSS {dvdd}
-V_C52 s_C52 VSS {0}
-V_C53 s_C53 VSS {0}
-V_C54 s_C54 VSS {0}
-V_C55 s_C55 VSS {dvdd}
-V_C56 s_C56 VSS {0}
-V_C57 s_C57 VSS {0}
-V_C58 s_C58 VSS {0}
-V_C59 s_C59 VSS {dvdd}
-V_C60 s_C60 VSS {0}
-V_C61 s_C61 VSS {0}
-V_C62 s_C62 VSS {0}
-V_C63 s_C63 VSS {dvdd}
-V_C64 s_C64 VSS {0}
-V_C65 s_C65 VSS {0}
-V_C66 s_C66 VSS {0}
-V_C67 s_C67 VSS {dvdd}
+* static trim codes, one buffer a level
+V_CLO s_CLO VSS 0
+V_CHI s_CHI VSS {dvdd}
 V_RANGE s_RANGE VSS {dvdd*range}
 V_PD s_PD VSS 0
 V_TRIM s_TRIM VSS 0
@@ -415,74 +351,8 @@ Xbuf_D19 b_D19 s_D19 DVDD VSS sg13g2_buf_1
 Xbuf_D20 b_D20 s_D20 DVDD VSS sg13g2_buf_1
 Xbuf_D21 b_D21 s_D21 DVDD VSS sg13g2_buf_1
 Xbuf_D22 b_D22 s_D22 DVDD VSS sg13g2_buf_1
-Xbuf_C0 b_C0 s_C0 DVDD VSS sg13g2_buf_1
-Xbuf_C1 b_C1 s_C1 DVDD VSS sg13g2_buf_1
-Xbuf_C2 b_C2 s_C2 DVDD VSS sg13g2_buf_1
-Xbuf_C3 b_C3 s_C3 DVDD VSS sg13g2_buf_1
-Xbuf_C4 b_C4 s_C4 DVDD VSS sg13g2_buf_1
-Xbuf_C5 b_C5 s_C5 DVDD VSS sg13g2_buf_1
-Xbuf_C6 b_C6 s_C6 DVDD VSS sg13g2_buf_1
-Xbuf_C7 b_C7 s_C7 DVDD VSS sg13g2_buf_1
-Xbuf_C8 b_C8 s_C8 DVDD VSS sg13g2_buf_1
-Xbuf_C9 b_C9 s_C9 DVDD VSS sg13g2_buf_1
-Xbuf_C10 b_C10 s_C10 DVDD VSS sg13g2_buf_1
-Xbuf_C11 b_C11 s_C11 DVDD VSS sg13g2_buf_1
-Xbuf_C12 b_C12 s_C12 DVDD VSS sg13g2_buf_1
-Xbuf_C13 b_C13 s_C13 DVDD VSS sg13g2_buf_1
-Xbuf_C14 b_C14 s_C14 DVDD VSS sg13g2_buf_1
-Xbuf_C15 b_C15 s_C15 DVDD VSS sg13g2_buf_1
-Xbuf_C16 b_C16 s_C16 DVDD VSS sg13g2_buf_1
-Xbuf_C17 b_C17 s_C17 DVDD VSS sg13g2_buf_1
-Xbuf_C18 b_C18 s_C18 DVDD VSS sg13g2_buf_1
-Xbuf_C19 b_C19 s_C19 DVDD VSS sg13g2_buf_1
-Xbuf_C20 b_C20 s_C20 DVDD VSS sg13g2_buf_1
-Xbuf_C21 b_C21 s_C21 DVDD VSS sg13g2_buf_1
-Xbuf_C22 b_C22 s_C22 DVDD VSS sg13g2_buf_1
-Xbuf_C23 b_C23 s_C23 DVDD VSS sg13g2_buf_1
-Xbuf_C24 b_C24 s_C24 DVDD VSS sg13g2_buf_1
-Xbuf_C25 b_C25 s_C25 DVDD VSS sg13g2_buf_1
-Xbuf_C26 b_C26 s_C26 DVDD VSS sg13g2_buf_1
-Xbuf_C27 b_C27 s_C27 DVDD VSS sg13g2_buf_1
-Xbuf_C28 b_C28 s_C28 DVDD VSS sg13g2_buf_1
-Xbuf_C29 b_C29 s_C29 DVDD VSS sg13g2_buf_1
-Xbuf_C30 b_C30 s_C30 DVDD VSS sg13g2_buf_1
-Xbuf_C31 b_C31 s_C31 DVDD VSS sg13g2_buf_1
-Xbuf_C32 b_C32 s_C32 DVDD VSS sg13g2_buf_1
-Xbuf_C33 b_C33 s_C33 DVDD VSS sg13g2_buf_1
-Xbuf_C34 b_C34 s_C34 DVDD VSS sg13g2_buf_1
-Xbuf_C35 b_C35 s_C35 DVDD VSS sg13g2_buf_1
-Xbuf_C36 b_C36 s_C36 DVDD VSS sg13g2_buf_1
-Xbuf_C37 b_C37 s_C37 DVDD VSS sg13g2_buf_1
-Xbuf_C38 b_C38 s_C38 DVDD VSS sg13g2_buf_1
-Xbuf_C39 b_C39 s_C39 DVDD VSS sg13g2_buf_1
-Xbuf_C40 b_C40 s_C40 DVDD VSS sg13g2_buf_1
-Xbuf_C41 b_C41 s_C41 DVDD VSS sg13g2_buf_1
-Xbuf_C42 b_C42 s_C42 DVDD VSS sg13g2_buf_1
-Xbuf_C43 b_C43 s_C43 DVDD VSS sg13g2_buf_1
-Xbuf_C44 b_C44 s_C44 DVDD VSS sg13g2_buf_1
-Xbuf_C45 b_C45 s_C45 DVDD VSS sg13g2_buf_1
-Xbuf_C46 b_C46 s_C46 DVDD VSS sg13g2_buf_1
-Xbuf_C47 b_C47 s_C47 DVDD VSS sg13g2_buf_1
-Xbuf_C48 b_C48 s_C48 DVDD VSS sg13g2_buf_1
-Xbuf_C49 b_C49 s_C49 DVDD VSS sg13g2_buf_1
-Xbuf_C50 b_C50 s_C50 DVDD VSS sg13g2_buf_1
-Xbuf_C51 b_C51 s_C51 DVDD VSS sg13g2_buf_1
-Xbuf_C52 b_C52 s_C52 DVDD VSS sg13g2_buf_1
-Xbuf_C53 b_C53 s_C53 DVDD VSS sg13g2_buf_1
-Xbuf_C54 b_C54 s_C54 DVDD VSS sg13g2_buf_1
-Xbuf_C55 b_C55 s_C55 DVDD VSS sg13g2_buf_1
-Xbuf_C56 b_C56 s_C56 DVDD VSS sg13g2_buf_1
-Xbuf_C57 b_C57 s_C57 DVDD VSS sg13g2_buf_1
-Xbuf_C58 b_C58 s_C58 DVDD VSS sg13g2_buf_1
-Xbuf_C59 b_C59 s_C59 DVDD VSS sg13g2_buf_1
-Xbuf_C60 b_C60 s_C60 DVDD VSS sg13g2_buf_1
-Xbuf_C61 b_C61 s_C61 DVDD VSS sg13g2_buf_1
-Xbuf_C62 b_C62 s_C62 DVDD VSS sg13g2_buf_1
-Xbuf_C63 b_C63 s_C63 DVDD VSS sg13g2_buf_1
-Xbuf_C64 b_C64 s_C64 DVDD VSS sg13g2_buf_1
-Xbuf_C65 b_C65 s_C65 DVDD VSS sg13g2_buf_1
-Xbuf_C66 b_C66 s_C66 DVDD VSS sg13g2_buf_1
-Xbuf_C67 b_C67 s_C67 DVDD VSS sg13g2_buf_1
+Xbuf_CLO b_CLO s_CLO DVDD VSS sg13g2_buf_1
+Xbuf_CHI b_CHI s_CHI DVDD VSS sg13g2_buf_1
 Xbuf_CMPCLK b_CMPCLK s_CMPCLK DVDD VSS sg13g2_buf_1
 Xbuf_TRIM b_TRIM s_TRIM DVDD VSS sg13g2_buf_1
 Xbuf_PD b_PD s_PD DVDD VSS sg13g2_buf_1
@@ -491,9 +361,9 @@ Xdac AVDD DVDD VSS IREF IOUTP IOUTN b_RANGE b_PD b_TRIM b_CMPCLK b_CMP b_P0 b_P1
 + b_P6 b_P7 b_P8 b_P9 b_P10 b_P11 b_P12 b_P13 b_P14 b_P15 b_P16 b_P17 b_P18 b_P19 b_P20 b_P21 b_P22
 + b_N0 b_N1 b_N2 b_N3 b_N4 b_N5 b_N6 b_N7 b_N8 b_N9 b_N10 b_N11 b_N12 b_N13 b_N14 b_N15 b_N16 b_N17
 + b_N18 b_N19 b_N20 b_N21 b_N22 b_D0 b_D1 b_D2 b_D3 b_D4 b_D5 b_D6 b_D7 b_D8 b_D9 b_D10 b_D11 b_D12
-+ b_D13 b_D14 b_D15 b_D16 b_D17 b_D18 b_D19 b_D20 b_D21 b_D22 b_C0 b_C1 b_C2 b_C3 b_C4 b_C5 b_C6
-+ b_C7 b_C8 b_C9 b_C10 b_C11 b_C12 b_C13 b_C14 b_C15 b_C16 b_C17 b_C18 b_C19 b_C20 b_C21 b_C22 b_C23
-+ b_C24 b_C25 b_C26 b_C27 b_C28 b_C29 b_C30 b_C31 b_C32 b_C33 b_C34 b_C35 b_C36 b_C37 b_C38 b_C39
-+ b_C40 b_C41 b_C42 b_C43 b_C44 b_C45 b_C46 b_C47 b_C48 b_C49 b_C50 b_C51 b_C52 b_C53 b_C54 b_C55
-+ b_C56 b_C57 b_C58 b_C59 b_C60 b_C61 b_C62 b_C63 b_C64 b_C65 b_C66 b_C67 ts_dac
++ b_D13 b_D14 b_D15 b_D16 b_D17 b_D18 b_D19 b_D20 b_D21 b_D22 b_CLO b_CLO b_CLO b_CHI b_CLO b_CLO
++ b_CLO b_CHI b_CLO b_CLO b_CLO b_CHI b_CLO b_CLO b_CLO b_CHI b_CLO b_CLO b_CLO b_CHI b_CLO b_CLO
++ b_CLO b_CHI b_CLO b_CLO b_CLO b_CHI b_CLO b_CLO b_CLO b_CHI b_CLO b_CLO b_CLO b_CHI b_CLO b_CLO
++ b_CLO b_CHI b_CLO b_CLO b_CLO b_CHI b_CLO b_CLO b_CLO b_CHI b_CLO b_CLO b_CLO b_CHI b_CLO b_CLO
++ b_CLO b_CHI b_CLO b_CLO b_CLO b_CHI b_CLO b_CLO b_CLO b_CHI b_CLO b_CLO b_CLO b_CHI ts_dac
 .ends ts_static

@@ -47,15 +47,17 @@ def static_fixture():
         for side in "PND":
             out.append(f"V_{side}{index} s_{side}{index} VSS pwl(0 {{{now[side]}}} {{at}} {{{now[side]}}}"
                        f" {{at+100p}} {{{later[side]}}})")
-    for bit in range(68):
-        out.append(f"V_C{bit} s_C{bit} VSS {{{'dvdd' if bit % 4 == 3 else '0'}}}")
+    out.append("* static trim codes, one buffer a level")
+    out.append("V_CLO s_CLO VSS 0")
+    out.append("V_CHI s_CHI VSS {dvdd}")
     out.append("V_RANGE s_RANGE VSS {dvdd*range}")
     for name in ("PD", "TRIM", "CMPCLK"):
         out.append(f"V_{name} s_{name} VSS 0")
-    for name in CONTROLS + ["RANGE"]:
+    for name in CONTROLS[:69] + ["CLO", "CHI"] + CONTROLS[137:] + ["RANGE"]:
         out.append(f"Xbuf_{name} b_{name} s_{name} DVDD VSS sg13g2_buf_1")
+    codes = ["b_CHI" if bit % 4 == 3 else "b_CLO" for bit in range(68)]
     ports = (["AVDD", "DVDD", "VSS", "IREF", "IOUTP", "IOUTN", "b_RANGE", "b_PD", "b_TRIM", "b_CMPCLK",
-              "b_CMP"] + [f"b_{name}" for name in CONTROLS[:137]])
+              "b_CMP"] + [f"b_{name}" for name in CONTROLS[:69]] + codes)
     out += wrap(["Xdac"] + ports + ["ts_dac"])
     out.append(".ends ts_static")
     return out
@@ -84,8 +86,9 @@ def main(path):
     out.append("* the bench sets the analog range select, so one run can hold both ranges")
     out.append("Xbuf_RANGE b_RANGE ARANGE DVDD VSS sg13g2_buf_1")
     out.append("")
-    out.append("* analog top")
-    ports = (["AVDD", "DVDD", "VSS", "IREF", "IOUTP", "IOUTN", "b_RANGE", "b_PD", "b_TRIM", "b_CMPCLK",
+    out.append("* analog top, its logic supply read apart from the bench buffers")
+    out.append("Vdac_dvdd DVDD DVDD_DAC 0")
+    ports = (["AVDD", "DVDD_DAC", "VSS", "IREF", "IOUTP", "IOUTN", "b_RANGE", "b_PD", "b_TRIM", "b_CMPCLK",
               "b_CMP"] + [f"b_{name}" for name in CONTROLS[:137]])
     out += wrap(["Xdac"] + ports + ["ts_dac"])
     out.append(".ends ts_harness")

@@ -5,6 +5,8 @@
 XLEN EN ENH ENB DVDD AVDD VSS ts_lshift
 * 40 uA through it costs about 25 mV of tail headroom
 XEN PSUP ENB AVDD AVDD sg13_hv_pmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* supply held low when off, so the tails and wells do not float
+XOFF PSUP ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * first stage
 * four fingers of the 5 uA bias diode, about 9 uA a side

@@ -36,6 +36,11 @@ XS32N OUTN_I ON32 LN32 VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8
 XR32P LP32 VSS VSS rppd w=2.2u l=268u b=0
 XR32N LN32 VSS VSS rppd w=2.2u l=268u b=0
 
+* sense nodes held low outside trim, so the preamp gates never float
+* minimum device, off in trim, where its leakage lands on both sides alike
+XHOLDP SENSEP TRIMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XHOLDN SENSEN TRIMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
 * routes to the preamp
 XWSP SENSEP VSS cparasitic c=20f
 XWSN SENSEN VSS cparasitic c=20f
