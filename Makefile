@@ -6,7 +6,7 @@ CONFIG := signoff/tick_steer.toml
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all typ trim test unit stimulus logic-check clean
+.PHONY: all typ trim test unit stimulus logic-check logic-power logic-power-check clean
 
 all: build/ts_logic_cosim.so build/ts_logic_cells.spice stimulus
 
@@ -26,11 +26,34 @@ typ: all
 trim: all
 	$(PYTHON) scripts/trim.py --seed $(SEED) --range $(RANGE)
 
+# logic's Liberty power over the power bench's window
+LOGIC_POWER_DIR := build/logic_power
+LOGIC_CHECK_DIR := build/logic_power_check
+KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+
+build/ts_logic_cells.v: build/ts_logic_cells.spice ;
+
+logic-power: build/ts_logic_cells.v stimulus
+	$(PYTHON) scripts/logic_power.py logic --folder $(LOGIC_POWER_DIR)
+
+# The logic alone as kit-cell transistors over 200 ns of the sine, against its Liberty figure for
+# the same 200 ns. It takes about an hour of CPU, so it stays out of make test.
+logic-power-check: build/ts_logic_cells.spice build/ts_logic_cells.v stimulus
+	rm -rf $(LOGIC_CHECK_DIR)
+	mkdir -p $(LOGIC_CHECK_DIR)
+	cp build/stimulus/power.vec $(LOGIC_CHECK_DIR)/
+	printf 'set num_threads=1\nset ng_nomodcheck\nsetcs sourcepath = ( $$sourcepath %s %s )\n' \
+		$(KIT_NGSPICE)/models $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice > $(LOGIC_CHECK_DIR)/.spiceinit
+	for model in $(KIT_NGSPICE)/osdi/*.osdi; do echo "osdi $$model" >> $(LOGIC_CHECK_DIR)/.spiceinit; done
+	cd $(LOGIC_CHECK_DIR) && ngspice -b $(CURDIR)/benches/logic_power_check.sp > run.log 2>&1
+	grep -E '^(logic_cells_mw|clock_rise_ns|Total analysis time)' $(LOGIC_CHECK_DIR)/run.log
+	$(PYTHON) scripts/logic_power.py logic --folder $(LOGIC_CHECK_DIR)/liberty --window 3.25e-7 5.25e-7
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, then the open items
-test: all unit logic-check
+test: all unit logic-check build/extracted/ts_array_merged.spice
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -39,3 +62,20 @@ test: all unit logic-check
 
 clean:
 	rm -rf build
+
+# drawn current-source array: GDS and placement picture, then extraction and its sign-off
+.PHONY: layout extract
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/ts_array.gds
+
+build/layout/ts_array.gds: layout/ts_array.py
+	$(KLAYOUT_ENV) klayout -zz -r layout/ts_array.py
+
+# the whole-DAC benches take the extraction with its parallel fingers merged
+build/extracted/ts_array_merged.spice: build/layout/ts_array.gds scripts/merge_extracted.py
+	signoff extract signoff/ts_array.toml ts_array
+	$(PYTHON) scripts/merge_extracted.py build/extracted/ts_array.spice $@
+
+extract: build/extracted/ts_array_merged.spice
+	signoff run signoff/ts_array.toml

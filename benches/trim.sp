@@ -6,8 +6,10 @@
 .control
 save i(VMP) i(VMN) v(RDATA0) v(RDATA1) v(RDATA2) v(RDATA3) v(FLAG0) v(FLAG1) v(TRIM_DONE)
 + v(TRIM_BUSY)
-* keep the step at 1 ns or less: after 2 ns steps, gear could not step past the logic's
-* output edge at the trim entry (timestep too small on the DVDD branch), whatever the analog circuit
+* ngspice lowers trtol to 1 when the deck holds XSPICE devices, which kept the step near its floor
+* between decisions; trtol 7 restores the analog default. Keep the step at 1 ns or less: after 2 ns
+* steps gear could not step past the logic's output edge at the trim entry (timestep too small).
+set xtrtol=7
 tran 1n $&tstop
 let ioutp = i(VMP)
 let ioutn = i(VMN)

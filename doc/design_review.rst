@@ -87,3 +87,85 @@ A second reading of the plan added three cases.
        and a 4-bit register stores 0, leaving the source 3.8 LSB low.
      - The sum is computed at full width and the stored code is limited to 15.
      - ``make logic-check`` runs searches of 31/30 and 31/31.
+
+The first cut was read and run as a whole, and a review of the revised budgets recomputed the CI
+time from the locked rows. Their findings continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Simulation cost. ts_dac held 2,350 PSP devices and each Newton iteration cost about
+       35 ms. The operating point took about 1,000 iterations through gmin stepping, the ramp
+       30 CPU minutes and a sense sample 10 to 16, so CI would pass its limit once every row ran.
+     - serious
+     - Level shifters without output inverters and driver gates taken from the shifter nodes
+       (710 devices fewer), one buffer a level for the static trim codes in the static benches,
+       one dc analysis a deck for fs and psr, longer steps and a looser reltol where the
+       figures hold (see the design notes for each change with its figures before and after).
+     - The CPU time of each bench in the README, and the CI log's run time.
+   * - 10
+     - Bias wake-up. VBP carries some 45 pF of unit gates against a 41 U diode, and the ramp
+       started while it recovered from the first clock edges, so ramp_typ read 0.649 LSB.
+     - serious
+     - The ramp releases RST_N, waits for the bias and then starts. The release time is printed
+       by the ramp as ``t_wake_release_us``.
+     - The ``ramp`` bench at three corners; ``ramp_typ`` met.
+   * - 11
+     - Floating nodes. Outside trim SENSEP and SENSEN reached only an off tap and the preamp
+       gates, and the operating point converged only with rshunt, not at all for .noise at the
+       slow corner.
+     - moderate
+     - SENSEP and SENSEN are held low outside trim, the preamp's supply node is held low when it
+       is off, and rshunt is gone from the simulator options.
+     - Every bench runs without rshunt; the ``sense`` bench prints its figures at the slow corner.
+   * - 12
+     - The trim loop had never run to its end on transistors.
+     - serious
+     - ``make trim`` with a REG_WAIT chosen from the measured sense settling of each range.
+     - The ``make trim`` printouts in the README.
+   * - 13
+     - The power row had no figure with the logic in it.
+     - moderate
+     - In CI the logic's DVDD power comes from the synthesised netlist with the kit's Liberty
+       power tables and the toggle counts of the same codes, added to the analog run's power.
+       The logic alone at transistor level over 200 ns checks it once, outside CI.
+     - The ``power`` bench and ``make logic-power-check``.
+   * - 14
+     - A sense sample paid two operating points and could not reach 2 CPU minutes, and reltol
+       1e-3 allows 0.6 mV on a 0.6 V sense node.
+     - serious
+     - One operating point a sample, reltol 1e-4 kept in the sense deck, 3.5 CPU minutes a
+       sample as the budget.
+     - The sense bench's CPU time in the README.
+   * - 15
+     - fs, psr and the model rested on an operating-point fix that was never measured.
+     - serious
+     - One cold operating point a deck (dc sweeps for the range and the supply), and the
+       operating point measured first.
+     - The fs and psr CPU times in the README and the design notes.
+   * - 16
+     - The logic at transistor level costs at least 26 CPU minutes a microsecond.
+     - serious
+     - As finding 13.
+     - As finding 13.
+   * - 17
+     - A RANGE change into 250 uA starts 300 % away and needs about 9 time constants, past the
+       plan's own 10 us rule.
+     - serious
+     - The reference keeps 40 uA on both ranges and the range switches the reference diode
+       between 41 U and 164 U, which keeps the ratio by count and gives the 250 uA range four
+       times the diode's gm.
+     - The ``wakeup`` bench and its project row ``wake_range`` at three corners.
+   * - 18
+     - The ramp gains less from a longer step than the settle deck, and make trim on the 250 uA
+       range at REG_WAIT 5 simulates 60 us.
+     - moderate
+     - Ramp budget 10 CPU minutes, make trim 60 and 90 CPU minutes by range.
+     - The README's bench table and the make trim printouts.

@@ -208,21 +208,87 @@ def trim_report(schedule, wave, supply):
 # bench entry points
 
 def ramp_bench(folder, stimulus):
+    """Step error of the ramp on both outputs, and the wake-up from the release of RST_N."""
     schedule = read_schedule(os.path.join(stimulus, "ramp_schedule.txt"))
     wave = read_table(os.path.join(folder, "ramp.txt"), ["time", "ioutp", "ioutn"])
-    times = [entry[0] for entry in schedule]
+    marks = [entry for entry in schedule if entry[2] not in ("release", "start")]
+    times = [entry[0] for entry in marks]
     worst = 0.0
     for side, sign in (("ioutp", 1.0), ("ioutn", -1.0)):
         values = sample(wave["time"], wave[side], times)
-        ramp = [(code, value) for (t, code, tag), value in zip(schedule, values) if tag == "ramp"]
-        extra = [(sign * code, value) for (t, code, tag), value in zip(schedule, values) if tag == "bit"]
-        zero = [(sign * code, value) for (t, code, tag), value in zip(schedule, values) if tag == "zero"]
+        ramp = [(code, value) for (t, code, tag), value in zip(marks, values) if tag == "ramp"]
+        extra = [(sign * code, value) for (t, code, tag), value in zip(marks, values) if tag == "bit"]
+        zero = [(sign * code, value) for (t, code, tag), value in zip(marks, values) if tag == "zero"]
         if len(ramp) < 2 or len(zero) != 1 or not extra:
             raise MeasureError("schedule needs a ramp, one zero and single-bit codes")
         codes = [sign * code for code, _ in ramp]
         error, _ = step_errors(codes, [value for _, value in ramp], extra, zero[0])
         worst = max(worst, error)
     print(f"step_err_lsb = {worst:.4f}")
+
+    releases = [entry[0] for entry in schedule if entry[2] == "release"]
+    starts = [entry[0] for entry in schedule if entry[2] == "start"]
+    if len(releases) != 1 or len(starts) != 1:
+        raise MeasureError("schedule needs one release of RST_N and one start of the ramp")
+    settled = [entry[0] for entry in marks if entry[2] in ("zero", "bit")]
+    total = wave["ioutp"] + wave["ioutn"]
+    wake = release_wake_time(wave["time"], total, releases[0], starts[0], settled)
+    print(f"t_wake_release_us = {wake * 1e6:.4f}")
+
+
+# wake-up
+
+FULL_SCALE_LSB = 1023
+
+
+def wake_time(time, total, start, final):
+    """Time from start until IOUTP + IOUTN stays within 0.5 LSB of final, with the LSB taken as
+    final over 1023."""
+    if final <= 0:
+        raise MeasureError("final full scale is not positive")
+    return settling_time(time, total, start, final, 0.5 * final / FULL_SCALE_LSB)
+
+
+def release_wake_time(time, total, release, end, settled):
+    """Wake-up after the release, read from the waveform up to end (the start of the ramp) and at
+    the settled instants after the ramp, whose mean is the final full scale. Those instants hold
+    codes 0 to 8, so IOUTN carries nearly all of the current there, as it does in the wait."""
+    if not release < end:
+        raise MeasureError("the ramp starts before the release")
+    if len(settled) < 2 or min(settled) <= end:
+        raise MeasureError("the final full scale needs two or more settled samples after the wait")
+    late = sample(time, total, settled)
+    window = (time >= release) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"no waveform between {release:g} and {end:g} s")
+    series_time = np.concatenate([time[window], np.sort(settled)])
+    series = np.concatenate([total[window], late[np.argsort(settled)]])
+    return wake_time(series_time, series, release, float(np.mean(late)))
+
+
+def change_wake_time(time, total, change):
+    """Wake-up after a change at change, against the mean of the last tenth of the run. A wake-up
+    longer than half the run leaves that mean in doubt, so it fails."""
+    after = time >= change
+    if np.count_nonzero(after) < 10:
+        raise MeasureError("no waveform after the change")
+    span = time[-1] - change
+    final = float(np.mean(total[time >= time[-1] - 0.1 * span]))
+    wake = wake_time(time, total, change, final)
+    if wake > 0.5 * span:
+        raise MeasureError(f"wake-up of {wake * 1e6:.3f} us is over half of the {span * 1e6:.3f} us run "
+                           "after the change")
+    return wake
+
+
+def wakeup_bench(folder, stimulus):
+    schedule = read_schedule(os.path.join(stimulus, "wakeup_schedule.txt"), least=1)
+    changes = [entry[0] for entry in schedule if entry[2] == "range"]
+    if len(changes) != 1:
+        raise MeasureError("schedule needs one range change")
+    wave = read_table(os.path.join(folder, "wakeup.txt"), ["time", "ioutp", "ioutn"])
+    wake = change_wake_time(wave["time"], wave["ioutp"] + wave["ioutn"], changes[0])
+    print(f"t_wake_range_us = {wake * 1e6:.4f}")
 
 
 def settle_bench(folder, stimulus):
@@ -278,7 +344,7 @@ def trim_bench(folder, stimulus):
     print(f"LSB {lsb * 1e6:.4f} uA; worst DNL at a carry {max(abs(row[3]) for row in rows):.3f} LSB")
 
 
-BENCHES = {"ramp": ramp_bench, "settle": settle_bench, "sense": sense_bench, "trim": trim_bench}
+BENCHES = {"ramp": ramp_bench, "wakeup": wakeup_bench, "settle": settle_bench, "sense": sense_bench, "trim": trim_bench}
 
 
 def main(argv):

@@ -1,17 +1,24 @@
 #!/usr/bin/env python3
 """Writes benches/sense.sp from the step list below and the control block in benches/sense_control.txt."""
 
+import math
 import os
 import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 combos = sys.argv[1].split(',') if len(sys.argv) > 1 else ['b4lo', 'm8hi']
 dest = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, 'benches', 'sense.sp')
-NSET, NDEC, NHOLD = 2, 14, 1
-NPER = NSET + NDEC + NHOLD
+NSET, NDEC, NHOLD = 2, 11, 1
+WINDOW = 2.0
 TDEC = {'lo': 500e-9, 'hi': 200e-9}
 ILSB = {'lo': 0.244e-6, 'hi': 0.976e-6}
 EDGE = 0.2e-9
+TSTEP, TMAX = 10e-9, 100e-9
+OPTIONS = "method=gear reltol=1e-4 trtol=100 noopiter"
+
+# The bias takes microseconds to settle after RANGE changes, so the first search on a new range
+# waits 4 us. Quiet periods cost few timepoints.
+WAKE = 4e-6
 
 def sets(step):
     if step == 'b4':
@@ -23,8 +30,13 @@ t = 0.0
 for c in combos:
     step, rng = c[:-2], c[-2:]
     for o in (0, 1):
-        segs.append(dict(combo=c, step=step, rng=rng, o=o, t0=t, T=TDEC[rng], il=ILSB[rng]))
-        t += NPER * TDEC[rng]
+        settle = NSET
+        if segs and segs[-1]['rng'] != rng:
+            settle = max(NSET, math.ceil(WAKE / TDEC[rng] - 1e-6))
+        periods = settle + NDEC + NHOLD
+        segs.append(dict(combo=c, step=step, rng=rng, o=o, t0=t, T=TDEC[rng], il=ILSB[rng],
+                         settle=settle, periods=periods))
+        t += periods * TDEC[rng]
 tend = t
 
 def fmt(x):
@@ -60,6 +72,9 @@ w = out.append
 w("* tick-steer trim sense: flip points by bisection in both orientations")
 w("* written by scripts/sense_deck.py from benches/sense_control.txt")
 w("")
+w("* ts_dac is included here, not listed for sign-off, so that its drawn ts_array is simulated")
+w(".include $ROOT/spice/ts_dac.spice")
+w("")
 w("* supplies")
 w("VAVDD AVDD 0 {vdd}")
 w("VDVDD DVDD 0 {dvdd}")
@@ -84,12 +99,12 @@ w("XBTRIM TRIM sTRIM DVDD 0 sg13g2_buf_1")
 w("XBPD PD sPD DVDD 0 sg13g2_buf_1")
 w("XBRANGE RANGE sRANGE DVDD 0 sg13g2_buf_1")
 w("")
-w("* one CMPCLK pulse a decision, rising 60 ns before the end of its period, high for 50 ns")
+w("* one CMPCLK pulse a decision, rising 60 ns and falling 5 ns before the end of its period")
 clk = [(0.0, 0)]
 for s in segs:
     for k in range(1, NDEC + 1):
-        tr = s['t0'] + (NSET + k) * s['T'] - 60e-9
-        clk += [(tr, 0), (tr + EDGE, 1), (tr + 50e-9, 1), (tr + 50e-9 + EDGE, 0)]
+        tr = s['t0'] + (s['settle'] + k) * s['T'] - 60e-9
+        clk += [(tr, 0), (tr + EDGE, 1), (tr + 55e-9, 1), (tr + 55e-9 + EDGE, 0)]
 body = " ".join(f"{fmt(a)} {'{dvdd}' if b else '0'}" for a, b in clk)
 for l in wrap("", f"VCLK sCMPCLK 0 pwl({body})"):
     w(l)
@@ -134,7 +149,12 @@ w("RINJ INJC INJF 1k")
 w("CINJ INJF 0 1p")
 w("GINJ 0 XDAC.OUTP_I INJF 0 1u")
 w("")
-w(".options method=gear reltol=1e-4")
+w("* The latch and buffer edges take longer steps with trtol=100. The figures are read at settled")
+w("* levels, and reltol stays at 1e-4 for the tens of microvolts that they resolve.")
+w("* noopiter skips Newton from zero bias, which meets a singular matrix at once. In the sparse solver")
+w("* that first attempt leaves an ordering that slows the gmin stepping after it past 15 CPU minutes")
+w("* at the slow corner, while gmin stepping straight away takes about a minute.")
+w(".options " + OPTIONS)
 w("")
 ctl = open(os.path.join(ROOT, 'benches', 'sense_control.txt')).read()
 seg_t0 = " ".join(f"{s['t0']:.6g}" for s in segs)
@@ -143,6 +163,9 @@ seg_il = " ".join(f"{s['il']:.6g}" for s in segs)
 ctl = ctl.replace('@T0@', seg_t0).replace('@TDEC@', seg_T).replace('@ILSB@', seg_il)
 ctl = ctl.replace('@NSEG@', str(len(segs))).replace('@TEND@', f"{tend:.6g}")
 ctl = ctl.replace('@NAMES@', " ".join(combos))
+ctl = ctl.replace('@NSET@', " ".join(str(s['settle']) for s in segs)).replace('@NDEC@', str(NDEC))
+ctl = ctl.replace('@NPER@', " ".join(str(s['periods']) for s in segs)).replace('@WINDOW@', f"{WINDOW:g}")
+ctl = ctl.replace('@TSTEP@', f"{TSTEP:.6g}").replace('@TMAX@', f"{TMAX:.6g}")
 w(ctl.rstrip())
 w(".end")
 open(dest, 'w').write("\n".join(out) + "\n")

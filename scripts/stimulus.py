@@ -66,17 +66,30 @@ class Program:
         return self.time
 
 
-def reset(program, range_select=0):
-    """RST_N stays high, so the bias is up from the operating point on. The reset synchroniser
-    powers up cleared in the model, which holds the logic in reset for its first two edges."""
+def reset(program, range_select=0, hold=0):
+    """RST_N low for hold cycles, then high for the four cycles that the reset synchroniser needs
+    at least; returns the time of the release. With hold=0 RST_N stays high, so the bias is up from
+    the operating point on, and the synchroniser, which powers up cleared in the model, holds the
+    logic in reset for its first two edges."""
+    if hold:
+        program.cycle(hold, RST_N=0, RANGE=range_select, DIN=0)
+    release = program.time
     program.cycle(4, RST_N=1, RANGE=range_select, DIN=0)
+    return release
+
+
+RAMP_HOLD = 10          # cycles of RST_N low ahead of the ramp
+RAMP_WAKE = 200         # cycles from the release to the first ramp code
 
 
 def ramp():
+    """The bias powers up at the release of RST_N, and the ramp starts once it has settled. The
+    logic's reset has every trim code at 8 already, so the ramp's first edges leave the trim DACs
+    alone."""
     program = Program()
-    reset(program)
-    program.cycle(2, DIN=0)
-    schedule = []
+    release = reset(program, hold=RAMP_HOLD)
+    program.cycle(RAMP_WAKE - 4, DIN=0)
+    schedule = [(release, 0, "release"), (program.time, 0, "start")]
     for code in range(0, 1024, 16):
         schedule.append((program.output_sample(program.cycle(1, DIN=code)), code, "ramp"))
     program.cycle(1, DIN=0)
@@ -85,6 +98,24 @@ def ramp():
         schedule.append((program.output_sample(program.cycle(1, DIN=code)), code, "bit"))
     program.cycle(OUTPUT_LATENCY + 1, DIN=0)
     return program, schedule
+
+
+WAKE_SETTLE = 60        # cycles on the 1 mA range before the change
+WAKE_AFTER = 180        # cycles on the 250 uA range
+
+
+def wakeup():
+    """Code 0 on the 1 mA range, then RANGE into 250 uA. The bench drives the analog range select
+    from the same RANGE input, so the logic and the bias see one change. RST_N is low for the first
+    cycle only: the logic then loads its reset state at once, since the trim codes jumping from 0 to
+    8 on the first clock edge stopped the transient with 'timestep too small'. The bias recovers
+    from that short power-down well before the change."""
+    program = Program()
+    reset(program, hold=1)
+    program.cycle(WAKE_SETTLE - 5, DIN=0)
+    change = program.time
+    program.cycle(WAKE_AFTER, RANGE=1, DIN=0)
+    return program, [(change, 0, "range")]
 
 
 def power():
@@ -106,6 +137,7 @@ def power():
 TRIM_SOURCES = 17
 SEARCH_BITS = 5
 CARRY_CODES = [16, 32] + [64 * j for j in range(1, 16)]
+TRIM_WAKE = 40          # cycles for VBP to recover from the first load of the trim codes
 
 
 def trim(range_select, wait):
@@ -114,16 +146,16 @@ def trim(range_select, wait):
     program = Program()
     program.set_word("REG_WAIT", wait, 4)
     reset(program, range_select)
-    program.cycle(2, DIN=0)
+    program.cycle(TRIM_WAKE, DIN=0)
     program.cycle(1, TRIM_START=1)
     decisions = TRIM_SOURCES * 2 * SEARCH_BITS
-    program.cycle(decisions * (wait + 2) + 40, TRIM_START=0)
+    program.cycle(decisions * (wait + 2) + 12, TRIM_START=0)
     schedule = []
     for address in range(TRIM_SOURCES):
         edge = program.cycle(1, REG_ADDR=address, REG_BANK=range_select)
         schedule.append((edge + 0.4 * PERIOD, address, "register"))
     program.cycle(1, REG_ADDR=0, REG_BANK=0)
-    hold = 4
+    hold = 2
     for code in [0, 1023] + [value for carry in CARRY_CODES for value in (carry - 1, carry)]:
         edge = program.cycle(hold, DIN=code)
         schedule.append((edge + (OUTPUT_LATENCY + hold - 1) * PERIOD + 0.9 * PERIOD, code, "conversion"))
@@ -131,8 +163,8 @@ def trim(range_select, wait):
     return program, schedule
 
 
-BENCHES = {"ramp": ramp, "power": power,
-           "trim_hi": lambda: trim(0, 2), "trim_lo": lambda: trim(1, 8)}
+BENCHES = {"ramp": ramp, "wakeup": wakeup, "power": power,
+           "trim_hi": lambda: trim(0, 2), "trim_lo": lambda: trim(1, 4)}
 
 
 def main():

@@ -24,3 +24,4 @@ opt_clean -purge
 tee -o build/ts_logic_cells.stat stat -liberty $liberty
 check -assert
 write_json build/ts_logic_cells.json
+write_verilog -noattr -noexpr build/ts_logic_cells.v

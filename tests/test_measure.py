@@ -180,24 +180,34 @@ def run_bench(bench, folder, stimulus):
                           env=env, capture_output=True, text=True)
 
 
-def test_ramp_bench_on_a_written_case(tmp_path):
+def written_ramp(tmp_path, tau=0.2e-6, lsb=0.9775e-6):
+    """The schedule of tests/cases with its waveform: nothing until the release, then a full scale
+    that recovers from 2 % low with time constant tau, and b2 one LSB heavy on either side."""
     (tmp_path / "ramp_schedule.txt").write_text(open(os.path.join(CASES, "ramp_schedule.txt")).read())
     schedule = measure.read_schedule(str(tmp_path / "ramp_schedule.txt"))
-    time = np.linspace(0, schedule[-1][0] + 50e-9, 4001)
-    lsb = 0.9775e-6
+    release = [t for t, code, tag in schedule if tag == "release"][0]
+    time = np.linspace(0, schedule[-1][0] + 50e-9, 8001)
     codes = np.zeros_like(time)
     for t, code, tag in schedule:
-        codes[time >= t - 25e-9] = code
-    codes[time >= schedule[-1][0] - 25e-9] = schedule[-1][1]
-    # b2 one LSB heavy, seen only by the single-bit codes and by the ramp's carries
-    bent = codes + np.where((codes.astype(int) & 4) != 0, 1.0, 0.0)
-    lines = ["time ioutp ioutn"] + [f"{t:.6e} {p:.6e} {n:.6e}" for t, p, n in
-                                    zip(time, bent * lsb, (1023 - codes) * lsb)]
+        if tag in ("ramp", "zero", "bit"):
+            codes[time >= t - 25e-9] = code
+    heavy = (codes.astype(int) & 4) != 0
+    ioutp = (codes + np.where(heavy, 1.0, 0.0)) * lsb
+    ioutn = (1023 - codes + np.where(heavy, 0.0, 1.0)) * lsb
+    scale = np.where(time < release, 0.0, 1 - 0.02 * np.exp(-(time - release) / tau))
+    lines = ["time ioutp ioutn"] + [f"{t:.9e} {p:.9e} {n:.9e}" for t, p, n in
+                                    zip(time, ioutp * scale, ioutn * scale)]
     (tmp_path / "ramp.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_ramp_bench_on_a_written_case(tmp_path):
+    written_ramp(tmp_path)
     result = run_bench("ramp", tmp_path, tmp_path)
     assert result.returncode == 0, result.stderr
-    value = float(result.stdout.split("=")[1])
-    assert value == pytest.approx(1.0, abs=0.05)
+    figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert float(figures["step_err_lsb"]) == pytest.approx(1.0, abs=0.05)
+    # 2 % of full scale into 0.5 LSB of 1024 LSB
+    assert float(figures["t_wake_release_us"]) == pytest.approx(0.2 * math.log(0.02 * 1023 / 0.5), rel=0.01)
 
 
 def test_ramp_bench_with_no_waveform_fails(tmp_path):
@@ -205,6 +215,96 @@ def test_ramp_bench_with_no_waveform_fails(tmp_path):
     result = run_bench("ramp", tmp_path, tmp_path)
     assert result.returncode != 0
     assert "step_err_lsb" not in result.stdout
+
+
+def test_ramp_bench_without_a_release_fails(tmp_path):
+    written_ramp(tmp_path)
+    text = open(os.path.join(CASES, "ramp_schedule.txt")).read()
+    (tmp_path / "ramp_schedule.txt").write_text(
+        "\n".join(line for line in text.splitlines() if "release" not in line) + "\n")
+    result = run_bench("ramp", tmp_path, tmp_path)
+    assert result.returncode != 0
+    assert "t_wake_release_us" not in result.stdout
+
+
+def test_ramp_that_starts_before_the_wake_up_ends_is_read_at_the_late_codes(tmp_path):
+    # still 0.9 LSB low at the start and 0.4 LSB at the zero code: the wake-up ends between them
+    written_ramp(tmp_path, tau=0.6e-6)
+    result = run_bench("ramp", tmp_path, tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert 1.9 < float(figures["t_wake_release_us"]) < 2.4
+
+
+# wake-up
+
+def recovery(start_error, tau, change=1e-6, stop=13e-6, final=250e-6):
+    time = np.linspace(0, stop, 26001)
+    total = np.where(time < change, 4 * final,
+                     final * (1 + start_error * np.exp(-(time - change) / tau)))
+    return time, total
+
+
+def test_wake_up_from_above_and_from_below():
+    time, total = recovery(3.0, 0.5e-6)
+    assert measure.change_wake_time(time, total, 1e-6) == pytest.approx(
+        0.5e-6 * math.log(3.0 * 1023 / 0.5), rel=1e-3)
+    time, total = recovery(-0.5, 0.8e-6)
+    assert measure.change_wake_time(time, total, 1e-6) == pytest.approx(
+        0.8e-6 * math.log(0.5 * 1023 / 0.5), rel=1e-3)
+
+
+def test_wake_up_takes_the_last_exit_whichever_bump_is_larger():
+    time = np.linspace(0, 10e-6, 20001)
+    band = 0.5 * 250e-6 / 1023
+    for early, late in ((40.0, 3.0), (3.0, 40.0)):
+        total = np.full_like(time, 250e-6)
+        for at, size in ((1.5e-6, early), (3e-6, late)):
+            total += np.where(time >= at, size * band * np.exp(-(time - at) / 0.1e-6), 0.0)
+        expected = 3e-6 - 1e-6 + 0.1e-6 * math.log(late + early * math.exp(-15))
+        assert measure.change_wake_time(time, total, 1e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_wake_up_longer_than_half_the_run_fails():
+    time, total = recovery(3.0, 1.1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.change_wake_time(time, total, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.change_wake_time(time, total, 14e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_time(time, -total, 1e-6, -250e-6)
+
+
+def test_release_wake_up_whose_late_samples_disagree_fails():
+    time = np.linspace(0, 4e-6, 8001)
+    total = np.full_like(time, 1e-3)
+    total[time > 3.5e-6] += 2e-6
+    with pytest.raises(measure.MeasureError):
+        measure.release_wake_time(time, total, 0.5e-6, 2e-6, [3e-6, 3.9e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.release_wake_time(time, total, 2.5e-6, 2e-6, [3e-6, 3.4e-6])
+
+
+def write_wakeup(path, tau, change=1.5e-6, stop=9.5e-6):
+    time, total = recovery(3.0, tau, change, stop)
+    lines = ["time ioutp ioutn"] + [f"{t:.9e} {0.0:.9e} {n:.9e}" for t, n in zip(time, total)]
+    (path / "wakeup.txt").write_text("\n".join(lines) + "\n")
+    (path / "wakeup_schedule.txt").write_text(f"# change\n{change:.4e} 0 range\n")
+
+
+def test_wakeup_bench_on_a_written_recovery(tmp_path):
+    write_wakeup(tmp_path, 0.3e-6)
+    result = run_bench("wakeup", tmp_path, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("=")[1]) == pytest.approx(0.3 * math.log(3 * 1023 / 0.5), rel=1e-3)
+
+
+def test_wakeup_bench_without_its_change_fails(tmp_path):
+    write_wakeup(tmp_path, 0.3e-6)
+    (tmp_path / "wakeup_schedule.txt").write_text("1.5e-6 0 ramp\n")
+    result = run_bench("wakeup", tmp_path, tmp_path)
+    assert result.returncode != 0
+    assert "t_wake_range_us" not in result.stdout
 
 
 def write_steps(path, taus, lsb):

@@ -21,8 +21,9 @@ With the input pair's wells on AVDD, 0.6 V at the gates and -40 C, the pair's so
 The operating point of the whole DAC did not converge at the slow corner: dynamic and true gmin
 stepping and source stepping all failed, and the fallback transient operating point ran for over
 ten minutes. Tying every trim element on did not help, so the idle trim elements are not the cause.
-Every bench now runs with rshunt = 1e12 (1 pA at 1 V from each node), which lets gmin stepping
-converge in about 40 s. The root cause is still open.
+The first cut ran every bench with rshunt = 1e12 (1 pA at 1 V from each node), which let gmin
+stepping converge in about 40 s. The cause was the sense nodes and the preamp supply, which had no
+DC path outside trim. They are now held low, and rshunt is gone (see below).
 
 ## Small tstep slowed the transient four times
 ngspice caps its internal step at tstep. A check with tstep = 0.05 ns took 245 s for 150 ns, with
@@ -32,8 +33,7 @@ ngspice caps its internal step at tstep. A check with tstep = 0.05 ns took 245 s
 The logic first asserted PD for as long as the reset synchroniser held the logic in reset. PD pulls
 VBP to AVDD, and VBP carries the gates of about 1,300 U (near 47 pF), which the 40 uA diode takes
 microseconds to pull back, so the first ramp codes were several LSB off. PD now follows RST_N
-directly, and the benches keep RST_N high, so the bias is up at the operating point. The wake-up
-time after RST_N is released is not characterised yet.
+directly. The wake-up time after the release is printed by the ramp (see below).
 
 ## Every source without a path at the operating point
 The d_cosim library gives 0 on every output at the operating point, so no switch of any source was
@@ -44,12 +44,24 @@ VBP by up to 40 % of full scale, and VBP recovered with a time constant of about
 for, so a source always has a path, whatever its controls, also on silicon before the logic's first
 clock edge.
 
-## The ramp still starts on a drifting bias
-With every source given a path at the operating point, the sum of IOUTP and IOUTN still falls from
-1010 uA to 1003.5 uA over the first microsecond of the ramp, and step_err_lsb reads 0.65 LSB at the
-typical corner against 0.29 LSB in an earlier run that waited 2.5 us with the clock stopped before
-the ramp. Sending idle sources to IOUTN instead of DUMP gave the same 0.649 LSB, so the cause is not
-the steering at the operating point. The cause is still open; ramp_typ stays in signoff/pending.
+## The ramp started on a recovering bias
+The d_cosim library gives 0 on every output at the operating point, so every trim code was 0 there.
+The ramp's first clock edge loaded code 8 into all 17 trim DACs and moved every source from DUMP onto
+IOUTN. The trim elements leaving triode pulled charge from VBP, which stepped down by 5.9 mV and came
+back with a time constant of about 0.5 us. IOUTP + IOUTN jumped 12 uA above its final value and was
+still 9 uA high when the ramp began, which gave the 0.65 LSB. The ramp now holds RST_N low for
+0.5 us, which powers the bias down and loads the reset state with every trim code at 8, then
+releases RST_N and waits 10 us before its first code. Full scale is within 0.5 LSB 6.1 us after the
+release at the typical corner (5.4 us slow, 7.4 us fast), most of it VBP slewing down from AVDD on
+40 uA. The step error is 0.16 LSB at all three corners.
+
+## A range change into 250 uA took 9 to 11 us
+On the 250 uA range the 41 U diode carried 10 uA, so VBP settled after a RANGE change with a time
+constant of 1.1 us (1.4 us at the fast corner), and full scale took 9.0 us (10.9 us fast) to come
+within 0.5 LSB. ts_bias now keeps 40 uA in the reference on both ranges and switches 123 U more into
+the diode on the 250 uA range. The ratio still holds by count and the diode has four times the gm.
+The wake-up bench reads 2.8 us at typ, 2.4 us slow and 3.4 us fast, and full scale moved by under
+0.01 uA on either range.
 
 ## Two ranges in one d_cosim run
 The settling bench first ran the 1 mA range, then changed a parameter and reset the circuit for the
@@ -76,3 +88,37 @@ with 'timestep too small' at the first step after a steering edge: the ramp at 7
 common node) and the trim bench at its entry into trim (at OUTP_I). The node voltages there matched
 those of a passing run to within 11 uV, and no change in the sense path moved the failure, while a
 maximum step of 2.5 ns or less ran through. The benches keep a 0.5 ns step.
+
+## The operating point needs gmin stepping
+With rshunt removed and every node given a DC path, the operating point of ts_dac still converges
+only through dynamic gmin stepping, about 800 Newton iterations a cold start. Direct Newton from the
+zero guess fails on three kinds of subcircuit, each tried alone: a series stack of four or more
+10 um pFETs (the 1/4 and 1/8 trim elements and the half-step source), the cascode-gate branch of
+ts_bias (rppd, pFET diode and nFET sink), and a kit NOR2 whose two series pFETs are both off, which
+leaves their middle node with leakage only. The kit's PSP model has no voltage limiting, so a far
+first guess overshoots. A .nodeset at the supply on the stack nodes let a stack alone converge in 15
+iterations, but the whole DAC still fell back to gmin stepping, so it was not kept. The benches now
+pay one cold operating point a range: fs and psr sweep the range select inside one dc analysis. The
+second range still needs gmin stepping, because the RANGE level shifter must flip, a fold that
+continuation cannot follow.
+
+## Level shifters without output inverters
+Every ts_lshift drove its load through two output inverters, 572 of the 2,350 devices of ts_dac.
+Each load is one small gate, so the outputs are now taken from the cross-coupled nodes. Both nodes
+fall fast through their pull-downs and rise slowly through the weak pull-ups. ts_driver now takes each
+switch gate straight from the shifter's complement node, which is low when its side is asked for, so
+the gate inverters went too (138 devices). A switch therefore turns on fast and off slowly, which
+keeps the make-before-break order. On the 511 to 512 step at typ the N gate of b5 falls at 100.2 ns
+and its P gate has risen by 102 ns (plotted from a 0.1 ns run of the settling deck). The settling
+figures moved from 6.47 and 8.00 ns to 7.18 and 10.57 ns at typ.
+
+## Long steps with the logic in d_cosim
+With d_cosim in the bench, a maximum step of 2.5 ns stopped with 'timestep too small' at the first
+logic edge (25.2 ns, when every control and trim code leaves the operating point's zeros), 2 ns
+stopped at the trim entry, and backward Euler with 2 ns crashed ngspice. Part of the cause is that
+ngspice lowers trtol to 1 when a deck holds XSPICE devices. With `set xtrtol=7`, which restores the
+analog default, the ramp runs at a 2.5 ns step and reltol 1e-3, and gives the same step error within
+0.0001 LSB as a 0.5 ns step at trtol 1 and reltol 1e-4, in 8 CPU minutes instead of 29 (typ, same
+netlist and stimulus). It still stopped at reltol 1e-4 with a 2.5 ns step. The trim bench keeps
+reltol 1e-4 for its sense decisions and a 1 ns step with trtol 7, which simulates a microsecond in
+about a CPU minute against three with trtol 1.
