@@ -53,7 +53,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, then the open items
-test: all unit logic-check build/extracted/ts_array_merged.spice
+test: all unit logic-check build/layout/ts_array.gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

@@ -1,9 +1,6 @@
 * tick-steer trim sense: flip points by bisection in both orientations
 * written by scripts/sense_deck.py from benches/sense_control.txt
 
-* ts_dac is included here, not listed for sign-off, so that its drawn ts_array is simulated
-.include $ROOT/spice/ts_dac.spice
-
 * supplies
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}

@@ -119,6 +119,60 @@ stopped at the trim entry, and backward Euler with 2 ns crashed ngspice. Part of
 ngspice lowers trtol to 1 when a deck holds XSPICE devices. With `set xtrtol=7`, which restores the
 analog default, the ramp runs at a 2.5 ns step and reltol 1e-3, and gives the same step error within
 0.0001 LSB as a 0.5 ns step at trtol 1 and reltol 1e-4, in 8 CPU minutes instead of 29 (typ, same
-netlist and stimulus). It still stopped at reltol 1e-4 with a 2.5 ns step. The trim bench keeps
+netlist and stimulus). It still stopped at reltol 1e-4 with a 2.5 ns step. The wakeup bench runs
+a 10 ns step with trtol 7: 2.7997 us in 139 s, against 2.8004 us in 355 s with a 2.5 ns step and
+trtol 1 (typ), a move of 0.0007 us against a margin of 7.2 us. The trim bench keeps
 reltol 1e-4 for its sense decisions and a 1 ns step with trtol 7, which simulates a microsecond in
 about a CPU minute against three with trtol 1.
+
+## The sense bench paid two slow operating points
+Every ngspice analysis starts its operating point from zero bias, and .noise refuses KLU, so a sense
+sample pays a sparse operating point for .noise and a KLU one for the transient. Each fails its first
+Newton iteration on a singular matrix and then runs gmin stepping; in the sparse solver that failed
+attempt also slowed the stepping after it, and at the slow corner the operating point did not
+converge in 16 CPU minutes. With `noopiter` the sense deck goes straight to gmin stepping: 19 s at
+typ and 58 s at slow, with the same noise figure to eight digits. A .nodeset on every node from the
+same sample's operating point converged in 12 iterations, but ngspice cannot write one in a batch run.
+The search also became cheaper: a window of 2 LSB either side and 11 decisions instead of 4 and 14
+(the largest flip point seen was 0.36 LSB, none clipped), the decision read at the fall of CMPCLK,
+trtol 100 for the latch and buffer edges with reltol kept at 1e-4, and a 4 us wait before the first
+MSB decision after the range change, since VBP was still moving there. On typ sample 1, on one netlist:
+
+| Deck | err_mv | offset_mv | noise_mv | CPU |
+|---|---|---|---|---|
+| before | 0.00452 | 1.3216 | 0.16168 | 730 s |
+| window and decisions | 0.00225 | 1.3050 | 0.16168 | 573 s |
+| read at the clock fall | 0.00965 | 1.2975 | 0.16168 | 506 s |
+| 4 us wait, noopiter | 0.00225 | 1.3411 | 0.16168 | 504 s |
+| trtol 100 | 0.00537 | 1.3422 | 0.16163 | 266 s |
+
+The largest move of err_mv is 0.0074 mV against a tenth of its margin of about 0.1 mV, and of
+noise_mv 0.00005 mV against 0.014. A sample still takes about 4.7 CPU minutes against 3.5 in the plan.
+
+## The power row had no logic in it
+The logic as kit-cell transistors costs about 30 CPU minutes a microsecond, so the power bench runs
+the analog part with the logic in d_cosim and takes the logic's DVDD power from its synthesised
+netlist: a gate-level Icarus run of the same codes writes a VCD, and OpenSTA's report_power reads it
+with the kit's typical Liberty, a 20 MHz clock through a buf_16 with the clock propagated, and 12 fF on
+every output (one ts_driver input). The DAC's own DVDD is read through a 0 V source apart from the
+bench's kit buffers. The deck's step went from 0.5 ns to 2 ns and its reltol to 1e-3 (2.5 ns stopped
+at the first clock edge): avdd_mw moved from 3.53133 to 3.53153 mW and dvdd_analog_mw from 0.0010109
+to 0.0010124 mW against a tenth of the margin of 0.40 mW, and the run went from 458 s to about 175 s.
+Checked against the logic as transistors over 200 ns of the same codes, the Liberty figure agrees
+within 0.1 % with a slow buf_1 clock edge but is 2.6 times the transistor figure with the buf_16 edge.
+A flip-flop whose output holds is charged 52.6 fJ a cycle by OpenSTA, where the kit's own clock-pin
+table gives about 21 fJ and an 8-flop transistor run 19 fJ. The cause is open, and the higher figure
+is counted.
+
+## The extracted array slowed the benches with the logic
+Magic extracts ts_array as 1,112 transistors, one per unit finger and dummy, against 22 instances in
+the schematic. scripts/merge_extracted.py (`make extract`) merges the parallel fingers into one
+instance per source, drops the dummies (every terminal on AVDD) and keeps all 298 wiring capacitors,
+so the device count stays that of the schematic. With that netlist in every whole-DAC bench, settling
+at typ moved from 7.184 and 10.573 ns to 7.201 and 10.588 ns in the same CPU time, but in a clean-clone
+run of make test the benches with the logic in d_cosim ran far longer than on the schematic array: the
+ramp over 45 CPU minutes against 9, wakeup over 16 against 2.4 (that run shared the machine with two
+trim runs, which by itself about doubles CPU time). The run was stopped. The whole-DAC benches simulate
+the schematic array with its estimated wire loads again, and ts_array's drawn layout is judged by its
+own configuration (DRC, LVS and its settling row on the extracted array). Why the extracted wiring
+slows the d_cosim benches and not the settle deck is open.

@@ -1,0 +1,39 @@
+# Crossed corners
+
+The locked corners pair slow process with 2.7 V and -40 C and fast process with 3.6 V and 125 C, and
+move the passives with the transistors. The crossings below were run once, outside CI, with the
+configuration tests/cases/crossed_corners.toml, which adds these corners to the sign-off
+configuration (`signoff sim tests/cases/crossed_corners.toml BENCH --corner NAME`). Each block's
+shortest bench was run: fs for the bias, array, cells, drivers and trim DACs at DC, settle for the
+drivers and cells in motion, wakeup for the bias after a range change, and sense (no mismatch) for
+the sense loads, preamp and latch.
+
+| Corner | Process | AVDD | DVDD | Temp | Passives |
+|---|---|---|---|---|---|
+| slow_cold_high | ss | 3.6 V | 1.08 V | -40 C | wcs |
+| slow_hot_low | ss | 2.7 V | 1.08 V | 125 C | wcs |
+| fast_hot_low | ff | 2.7 V | 1.08 V | 125 C | bcs |
+| fast_passives_slow | ff | 3.6 V | 1.32 V | 125 C | wcs |
+| slow_passives_fast | ss | 2.7 V | 1.08 V | -40 C | bcs |
+
+DVDD sits at its low end wherever the level shifters are weakest against AVDD.
+
+| Corner | ifs_hi_ma | ifs_lo_ma | t_hi_ns | t_lo_ns | t_wake_range_us | err_mv | noise_mv |
+|---|---|---|---|---|---|---|---|
+| slow_cold_high | 1.0031 | 0.25078 | 8.73 | 10.58 | stopped, see below | 0.0101 | 0.178 |
+| slow_hot_low | 1.0033 | 0.25092 | 9.25 | 13.39 | 3.34 | 0.0011 | 0.170 |
+| fast_hot_low | 1.0043 | 0.25102 | 8.50 | 12.56 | 3.48 | 0.0225 | 0.138 |
+| fast_passives_slow | 1.0042 | 0.25110 | 8.19 | 12.06 | 3.48 | 0.0124 | 0.153 |
+| slow_passives_fast | 1.0028 | 0.25072 | 6.64 | 10.14 | did not finish, see below | 0.0429 | 0.136 |
+
+Every block worked at every crossing, and every figure that has a row holds its limit (full scale
+within 3 %, settling within 40 and 150 ns, sense error within 1 mV). No search clipped. The runs of
+slow_cold_high and slow_hot_low used the schematic array with estimated wire loads; the others used
+the extracted array, which the benches took up while this table was being run. Full scale and
+settling moved by less than 0.1 % and 0.1 ns between the two at typ.
+
+The wakeup bench stopped at slow_cold_high with 'timestep too small' at the range change, on its
+10 ns step. The block itself works there: the same deck with a 2.5 ns step read 2.43 us, in
+7.6 CPU minutes. At slow_passives_fast the same bench crawled on tiny steps and was stopped after
+20 CPU minutes without a figure; it was not rerun with the shorter step. The bench's step stays at
+10 ns for its CPU budget, and both cases are listed in signoff/pending.
