@@ -124,12 +124,15 @@ time from the locked rows. Their findings continue the numbering.
      - moderate
      - SENSEP and SENSEN are held low outside trim, the preamp's supply node is held low when it
        is off, and rshunt is gone from the simulator options.
-     - Every bench runs without rshunt; the ``sense`` bench prints its figures at the slow corner.
+     - Every bench runs without rshunt. The ``sense`` bench gave figures for 6 of its 8 slow
+       samples in a clean-clone run; one stopped in its operating point and one in its transient,
+       so ``sense_error`` stays pending.
    * - 12
      - The trim loop had never run to its end on transistors.
      - serious
      - ``make trim`` with a REG_WAIT chosen from the measured sense settling of each range.
-     - The ``make trim`` printouts in the README.
+     - The ``make trim`` printout for the 1 mA range in the README; the 250 uA run had not finished
+       and is pending.
    * - 13
      - The power row had no figure with the logic in it.
      - moderate

@@ -17,7 +17,7 @@ registers that the MCU loads from its flash.
  +------v------------------------v--------+           +------v------+
  | ts_logic (DVDD, SystemVerilog)         |  RANGE    | ts_bias     |--VBP, VBC--------+
  | input register, 4-to-15 decoder,       |---------->| cascode     |                  |
- | P/N/D per source, trim banks, trim FSM |           | mirror 4:1  |--VBPRE---+       |
+ | P/N/D per source, trim banks, trim FSM |           | 41 U / 164 U|--VBPRE---+       |
  +--+----------------+-------------+------+           +-------------+          |       |
     | P/N/D x23      | CODE 17x4   | CMPCLK, TRIM, PD                          |       |
  +--v----------+  +--v----------+  |   +-----------+   22 drains   +----------v--+    |
@@ -51,16 +51,153 @@ about 0.8 % sigma on the 250 uA range). Larger weights are more fingers of U on 
 | m1 to m15 | 64 each | 60 | fixed 2.125 LSB plus 0 to 3.75 LSB |
 | half step | 0.125, trim only | stack of 8 U | none |
 
+## Results
+
+Every figure below is from run B unless its row says otherwise: `.ci/run` (`make test`) in a clean
+clone of commit b05fcc0 with an empty HOME on this 8-core machine, 36 minutes of wall time
+while a `make trim` run shared the cores. Its tick_steer configuration ended SIGNOFF FAIL only because
+sense_error, which had been taken off `signoff/pending`, had three runs without a figure; the row is
+pending again in the commit that follows, which changes nothing else but documents. ts_array ended
+SIGNOFF PASS. The transistor rows simulate the whole DAC as
+transistors, every block as its schematic with estimated wire loads; the drawn ts_array is judged by
+its own configuration (last row). Trim codes are at 8 unless the row says
+otherwise.
+
+| Row | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| ramp_typ and ramp, step error, 1 mA, 20 MS/s | 0.5 LSB (typ), 1.0 LSB | 0.160 LSB | 0.160 LSB | 0.156 LSB |
+| full_scale_hi | 0.97 to 1.03 mA | 1.0035 mA | 1.0028 mA | 1.0048 mA |
+| full_scale_lo | 0.2425 to 0.2575 mA | 0.25088 mA | 0.25073 mA | 0.25106 mA |
+| supply_shift_hi, AVDD 2.7 to 3.6 V, worst of -40, 27, 125 C | 1 LSB | 0.38 LSB | 0.35 LSB | 0.52 LSB |
+| supply_shift_lo | 1 LSB | 0.25 LSB | 0.24 LSB | 0.26 LSB |
+| settling_hi, 511 to 512, 500 ohm and 5 pF | 40 ns | 7.2 ns | 6.6 ns | 8.2 ns |
+| settling_lo | 150 ns | 10.6 ns | 10.2 ns | 12.0 ns |
+| sense_error, after the swap, worst of 8 samples | 1 mV | 0.012 mV (8 of 8) | 0.022 mV (6 of 8, see below) | 0.028 mV (7 of 8, see below) |
+| sense_noise (stretch), .noise estimate, worst of 8 | 0.3 mV | 0.163 mV | 0.177 mV | 0.140 mV |
+| power, 1 mA, 20 MS/s, 1 MHz full-scale sine | 8 mW | 3.96 mW | | |
+| wake_range (project row), RANGE into 250 uA | 10 us | 2.80 us | 2.43 us | 3.38 us |
+| msb_settle_hi (ts_array's own row, extracted) | 10 ns | 3.45 ns | 2.98 ns | 4.22 ns |
+
+Three of the 24 sense runs gave no figure in run B: slow sample 5 stopped in its operating point,
+and slow sample 7 and fast sample 7 stopped with 'timestep too small' in the transient. sense_error
+therefore stays in `signoff/pending`, although every run that finished met it.
+
+The raw sense offset before the swap, which the trim range must hold, read 2.16 mV worst of 8
+samples at typ (2.13 slow, 2.37 fast). On a seed that the design never saw (`signoff sim
+signoff/tick_steer.toml sense --corner typ --samples 8 --seed 101`, outside CI) sense_error read 0.0044
+to 0.0128 mV and noise_mv 0.156 to 0.163 mV, with raw offsets of 0.33 to 0.91 mV and no clipped
+search. The crossed corners of process, supply, temperature and passives are in doc/corners.md.
+
+The linearity rows (dnl, inl, the model's agreement, SFDR) are judged on the real-number model, which
+is not built yet. They stand in `signoff/pending` with the rest of what is not built.
+
+## Wake-up
+
+The bias is powered down while RST_N is low, and VBP carries the gates of every unit (about 50 pF).
+After the release, full scale is within 0.5 LSB in 6.1 us at typ (5.4 slow, 7.4 fast), as
+the ramp bench prints it (`t_wake_release_us`, run B). After RANGE changes into 250 uA it takes
+2.80 us us at typ. On the 250 uA range the bias keeps 40 uA in its reference and switches 123 more units
+into the reference diode, so VBP recovers four times faster than with a 10 uA reference. Codes applied
+earlier convert with a full-scale error that decays with a time constant of about 0.65 us (1 mA) and
+0.4 us (250 uA), and a trim should start only after the wake-up.
+
+## Power
+
+| Part | typ, mW | Source |
+|---|---|---|
+| AVDD, array, bias, drivers, sense | 3.53 | power bench, transistors, one sine period |
+| DVDD of the analog blocks (shifter inputs, latch, driver logic) | 0.001 | the same run |
+| DVDD of ts_logic | 0.43 | kit Liberty power tables with the toggle counts of the same codes (OpenSTA) |
+| Total | 3.96 mW | |
+
+The logic alone as kit-cell transistors over 200 ns of the same codes (`make logic-power-check`,
+outside CI, 64 CPU minutes) read 0.165 mW against 0.423 mW from the Liberty tables over the same
+window. The Liberty figure is the one counted. The cause of the gap lies in how the flip-flops'
+power tables are applied and is listed in `signoff/pending`.
+
+## Trim on the transistors
+
+`make trim SEED=3 RANGE=hi` runs the trim state machine in d_cosim on the whole ts_dac (schematic) at
+the typical corner for mismatch sample 3. The logic's reset loads code 8 everywhere, the bias gets
+2 us, then TRIM_START trims the 1 mA bank with REG_WAIT = 2 (34 us at 20 MHz, 13 time constants of the
+8 kohm sense node per decision). The bank is read back through the register port, and the codes on
+both sides of each trimmed source's carry are converted. The DNL at a carry is the balance of that
+source against every lower source and the spare, which is what the trim aimed at.
+
+    make trim SEED=3 RANGE=hi: ngspice in build/trim_hi_seed3
+    source   code  flag A  flag B   DNL at carry (LSB)
+    b4          7       0       0               -0.123
+    b5          7       0       0               -0.041
+    m1          6       0       0               -0.086
+    m2          7       0       0                0.135
+    m3          7       0       0                0.121
+    m4          6       0       0               -0.105
+    m5          7       0       0                0.066
+    m6          7       0       0                0.085
+    m7          7       0       0                0.023
+    m8          7       0       0                0.089
+    m9          6       0       0               -0.092
+    m10         7       0       0                0.052
+    m11         7       0       0                0.115
+    m12         7       0       0                0.065
+    m13         7       0       0                0.118
+    m14         7       0       0                0.123
+    m15         7       0       0                0.138
+    LSB 0.9821 uA; worst DNL at a carry 0.138 LSB
+    CPU time of the simulation: 109.4 min
+
+Every residual is within the 0.19 LSB that half-step rounding allows, and no search ended at either
+end. The run took 109 CPU minutes, over the plan's 60, while it shared the machine with a clean-clone
+CI run and the other trim. `make trim SEED=3 RANGE=lo` (REG_WAIT = 4, chosen from
+the 30 ns time constant of the 32 kohm sense node so that a 2 LSB trial step settles to 0.1 %) simulates
+58 us and had not finished after 125 CPU minutes, so its printout is missing.
+
+
+## Layout
+
+ts_array is drawn by `layout/ts_array.py` (`make layout`) from the kit's pmosHV PCell: 956 unit fingers
+in four quadrants of 8 columns by 30 rows, each MSB, b4 and b5 split into quarters on a common
+centroid, b0 to b3 and the spare as a 4 x 4 cluster at the centre, a ring of dummy units with their
+gates on AVDD, and the 22 drain nets leaving at one edge. Every MSB, b4 and b5 has its centroid on the
+array centre; b0 and the spare are half a pitch from it. The block is 209.9 um by 173.1 um. In run B
+it has no DRC error, LVS matches, and its extracted wiring adds 5157 fF (VBP 3.4 pF).
+
+![ts_array placement](doc/ts_array_layout.png)
+
+## Benches and CPU time
+
+CPU time of one run, user time from `/usr/bin/time` or the deck's `rusage`, one ngspice thread, on
+this machine with other runs beside it (times vary by about 20 % from that load).
+
+| Bench | What it runs | typ | slow | Budget of the plan |
+|---|---|---|---|---|
+| ramp | whole DAC with ts_logic in d_cosim, release, 10 us wake-up, 64 codes in steps of 16, then 0, 1, 2, 4, 8 | 8.8 min | 8.5 min | 10 min |
+| fs | code 1023, both ranges in one dc sweep | 44 s | 74 s | 45 s |
+| psr | fs with AVDD swept 2.7 to 3.6 V, both ranges, one temperature | 71 s | 65 s | 60 s |
+| settle | 511 to 512, both sides, both ranges | 2.5 min | 2.5 min | 2 min |
+| wakeup | RANGE into 250 uA, 9 us after the change | 2.4 min | 3.2 min | 5 min |
+| sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 4.7 min | 4.7 min | 3.5 min |
+| power | one period of the sine, plus the Liberty run of the logic | 2.7 to 3.2 min | | 6 min |
+| msb_settle (ts_array) | m8 step through its own cell on the extracted array | 53 to 85 s | 60 s | 10 min with DRC, LVS and extraction |
+
+Every time above was measured on the schematic array, as the benches now run.
+Run B used 200 CPU minutes in all (user time of `.ci/run`), against the plan's 240 for `make test`, and 36 minutes of wall time against CI's aim of 45.
+Every bench but fs at slow, psr, settle and sense stays within its line. Most of the excess is in
+operating points, which still need gmin stepping (see the design notes). Simulator options and steps
+changed in this round, each with its figures before and after in the design notes: xtrtol 7,
+reltol 1e-3 and a 2.5 ns step in the ramp, a 2 ns step and reltol 1e-3 in power, trtol 100 in sense,
+a 10 ns step with xtrtol 7 in wakeup.
+
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
-| ts_bias | spice/ts_bias.spice | cascode mirror from IREF, 40 uA or 10 uA into a diode of 41 U; VBP, VBC and the preamp bias |
-| ts_array | spice/ts_array.spice | the current-source fingers, one instance and one drain net per source |
+| ts_bias | spice/ts_bias.spice | cascode mirror from IREF, 40 uA into a diode of 41 U (1 mA) or 164 U (250 uA); VBP, VBC and the preamp bias |
+| ts_array | spice/ts_array.spice, layout/ts_array.py | the current-source fingers, one instance and one drain net per source; drawn as a common centroid with a dummy ring |
 | ts_cell | spice/ts_cell.spice | cascode and the three steering switches of a source, sized by weight |
 | ts_trimdac | spice/ts_trimdac.spice | fixed 2.125 LSB element and binary 0.25 to 2 LSB trim elements |
 | ts_driver | spice/ts_driver.spice | DVDD to AVDD shift of P, N and D, make before break |
-| ts_lshift | spice/ts_lshift.spice | static level shifter for the slow controls |
+| ts_lshift | spice/ts_lshift.spice | static level shifter, outputs from its cross-coupled nodes |
 | ts_sense | spice/ts_sense.spice | output isolation and the 8 kohm and 32 kohm rppd sense loads |
 | ts_preamp | spice/ts_preamp.spice | two-stage pFET preamplifier, gain 28 to 78 over the corners |
 | ts_latch | spice/ts_latch.spice | StrongARM latch with an SR output latch |
@@ -83,73 +220,18 @@ about 0.8 % sigma on the 250 uA range). Larger weights are more fingers of U on 
 | REG_WAIT[3:0] | in | settling cycles before each trim decision |
 | TRIM_START, TRIM_BUSY, TRIM_DONE | in, out | trim of the bank that RANGE selects |
 
-A trim takes 170 decisions of REG_WAIT + 2 cycles each (34 us with REG_WAIT = 2 at 20 MHz, enough on
-the 1 mA range, and 85 us with REG_WAIT = 8 on the 250 uA range).
-
-## Results
-
-Figures on the schematic (transistors, with estimated wire loads), every trim code at 8 unless the
-row says otherwise. The run that made each figure is named beside it.
-
-| Row | Limit | Figure | Corners | Run |
-|---|---|---|---|---|
-| ramp_typ, step error, 1 mA, 20 MS/s | 0.5 LSB | 0.649 LSB, missed (open) | typ | A |
-| ramp, step error | 1.0 LSB | 0.65 (typ), 0.56 (fast), 0.66 (slow) | all three | A |
-| full_scale_hi | 0.97 to 1.03 mA | 1.0027 to 1.0048 mA | all three | A |
-| full_scale_lo | 0.2425 to 0.2575 mA | 0.2507 to 0.2511 mA | all three | A |
-| supply_shift_hi, AVDD 2.7 to 3.6 V | 1 LSB | 0.53 LSB worst (fast, 125 C) | all three, -40, 27, 125 C | A |
-| supply_shift_lo | 1 LSB | 0.30 LSB worst (fast, -40 C) | all three, -40, 27, 125 C | A |
-| settling_hi, 511 to 512, 500 ohm and 5 pF | 40 ns | 6.5 to 7.0 ns | all three | A |
-| settling_lo | 150 ns | 8.0 to 8.7 ns | all three | A |
-| sense_error, after the swap | 1 mV | 0.041 mV worst of 8 samples (typ); slow: see below | typ, slow, fast | A |
-| sense_noise (stretch), .noise estimate | 0.3 mV | 0.164 mV worst of 8 samples (typ) | typ | A |
-| raw sense offset before the swap (no row) | | 1.94 mV worst of 8 samples (typ) | typ | A |
-
-Run A is `signoff run signoff/tick_steer.toml` from `make test` in a clean clone of commit 895a8b1
-(the circuits and benches as committed here), stopped once every row above had its figures; its
-fault was the one replaced since by a cheaper one. The ramp misses ramp_typ because the bias still
-drifts over the first microsecond (see the design notes). At the slow corner the sense runs stop in the operating point that .noise needs (the sparse solver,
-since .noise does not run under KLU), so sense_error has no slow figure and stays open.
-
-Not built yet, and so open in `signoff/pending`: the real-number model and its rows (dnl, inl,
-agreement, SFDR), the power row (the logic must first run as its synthesised kit cells at
-transistor level), the logic's bench around the model, its reset test and flow, the drawn array
-with its extracted settling, and the make targets `layout extract`, `model-test` and `datasheet`.
-
-## Benches and CPU time
-
-| Bench | What it runs | CPU a run, measured | Budget of the plan |
-|---|---|---|---|
-| ramp | whole DAC with ts_logic in d_cosim, 64 codes in steps of 16 at 20 MS/s, then 0, 1, 2, 4, 8 | about 30 min | 4 min |
-| fs | ts_dac static at code 1023, both ranges, operating points | 1.0 min | 20 s |
-| psr | fs with AVDD swept 2.7 to 3.6 V, both ranges | 1.4 min | 40 s |
-| settle | 511 to 512, both sides, both ranges, controls from bench sources | 1.9 min | 2 min |
-| sense | trim mode, b4 step on 250 uA and m8 step on 1 mA, 14 decisions an orientation | 9.4 min (typ), about 16 min (slow) | 45 s |
-| power | one period of a 1 MHz full-scale sine at 20 MS/s, analog part only | 10.9 min | 15 min |
-
-The CPU times of fs, psr, settle, sense and power were measured with `signoff sim ... --corner typ`
-(sense: mean of its 8 mismatch samples) on this machine; the slow sense figure is from a run that
-shared the cores and was stopped before it finished. Every bench is over the plan's budget except
-settle and power. The whole DAC is about 2,400 PSP transistors, most of them in the static level
-shifters of the trim DACs and the drivers and in the kit buffers between the logic and the DAC, and
-ngspice spends about 28 ms on each Newton iteration of it.
-
-## Trim on the transistors
-
-`make trim SEED=3 RANGE=hi` runs the trim state machine in d_cosim on the whole ts_dac at the typical
-corner for mismatch sample 3, with REG_WAIT = 2 (34 us of trim at 20 MHz), then reads the bank back
-through the register port and converts the codes on both sides of each trimmed source's carry. It
-prints each source's stored code, its two flags and the DNL at its carry in LSB, which is exactly
-the balance that the trim aimed at. The run passes the entry into trim and the first decisions, at
-4.7 CPU minutes per simulated microsecond, so the whole run needs about 3.5 CPU hours. It has not
-been run to the end yet, so there is no printout to show, for RANGE=hi or RANGE=lo.
+A trim takes 170 decisions of REG_WAIT + 2 cycles each: 34 us with REG_WAIT = 2 at 20 MHz on the
+1 mA range and 51 us with REG_WAIT = 4 on the 250 uA range. The sense node settles with a time
+constant of 7.5 ns on the 8 kohm loads and 30 ns on the 32 kohm loads (typ), to 0.1 % of a 2 LSB trial
+step in 200 ns on the 250 uA range, so REG_WAIT = 4 leaves about 20 uV. After RST_N is released, or
+RANGE changes, a trim should wait for the bias (see Wake-up below).
 
 ## Set-up and use
 
 The project needs the machine's ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog,
-Yosys, Python 3 with NumPy, pytest and matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and the
-sign-off tool `signoff`. `.ci/run` installs the Debian and Python packages. On a fresh machine the two
-commands are:
+Yosys, OpenSTA (`sta`), KLayout, Magic and Netgen, Python 3 with NumPy, pytest and matplotlib, the
+IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff`. `.ci/run` installs the Debian and
+Python packages and checks that the tools are there. On a fresh machine the two commands are:
 
     make typ        # whole DAC, 64-code ramp at the typical corner, figures and build/ramp_typ.png
     make test       # builds everything, unit tests, logic self-check, signoff run on each configuration
@@ -157,6 +239,9 @@ commands are:
 Further targets:
 
     make trim SEED=3 RANGE=hi    # trim FSM in d_cosim on the whole ts_dac, one mismatch sample
+    make layout extract          # ts_array's GDS and picture, extraction, and signoff/ts_array.toml
+    make logic-power             # the logic's power from the kit's Liberty over the power bench's codes
+    make logic-power-check       # the same 200 ns of the logic as kit-cell transistors
     make logic-check             # self-checking bench of ts_logic around a behavioural source model
     make unit                    # known-answer tests of the bench measurements
 
@@ -165,6 +250,7 @@ Further targets:
 `signoff` is the sign-off tool this project needs. It runs the benches of `signoff/tick_steer.toml`
 at the corners of the specification (typical, slow and fast process, supply and temperature, with
 fixed-seed mismatch samples where a row asks for them) and holds every figure to the locked limits in
-`signoff/tick_steer.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in `signoff/pending` with its reason, and `make test` prints
-that list.
+`signoff/tick_steer.limits.toml`. `signoff/ts_array.toml` holds the drawn array to zero DRC errors,
+an LVS match and its own settling row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending` with its reason, and `make test`
+prints that list.

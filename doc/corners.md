@@ -29,8 +29,9 @@ DVDD sits at its low end wherever the level shifters are weakest against AVDD.
 Every block worked at every crossing, and every figure that has a row holds its limit (full scale
 within 3 %, settling within 40 and 150 ns, sense error within 1 mV). No search clipped. The runs of
 slow_cold_high and slow_hot_low used the schematic array with estimated wire loads; the others used
-the extracted array, which the benches took up while this table was being run. Full scale and
-settling moved by less than 0.1 % and 0.1 ns between the two at typ.
+the extracted array with merged fingers, which the benches carried for a while (see the design
+notes). At typ the two gave the same full scale on the 1 mA range to within 0.01 uA and settling
+within 0.02 ns.
 
 The wakeup bench stopped at slow_cold_high with 'timestep too small' at the range change, on its
 10 ns step. The block itself works there: the same deck with a 2.5 ns step read 2.43 us, in

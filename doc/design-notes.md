@@ -122,8 +122,9 @@ analog default, the ramp runs at a 2.5 ns step and reltol 1e-3, and gives the sa
 netlist and stimulus). It still stopped at reltol 1e-4 with a 2.5 ns step. The wakeup bench runs
 a 10 ns step with trtol 7: 2.7997 us in 139 s, against 2.8004 us in 355 s with a 2.5 ns step and
 trtol 1 (typ), a move of 0.0007 us against a margin of 7.2 us. The trim bench keeps
-reltol 1e-4 for its sense decisions and a 1 ns step with trtol 7, which simulates a microsecond in
-about a CPU minute against three with trtol 1.
+reltol 1e-4 for its sense decisions and a 1 ns step with trtol 7. Over the quiet start of a trim it
+simulated 1.5 us in 108 s against 144 s for 0.7 us with trtol 1 on a loaded machine; the whole trim on
+the 1 mA range (41.5 us) took 109 CPU minutes while it shared the machine with other runs.
 
 ## The sense bench paid two slow operating points
 Every ngspice analysis starts its operating point from zero bias, and .noise refuses KLU, so a sense
