@@ -2,9 +2,8 @@
 """Merges the parallel unit fingers of an extracted array into one instance a source.
 
 Magic extracts the drawn array as one transistor per unit finger, 1,112 of them, where the schematic
-has one instance per source. Simulating every finger costs the whole-DAC benches about 40 % more
-device evaluation for the same circuit, so the benches take this netlist instead: fingers with the
-same terminals, model, width and length become one instance with ng fingers and the summed junction
+has one instance per source. Simulating every finger would cost the whole-DAC benches about 40 % more
+device evaluation for the same circuit, so this netlist merges them: fingers with the same terminals, model, width and length become one instance with ng fingers and the summed junction
 geometry, devices with every terminal on one net (the dummy ring) are dropped, and every wiring
 capacitor and other element is kept as extracted."""
 
