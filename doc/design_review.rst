@@ -131,8 +131,8 @@ time from the locked rows. Their findings continue the numbering.
      - The trim loop had never run to its end on transistors.
      - serious
      - ``make trim`` with a REG_WAIT chosen from the measured sense settling of each range.
-     - The ``make trim`` printout for the 1 mA range in the README; the 250 uA run had not finished
-       and is pending.
+     - The ``make trim`` printouts for both ranges in the README (worst residual 0.138 and
+       0.179 LSB, no flags).
    * - 13
      - The power row had no figure with the logic in it.
      - moderate

@@ -148,9 +148,35 @@ source against every lower source and the spare, which is what the trim aimed at
 
 Every residual is within the 0.19 LSB that half-step rounding allows, and no search ended at either
 end. The run took 109 CPU minutes, over the plan's 60, while it shared the machine with a clean-clone
-CI run and the other trim. `make trim SEED=3 RANGE=lo` (REG_WAIT = 4, chosen from
-the 30 ns time constant of the 32 kohm sense node so that a 2 LSB trial step settles to 0.1 %) simulates
-58 us and had not finished after 125 CPU minutes, so its printout is missing.
+CI run and the other trim.
+
+`make trim SEED=3 RANGE=lo` trims the 250 uA bank with REG_WAIT = 4, chosen from the 30 ns time
+constant of the 32 kohm sense node so that a 2 LSB trial step settles to 0.1 % (51 us of trim):
+
+    make trim SEED=3 RANGE=lo: ngspice in build/trim_lo_seed3
+    source   code  flag A  flag B   DNL at carry (LSB)
+    b4          7       0       0               -0.125
+    b5          7       0       0               -0.072
+    m1          6       0       0               -0.044
+    m2          7       0       0                0.179
+    m3          7       0       0                0.170
+    m4          7       0       0                0.177
+    m5          7       0       0                0.072
+    m6          7       0       0                0.098
+    m7          7       0       0               -0.003
+    m8          7       0       0                0.086
+    m9          6       0       0               -0.031
+    m10         7       0       0                0.044
+    m11         7       0       0                0.147
+    m12         7       0       0                0.033
+    m13         7       0       0                0.136
+    m14         7       0       0                0.153
+    m15         7       0       0                0.167
+    LSB 0.2458 uA; worst DNL at a carry 0.179 LSB
+    CPU time of the simulation: 126.3 min
+
+Here too every residual is within 0.19 LSB and no search ended at either end. The run took
+126 CPU minutes, over the plan's 90, on the same shared machine.
 
 
 ## Layout
