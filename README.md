@@ -97,7 +97,8 @@ The bias is powered down while RST_N is low, and VBP carries the gates of every 
 After the release, full scale is within 0.5 LSB in 6.1 us at typ (5.4 slow, 7.4 fast), as
 the ramp bench prints it (`t_wake_release_us`, run B). After RANGE changes into 250 uA it takes
 2.80 us us at typ. On the 250 uA range the bias keeps 40 uA in its reference and switches 123 more units
-into the reference diode, so VBP recovers four times faster than with a 10 uA reference. Codes applied
+into the reference diode, so the diode has four times the gm and VBP settles about three times
+faster than with a 10 uA reference (time constant 0.40 us against 1.14 us at typ). Codes applied
 earlier convert with a full-scale error that decays with a time constant of about 0.65 us (1 mA) and
 0.4 us (250 uA), and a trim should start only after the wake-up.
 
