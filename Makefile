@@ -6,7 +6,7 @@ CONFIG := signoff/tick_steer.toml
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all typ trim test unit stimulus logic-check logic-power logic-power-check clean
+.PHONY: all typ trim test unit stimulus nodesets logic-check logic-power logic-power-check clean
 
 all: build/ts_logic_cosim.so build/ts_logic_cells.spice stimulus
 
@@ -25,6 +25,16 @@ typ: all
 # trim state machine on the transistors, one mismatch sample
 trim: all
 	$(PYTHON) scripts/trim.py --seed $(SEED) --range $(RANGE)
+
+# operating-point guesses for the static benches, from their runs at the three corners
+NODESET_BENCHES := fs psr settle
+NODESET_DIR := build/nodesets
+
+nodesets: all
+	signoff sim $(CONFIG) $(NODESET_BENCHES) --corner typ,slow,fast --out $(NODESET_DIR)
+	for bench in $(NODESET_BENCHES); do \
+	  $(PYTHON) scripts/nodesets.py benches/nodesets/$$bench.ns $(NODESET_DIR)/spec/$$bench || exit 1; \
+	done
 
 # logic's Liberty power over the power bench's window
 LOGIC_POWER_DIR := build/logic_power
@@ -53,7 +63,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, then the open items
-test: all unit logic-check build/layout/ts_array.gds
+test: all unit logic-check build/extracted/ts_array_merged.spice
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

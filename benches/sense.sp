@@ -1,6 +1,9 @@
 * tick-steer trim sense: flip points by bisection in both orientations
 * written by scripts/sense_deck.py from benches/sense_control.txt
 
+* ts_dac is included here, not listed for sign-off, so that its drawn ts_array is simulated
+.include $ROOT/spice/ts_dac.spice
+
 * supplies
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
@@ -93,12 +96,14 @@ RINJ INJC INJF 1k
 CINJ INJF 0 1p
 GINJ 0 XDAC.OUTP_I INJF 0 1u
 
-* The latch and buffer edges take longer steps with trtol=100. The figures are read at settled
-* levels, and reltol stays at 1e-4 for the tens of microvolts that they resolve.
+* The latch and buffer edges take longer steps with trtol=30 (100 stopped one sample at a clock
+* edge with 'timestep too small'). The figures are read at settled levels, and reltol stays at
+* 1e-4 for the tens of microvolts that they resolve.
 * noopiter skips Newton from zero bias, which meets a singular matrix at once. In the sparse solver
 * that first attempt leaves an ordering that slows the gmin stepping after it past 15 CPU minutes
-* at the slow corner, while gmin stepping straight away takes about a minute.
-.options method=gear reltol=1e-4 trtol=100 noopiter
+* at the slow corner, while gmin stepping straight away takes about a minute. Nodesets are no help
+* here: with them, each resume after the range change stopped with 'timestep too small'.
+.options method=gear reltol=1e-4 trtol=30 noopiter
 
 .control
 echo "segment level decision" > sense_record.txt
@@ -114,7 +119,9 @@ noise v(xdac.prep, xdac.pren) vinj dec 10 10k 10G
 setplot const
 let onz = noise2.onoise_total
 let hinj = sqrt(noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0])
-option klu
+
+* The transient stays on the sparse solver. With KLU its operating point failed on one slow sample
+* (gmin and source stepping both), where the sparse one converged.
 
 * segment timing, two orientations a step
 compose t0 values 0 7e-06 1.4e-05 2.04e-05

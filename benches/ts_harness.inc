@@ -1,4 +1,7 @@
 * written by scripts/harness.py; ts_dac driven by ts_logic (d_cosim) or by static sources
+* ts_dac is included here, not listed for sign-off, so that its drawn ts_array is simulated
+.include $ROOT/spice/ts_dac.spice
+
 .subckt ts_harness CLK RST_N DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 RANGE REG_WE REG_BANK
 + REG_ADDR0 REG_ADDR1 REG_ADDR2 REG_ADDR3 REG_ADDR4 REG_WDATA0 REG_WDATA1 REG_WDATA2 REG_WDATA3
 + REG_WAIT0 REG_WAIT1 REG_WAIT2 REG_WAIT3 TRIM_START RDATA0 RDATA1 RDATA2 RDATA3 TRIM_BUSY TRIM_DONE

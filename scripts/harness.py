@@ -64,7 +64,9 @@ def static_fixture():
 
 
 def main(path):
-    out = ["* written by scripts/harness.py; ts_dac driven by ts_logic (d_cosim) or by static sources"]
+    out = ["* written by scripts/harness.py; ts_dac driven by ts_logic (d_cosim) or by static sources",
+           "* ts_dac is included here, not listed for sign-off, so that its drawn ts_array is simulated",
+           ".include $ROOT/spice/ts_dac.spice", ""]
     out += wrap([".subckt ts_harness"] + INPUTS + STATUS + ANALOG + ["ARANGE"])
     out.append("")
     out.append("* logic, built by make into build/")

@@ -5,7 +5,12 @@ Magic extracts the drawn array as one transistor per unit finger, 1,112 of them,
 has one instance per source. Simulating every finger would cost the whole-DAC benches about 40 % more
 device evaluation for the same circuit, so this netlist merges them: fingers with the same terminals, model, width and length become one instance with ng fingers and the summed junction
 geometry, devices with every terminal on one net (the dummy ring) are dropped, and every wiring
-capacitor and other element is kept as extracted."""
+capacitor and other element is kept as extracted. A resistor under 1 ohm from an inner node (Magic's
+1 mohm tie of the substrate node to ground) is a short, so its inner node joins the other end.
+Capacitance between two drain nets is lumped to ground at both ends. With it kept, the benches that
+run the logic in d_cosim slowed several times over for a cause not found (the wakeup bench at typ was
+still running after 14 CPU minutes, against 2.6 to finish with the coupling lumped). ts_array's own
+sign-off keeps the coupling."""
 
 import re
 import sys
@@ -89,11 +94,61 @@ def merge(lines):
     return out, {key[0][0]: len(groups[key]) for key in order}
 
 
+def join_shorts(lines):
+    """Joins each inner node that a resistor under 1 ohm ties to another node, and drops the
+    two-terminal elements left with both ends on one node."""
+    header = next((line for line in lines if line.strip().lower().startswith(".subckt")), None)
+    if header is None:
+        raise MergeError("no .subckt line")
+    ports = set(header.split()[2:]) | {"0"}
+    joined = {}
+    for line in lines:
+        words = line.split()
+        if len(words) == 4 and words[0][:1].upper() == "R" and value(words[3]) < 1.0:
+            first, second = (joined.get(node, node) for node in words[1:3])
+            if first not in ports:
+                joined[first] = second
+            elif second not in ports:
+                joined[second] = first
+            elif first != second:
+                raise MergeError(f"{words[0]} shorts two ports: {line.strip()}")
+    out = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][:1].upper() in "RCX" and not line.strip().lower().startswith((".subckt", ".ends")):
+            count = 2 if words[0][:1].upper() in "RC" else 4
+            terminals = [joined.get(node, node) for node in words[1:1 + count]]
+            if count == 2 and terminals[0] == terminals[1]:
+                continue
+            line = " ".join([words[0]] + terminals + words[1 + count:])
+        out.append(line)
+    return out
+
+
+def lump_coupling(lines, kept=("AVDD", "VBP")):
+    """Replaces each capacitor between two drain nets (ports other than the kept ones) by one from
+    each net to ground."""
+    header = next((line for line in lines if line.strip().lower().startswith(".subckt")), None)
+    if header is None:
+        raise MergeError("no .subckt line")
+    drains = set(header.split()[2:]) - set(kept)
+    out = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 4 and words[0][:1].upper() == "C" and words[1] in drains and words[2] in drains:
+            out.append(f"{words[0]}a {words[1]} 0 {words[3]}")
+            out.append(f"{words[0]}b {words[2]} 0 {words[3]}")
+            continue
+        out.append(line)
+    return out
+
+
 def main(source, destination):
     try:
         with open(source) as handle:
             lines = handle.readlines()
         merged, counts = merge(lines)
+        merged = lump_coupling(join_shorts(merged))
     except (OSError, MergeError) as error:
         print(f"merge_extracted: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ TDEC = {'lo': 500e-9, 'hi': 200e-9}
 ILSB = {'lo': 0.244e-6, 'hi': 0.976e-6}
 EDGE = 0.2e-9
 TSTEP, TMAX = 10e-9, 100e-9
-OPTIONS = "method=gear reltol=1e-4 trtol=100 noopiter"
+OPTIONS = "method=gear reltol=1e-4 trtol=30 noopiter"
 
 # The bias takes microseconds to settle after RANGE changes, so the first search on a new range
 # waits 4 us. Quiet periods cost few timepoints.
@@ -71,6 +71,9 @@ out = []
 w = out.append
 w("* tick-steer trim sense: flip points by bisection in both orientations")
 w("* written by scripts/sense_deck.py from benches/sense_control.txt")
+w("")
+w("* ts_dac is included here, not listed for sign-off, so that its drawn ts_array is simulated")
+w(".include $ROOT/spice/ts_dac.spice")
 w("")
 w("* supplies")
 w("VAVDD AVDD 0 {vdd}")
@@ -146,11 +149,13 @@ w("RINJ INJC INJF 1k")
 w("CINJ INJF 0 1p")
 w("GINJ 0 XDAC.OUTP_I INJF 0 1u")
 w("")
-w("* The latch and buffer edges take longer steps with trtol=100. The figures are read at settled")
-w("* levels, and reltol stays at 1e-4 for the tens of microvolts that they resolve.")
+w("* The latch and buffer edges take longer steps with trtol=30 (100 stopped one sample at a clock")
+w("* edge with 'timestep too small'). The figures are read at settled levels, and reltol stays at")
+w("* 1e-4 for the tens of microvolts that they resolve.")
 w("* noopiter skips Newton from zero bias, which meets a singular matrix at once. In the sparse solver")
 w("* that first attempt leaves an ordering that slows the gmin stepping after it past 15 CPU minutes")
-w("* at the slow corner, while gmin stepping straight away takes about a minute.")
+w("* at the slow corner, while gmin stepping straight away takes about a minute. Nodesets are no help")
+w("* here: with them, each resume after the range change stopped with 'timestep too small'.")
 w(".options " + OPTIONS)
 w("")
 ctl = open(os.path.join(ROOT, 'benches', 'sense_control.txt')).read()

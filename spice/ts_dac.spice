@@ -97,34 +97,12 @@ XSENSE OUTP_I OUTN_I IOUTP IOUTN SENSEP SENSEN TRIM RANGE AVDD DVDD VSS ts_sense
 XPREAMP SENSEP SENSEN PREP PREN TRIM VBPRE AVDD DVDD VSS ts_preamp
 XLATCH PREP PREN CMPCLK CMP DVDD VSS ts_latch
 
-* estimated wire loads
-* bias lines span the array, the drains run from its edge to the cell row
-XWVBP VBP VSS cparasitic c=400f
+* estimated wire loads outside the drawn array
+* VBP to the trim DAC row, VBC and the outputs along the cell row, the half-step drain to its cell
+XWVBP VBP VSS cparasitic c=100f
 XWVBC VBC VSS cparasitic c=300f
 XWVBPRE VBPRE VSS cparasitic c=100f
 XWOUTP OUTP_I VSS cparasitic c=300f
 XWOUTN OUTN_I VSS cparasitic c=300f
-XWS0 S0 VSS cparasitic c=40f
-XWS1 S1 VSS cparasitic c=40f
-XWS2 S2 VSS cparasitic c=40f
-XWS3 S3 VSS cparasitic c=40f
-XWS4 S4 VSS cparasitic c=40f
-XWS5 S5 VSS cparasitic c=40f
-XWS6 S6 VSS cparasitic c=40f
-XWS7 S7 VSS cparasitic c=60f
-XWS8 S8 VSS cparasitic c=60f
-XWS9 S9 VSS cparasitic c=60f
-XWS10 S10 VSS cparasitic c=60f
-XWS11 S11 VSS cparasitic c=60f
-XWS12 S12 VSS cparasitic c=60f
-XWS13 S13 VSS cparasitic c=60f
-XWS14 S14 VSS cparasitic c=60f
-XWS15 S15 VSS cparasitic c=60f
-XWS16 S16 VSS cparasitic c=60f
-XWS17 S17 VSS cparasitic c=60f
-XWS18 S18 VSS cparasitic c=60f
-XWS19 S19 VSS cparasitic c=60f
-XWS20 S20 VSS cparasitic c=60f
-XWS21 S21 VSS cparasitic c=60f
 XWS22 S22 VSS cparasitic c=60f
 .ends ts_dac

@@ -67,3 +67,34 @@ def test_empty_or_unclosed_fails():
 def test_missing_file_fails(tmp_path):
     assert merge_extracted.main(str(tmp_path / "none.spice"), str(tmp_path / "out.spice")) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_substrate_tie_is_joined_to_ground():
+    lines = [".subckt ts_array AVDD VBP DA", "Rfloat0 untied_substrate 0 1e15", "Rsubstrate untied_substrate 0 1m",
+             "Cw0 DA untied_substrate 1.2e-15", "Cw1 untied_substrate AVDD 2e-15", "Cw2 DA VBP 3e-15",
+             ".ends ts_array"]
+    joined = merge_extracted.join_shorts(lines)
+    assert joined == [".subckt ts_array AVDD VBP DA", "Cw0 DA 0 1.2e-15", "Cw1 0 AVDD 2e-15", "Cw2 DA VBP 3e-15",
+                      ".ends ts_array"]
+
+
+def test_one_ohm_stays_and_a_short_joins():
+    lines = [".subckt ts_array AVDD DA", "R0 other DA 1", "R1 DA inner 0.5", "Cw0 inner AVDD 1e-15",
+             "Cw1 other AVDD 2e-15", ".ends ts_array"]
+    joined = merge_extracted.join_shorts(lines)
+    assert joined == [".subckt ts_array AVDD DA", "R0 other DA 1", "Cw0 DA AVDD 1e-15", "Cw1 other AVDD 2e-15",
+                      ".ends ts_array"]
+
+
+def test_port_short_fails():
+    lines = [".subckt ts_array AVDD DA", "R0 DA AVDD 1m", ".ends ts_array"]
+    with pytest.raises(merge_extracted.MergeError):
+        merge_extracted.join_shorts(lines)
+
+
+def test_coupling_between_drains_is_lumped_to_ground():
+    lines = [".subckt ts_array AVDD VBP DA DB", "Cw0 DA DB 2e-15", "Cw1 DA VBP 3e-15", "Cw2 AVDD DB 4e-15",
+             "Cw3 DA 0 1e-15", ".ends ts_array"]
+    lumped = merge_extracted.lump_coupling(lines)
+    assert lumped == [".subckt ts_array AVDD VBP DA DB", "Cw0a DA 0 2e-15", "Cw0b DB 0 2e-15", "Cw1 DA VBP 3e-15",
+                      "Cw2 AVDD DB 4e-15", "Cw3 DA 0 1e-15", ".ends ts_array"]

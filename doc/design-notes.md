@@ -168,12 +168,55 @@ is counted.
 ## The extracted array slowed the benches with the logic
 Magic extracts ts_array as 1,112 transistors, one per unit finger and dummy, against 22 instances in
 the schematic. scripts/merge_extracted.py (`make extract`) merges the parallel fingers into one
-instance per source, drops the dummies (every terminal on AVDD) and keeps all 298 wiring capacitors,
-so the device count stays that of the schematic. With that netlist in every whole-DAC bench, settling
-at typ moved from 7.184 and 10.573 ns to 7.201 and 10.588 ns in the same CPU time, but in a clean-clone
-run of make test the benches with the logic in d_cosim ran far longer than on the schematic array: the
-ramp over 45 CPU minutes against 9, wakeup over 16 against 2.4 (that run shared the machine with two
-trim runs, which by itself about doubles CPU time). The run was stopped. The whole-DAC benches simulate
-the schematic array with its estimated wire loads again, and ts_array's drawn layout is judged by its
-own configuration (DRC, LVS and its settling row on the extracted array). Why the extracted wiring
-slows the d_cosim benches and not the settle deck is open.
+instance per source and drops the dummies (every terminal on AVDD), so the device count stays that of
+the schematic. With all 298 wiring capacitors kept, the settle deck ran in the same CPU time, but the
+benches with the logic in d_cosim ran far longer than on the schematic array (the ramp over 45 CPU
+minutes against 9 in a clean-clone run). We bisected the capacitors on the wakeup bench at typ. With none of them, only those to AVDD or
+only those to VBP, the whole run took 150 to 166 s. Over its first 250 ns, which take about 70 s when
+all is well, it stayed fast with only the drain-to-drain coupling, or with every capacitor but that
+coupling once the substrate node was tied straight to ground. It was still running after 3 to 14 CPU
+minutes with Magic's 1 mohm tie of the substrate node, or with the coupling together with the
+capacitors to AVDD and VBP. Stopping the run every 5 or 25 ns (which sets a breakpoint)
+made it fast again, so the trouble is in ngspice's step control with the logic's events, and its
+cause was not found. The merged netlist now lumps each capacitor between two drain nets to ground at
+both ends, which is the common reduced mode of an extraction, and joins the substrate node that Magic
+ties to ground through 1 mohm. The wakeup bench then ran in 157 s (2.871 us against 2.800 us on the
+schematic array, since VBP now carries 2.9 pF more to AVDD). Settling at typ read 7.200 and 10.588 ns
+with the coupling kept and 7.096 and 10.365 ns with it lumped, moves of 0.10 and 0.22 ns against a
+tenth of the margins of 3.3 and 14 ns. ts_array's own configuration keeps Magic's full extraction,
+coupling included, for its msb_settle_hi row.
+
+## Nodesets for the operating point
+Every cold operating point of ts_dac went through dynamic gmin stepping (800 to 1,000 Newton
+iterations, see above), and a mismatch sample at slow could fail it outright: sense slow sample 5
+stopped in its transient operating point, and fs and psr at slow sample 2 were still in gmin stepping
+after 7 and 5 CPU minutes when they were stopped. A .nodeset on every node from an earlier solution of
+the same deck converges in about 13 iterations. The static decks (fs, psr, settle) now write their
+first operating point, and on the 250 uA range a second one, to the run folder, and
+`make nodesets` turns those of a run at the three corners into benches/nodesets/BENCH.ns, where each
+value is chosen by the deck's vdd and range parameters. fs and psr run each range as its own analysis
+after `alterparam range=1`, so the second range starts from its own nodesets instead of from a fold of
+the range shifter. A node that no longer exists is ignored with a warning, and a guess too far off
+falls back to gmin stepping, so stale nodesets cost time but change no figure.
+
+At typ on a loaded machine, fs went from 53.8 to 23.0 CPU seconds and psr at 27 C
+took 24 s, against 65 to 71 s in run B. The figures moved by 0.00003 LSB or less: ifs_hi_ma 1.003492
+and ifs_lo_ma 0.2508805 in both, fs_shift_hi_lsb 0.30700 and 0.30703, fs_shift_lo_lsb 0.19889 and
+0.19886 at 27 C (the second run also had the drain coupling lumped). psr at -40 and 125 C converged in
+63 to 79 iterations from the nodesets of 27 C.
+
+The sense deck was tried with nodesets too, and every sample at typ then stopped with 'timestep too
+small' at the first resume after the bisection moved VINJ on the 1 mA range, which starts at 14 us.
+Its nodesets hold the 250 uA state of the operating point, and taking them out (every other change
+kept) let the same run through, so ngspice evidently applies them again when a paused transient
+resumes after an alter. The sense deck keeps noopiter and gmin stepping.
+
+## Sense runs that stopped
+In run B three of the 24 sense runs gave no figure. Slow sample 7 and fast sample 7 stopped with
+'timestep too small' at a CMPCLK edge (the buffer's inner node) at 12.94 us. At trtol 30 instead of 100
+slow sample 7 ran through (err_mv 0.00445, offset_mv 0.7188, noise_mv 0.1723), as did trtol 10 (572
+against 386 s). The deck now runs trtol 30. Slow sample 5 stopped in the operating point of the
+transient, where dynamic gmin stepping, true gmin stepping and source stepping all failed with KLU,
+although the sparse operating point of .noise before it had converged. The transient now stays on
+the sparse solver: slow sample 5 then ran through (err_mv 0.00532, offset_mv 0.7460, noise_mv 0.1751)
+in 509 CPU seconds, against 375 to 441 s for the other slow samples on KLU on the same loaded machine.
