@@ -53,15 +53,14 @@ about 0.8 % sigma on the 250 uA range). Larger weights are more fingers of U on 
 
 ## Results
 
-Every figure below is from run B unless its row says otherwise: `.ci/run` (`make test`) in a clean
-clone of commit b05fcc0 with an empty HOME on this 8-core machine, 36 minutes of wall time
-while a `make trim` run shared the cores. Its tick_steer configuration ended SIGNOFF FAIL only because
-sense_error, which had been taken off `signoff/pending`, had three runs without a figure; the row is
-pending again in the commit that follows, which changes nothing else but documents. ts_array ended
-SIGNOFF PASS. The transistor rows simulate the whole DAC as
-transistors, every block as its schematic with estimated wire loads; the drawn ts_array is judged by
-its own configuration (last row). Trim codes are at 8 unless the row says
-otherwise.
+Every figure below is from run C unless its row says otherwise: `.ci/run` (`make test`) in a clean
+clone of commit 7b2322b with an empty HOME on this 8-core machine, 42 minutes of wall time and 230 CPU
+minutes while two `make trim` runs shared the cores. Its tick_steer configuration ended SIGNOFF OPEN,
+with every transistor row met and only the rows of parts not built yet failing, each listed in
+`signoff/pending`. ts_array ended SIGNOFF PASS. The transistor rows simulate the whole DAC as
+transistors, every block as its schematic except ts_array, which is its extraction with the parallel
+fingers merged and the coupling between drain nets lumped to ground (see the design notes). Trim
+codes are at 8 unless the row says otherwise.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -70,22 +69,22 @@ otherwise.
 | full_scale_lo | 0.2425 to 0.2575 mA | 0.25088 mA | 0.25073 mA | 0.25106 mA |
 | supply_shift_hi, AVDD 2.7 to 3.6 V, worst of -40, 27, 125 C | 1 LSB | 0.38 LSB | 0.35 LSB | 0.52 LSB |
 | supply_shift_lo | 1 LSB | 0.25 LSB | 0.24 LSB | 0.26 LSB |
-| settling_hi, 511 to 512, 500 ohm and 5 pF | 40 ns | 7.2 ns | 6.6 ns | 8.2 ns |
-| settling_lo | 150 ns | 10.6 ns | 10.2 ns | 12.0 ns |
-| sense_error, after the swap, worst of 8 samples | 1 mV | 0.012 mV (8 of 8) | 0.022 mV (6 of 8, see below) | 0.028 mV (7 of 8, see below) |
-| sense_noise (stretch), .noise estimate, worst of 8 | 0.3 mV | 0.163 mV | 0.177 mV | 0.140 mV |
+| settling_hi, 511 to 512, 500 ohm and 5 pF | 40 ns | 7.1 ns | 6.6 ns | 8.1 ns |
+| settling_lo | 150 ns | 10.4 ns | 10.0 ns | 11.8 ns |
+| sense_error, after the swap, worst of 8 samples | 1 mV | 0.0056 mV | 0.0092 mV | 0.0123 mV |
+| sense_noise (stretch), .noise estimate, worst of 8 | 0.3 mV | 0.163 mV | 0.178 mV | 0.141 mV |
 | power, 1 mA, 20 MS/s, 1 MHz full-scale sine | 8 mW | 3.96 mW | | |
-| wake_range (project row), RANGE into 250 uA | 10 us | 2.80 us | 2.43 us | 3.38 us |
-| msb_settle_hi (ts_array's own row, extracted) | 10 ns | 3.45 ns | 2.98 ns | 4.22 ns |
+| wake_range (project row), RANGE into 250 uA | 10 us | 2.87 us | 2.49 us | 3.47 us |
+| msb_settle_hi (ts_array's own row, full extraction) | 10 ns | 3.45 ns | 2.98 ns | 4.22 ns |
 
-Three of the 24 sense runs gave no figure in run B: slow sample 5 stopped in its operating point,
-and slow sample 7 and fast sample 7 stopped with 'timestep too small' in the transient. sense_error
-therefore stays in `signoff/pending`, although every run that finished met it.
+Every one of the 24 sense runs gave a figure in run C. In run B three had stopped (two with 'timestep
+too small' at a clock edge, one in its operating point), which trtol 30 and the sparse solver for the
+transient mended (design notes).
 
 The raw sense offset before the swap, which the trim range must hold, read 2.16 mV worst of 8
-samples at typ (2.13 slow, 2.37 fast). On a seed that the design never saw (`signoff sim
-signoff/tick_steer.toml sense --corner typ --samples 8 --seed 101`, outside CI) sense_error read 0.0044
-to 0.0128 mV and noise_mv 0.156 to 0.163 mV, with raw offsets of 0.33 to 0.91 mV and no clipped
+samples at typ (2.13 slow, 2.33 fast, run C), and no search clipped. On a seed that the design never
+saw (`signoff sim signoff/tick_steer.toml sense --corner typ --samples 8 --seed 101`, outside CI, on
+the deck and netlist of run B) sense_error read 0.0044 to 0.0128 mV and noise_mv 0.156 to 0.163 mV, with raw offsets of 0.33 to 0.91 mV and no clipped
 search. The crossed corners of process, supply, temperature and passives are in doc/corners.md.
 
 The linearity rows (dnl, inl, the model's agreement, SFDR) are judged on the real-number model, which
@@ -94,9 +93,9 @@ is not built yet. They stand in `signoff/pending` with the rest of what is not b
 ## Wake-up
 
 The bias is powered down while RST_N is low, and VBP carries the gates of every unit (about 50 pF).
-After the release, full scale is within 0.5 LSB in 6.1 us at typ (5.4 slow, 7.4 fast), as
-the ramp bench prints it (`t_wake_release_us`, run B). After RANGE changes into 250 uA it takes
-2.80 us us at typ. On the 250 uA range the bias keeps 40 uA in its reference and switches 123 more units
+After the release, full scale is within 0.5 LSB in 6.4 us at typ (5.6 slow, 7.7 fast), as
+the ramp bench prints it (`t_wake_release_us`, run C). After RANGE changes into 250 uA it takes
+2.87 us at typ. On the 250 uA range the bias keeps 40 uA in its reference and switches 123 more units
 into the reference diode, so the diode has four times the gm and VBP settles about three times
 faster than with a 10 uA reference (time constant 0.40 us against 1.14 us at typ). Codes applied
 earlier convert with a full-scale error that decays with a time constant of about 0.65 us (1 mA) and
@@ -186,34 +185,38 @@ ts_array is drawn by `layout/ts_array.py` (`make layout`) from the kit's pmosHV 
 in four quadrants of 8 columns by 30 rows, each MSB, b4 and b5 split into quarters on a common
 centroid, b0 to b3 and the spare as a 4 x 4 cluster at the centre, a ring of dummy units with their
 gates on AVDD, and the 22 drain nets leaving at one edge. Every MSB, b4 and b5 has its centroid on the
-array centre; b0 and the spare are half a pitch from it. The block is 209.9 um by 173.1 um. In run B
+array centre; b0 and the spare are half a pitch from it. The block is 209.9 um by 173.1 um. In run C
 it has no DRC error, LVS matches, and its extracted wiring adds 5157 fF (VBP 3.4 pF).
 
 ![ts_array placement](doc/ts_array_layout.png)
 
 ## Benches and CPU time
 
-CPU time of one run, user time from `/usr/bin/time` or the deck's `rusage`, one ngspice thread, on
-this machine with other runs beside it (times vary by about 20 % from that load).
+CPU time of one run, one ngspice thread. The column "run C" is the deck's own `rusage` in run C,
+while every core was busy; "alone" is user time from `/usr/bin/time` with only two other runs beside
+it (after run C, same netlists). A busy machine costs about half as much again.
 
-| Bench | What it runs | typ | slow | Budget of the plan |
-|---|---|---|---|---|
-| ramp | whole DAC with ts_logic in d_cosim, release, 10 us wake-up, 64 codes in steps of 16, then 0, 1, 2, 4, 8 | 8.8 min | 8.5 min | 10 min |
-| fs | code 1023, both ranges in one dc sweep | 44 s | 74 s | 45 s |
-| psr | fs with AVDD swept 2.7 to 3.6 V, both ranges, one temperature | 71 s | 65 s | 60 s |
-| settle | 511 to 512, both sides, both ranges | 2.5 min | 2.5 min | 2 min |
-| wakeup | RANGE into 250 uA, 9 us after the change | 2.4 min | 3.2 min | 5 min |
-| sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 4.7 min | 4.7 min | 3.5 min |
-| power | one period of the sine, plus the Liberty run of the logic | 2.7 to 3.2 min | | 6 min |
-| msb_settle (ts_array) | m8 step through its own cell on the extracted array | 53 to 85 s | 60 s | 10 min with DRC, LVS and extraction |
+| Bench | What it runs | run C, typ | run C, slow | alone | Budget of the plan |
+|---|---|---|---|---|---|
+| ramp | whole DAC with ts_logic in d_cosim, release, 10 us wake-up, 64 codes in steps of 16, then 0, 1, 2, 4, 8 | 11.4 min | 12.2 min | | 10 min |
+| fs | code 1023, one operating point a range from nodesets | | | 23 s typ, 19 s slow | 45 s |
+| psr | fs with AVDD swept 2.7 to 3.6 V, both ranges, one temperature | | | 24 s typ, 21 s slow | 60 s |
+| settle | 511 to 512, both sides, both ranges | | | 77 s typ, 81 s slow | 2 min |
+| wakeup | RANGE into 250 uA, 9 us after the change | 2.5 min | 2.7 min | 2.6 min typ | 5 min |
+| sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 8.8 to 10.2 min | 9.0 to 10.3 min | 6.1 min typ sample 1 | 3.5 min |
+| power | one period of the sine, plus the Liberty run of the logic | 3.5 min | | | 6 min |
+| msb_settle (ts_array) | m8 step through its own cell on the full extraction | | | 53 to 85 s (run B) | 10 min with DRC, LVS and extraction |
 
-Every time above was measured on the schematic array, as the benches now run.
-Run B used 200 CPU minutes in all (user time of `.ci/run`), against the plan's 240 for `make test`, and 36 minutes of wall time against CI's aim of 45.
-Every bench but fs at slow, psr, settle and sense stays within its line. Most of the excess is in
-operating points, which still need gmin stepping (see the design notes). Simulator options and steps
-changed in this round, each with its figures before and after in the design notes: xtrtol 7,
-reltol 1e-3 and a 2.5 ns step in the ramp, a 2 ns step and reltol 1e-3 in power, trtol 100 in sense,
-a 10 ns step with xtrtol 7 in wakeup.
+`/usr/bin/time` read 230 CPU minutes for the whole of run C and 42 minutes of wall time, against the
+plan's 240 for `make test` and CI's aim of 45. The decks' own rusage figures add up to 277 minutes,
+so the first figure misses part of the runs, and `make test` is over its budget, mostly in sense.
+fs, psr and settle came within their lines once they started from nodesets (see the design notes).
+The sense deck is over its line: trtol went from 100 to 30 and its transient from KLU to the sparse
+solver, because each of the former stopped a sample, and together they cost about 30 % more. The
+ramp is over its line when the machine is busy. Simulator options and steps that changed, each with
+its figures before and after in the design notes: xtrtol 7, reltol 1e-3 and a 2.5 ns step in the
+ramp, a 2 ns step and reltol 1e-3 in power, trtol 30 and the sparse solver in sense, a 10 ns step
+with xtrtol 7 in wakeup, and nodesets in fs, psr and settle.
 
 ## Blocks
 
@@ -267,6 +270,7 @@ Further targets:
 
     make trim SEED=3 RANGE=hi    # trim FSM in d_cosim on the whole ts_dac, one mismatch sample
     make layout extract          # ts_array's GDS and picture, extraction, and signoff/ts_array.toml
+    make nodesets                # operating-point guesses of fs, psr and settle from their runs at three corners
     make logic-power             # the logic's power from the kit's Liberty over the power bench's codes
     make logic-power-check       # the same 200 ns of the logic as kit-cell transistors
     make logic-check             # self-checking bench of ts_logic around a behavioural source model

@@ -220,3 +220,8 @@ transient, where dynamic gmin stepping, true gmin stepping and source stepping a
 although the sparse operating point of .noise before it had converged. The transient now stays on
 the sparse solver: slow sample 5 then ran through (err_mv 0.00532, offset_mv 0.7460, noise_mv 0.1751)
 in 509 CPU seconds, against 375 to 441 s for the other slow samples on KLU on the same loaded machine.
+On typ sample 1, err_mv read 0.00595 with trtol 100 and KLU (schematic array), 0.00179 with trtol 30
+and KLU and 0.00179 with trtol 30 and the sparse solver (extracted array both), offset_mv 0.3723,
+0.3724 and 0.3724, and noise_mv 0.16129 and 0.16204. The largest move, 0.0042 mV of err_mv, is under a
+tenth of its margin of about 1 mV. A sample now costs about 6 CPU minutes alone and 9 to 10 on a busy
+machine, against 4.7 before and 3.5 in the plan.
