@@ -107,9 +107,12 @@ time from the locked rows. Their findings continue the numbering.
      - serious
      - Level shifters without output inverters and driver gates taken from the shifter nodes
        (710 devices fewer), one buffer a level for the static trim codes in the static benches,
-       one dc analysis a deck for fs and psr, longer steps and a looser reltol where the
-       figures hold (see the design notes for each change with its figures before and after).
-     - The CPU time of each bench in the README, and the CI log's run time.
+       nodesets for the operating points of fs, psr and settle, longer steps and a looser
+       reltol where the figures hold (see the design notes for each change with its figures
+       before and after).
+     - The CPU time of each bench in the README, and the CI log's run time. Run C took 42
+       minutes of wall time; sense and with it ``make test`` stay over their budgets, listed in
+       ``signoff/pending``.
    * - 10
      - Bias wake-up. VBP carries some 45 pF of unit gates against a 41 U diode, and the ramp
        started while it recovered from the first clock edges, so ramp_typ read 0.649 LSB.
@@ -124,9 +127,9 @@ time from the locked rows. Their findings continue the numbering.
      - moderate
      - SENSEP and SENSEN are held low outside trim, the preamp's supply node is held low when it
        is off, and rshunt is gone from the simulator options.
-     - Every bench runs without rshunt. The ``sense`` bench gave figures for 6 of its 8 slow
-       samples in a clean-clone run; one stopped in its operating point and one in its transient,
-       so ``sense_error`` stays pending.
+     - Every bench runs without rshunt. The ``sense`` bench gave figures for all 24 samples in
+       run C, after its transient moved to the sparse solver (one slow sample's operating point
+       failed with KLU) and trtol 30 (trtol 100 stopped a sample at a clock edge).
    * - 12
      - The trim loop had never run to its end on transistors.
      - serious
@@ -144,15 +147,17 @@ time from the locked rows. Their findings continue the numbering.
      - A sense sample paid two operating points and could not reach 2 CPU minutes, and reltol
        1e-3 allows 0.6 mV on a 0.6 V sense node.
      - serious
-     - One operating point a sample, reltol 1e-4 kept in the sense deck, 3.5 CPU minutes a
-       sample as the budget.
-     - The sense bench's CPU time in the README.
+     - reltol 1e-4 kept in the sense deck, 3.5 CPU minutes a sample as the budget. The deck
+       still pays two operating points, since .noise needs the sparse solver and nodesets broke
+       its resumed transient.
+     - The sense bench's CPU time in the README: about 6 CPU minutes a sample, over its budget
+       and listed in ``signoff/pending``.
    * - 15
      - fs, psr and the model rested on an operating-point fix that was never measured.
      - serious
-     - One cold operating point a deck (dc sweeps for the range and the supply), and the
-       operating point measured first.
-     - The fs and psr CPU times in the README and the design notes.
+     - Each range's operating point starts from nodesets written by ``make nodesets`` from runs
+       at the three corners, and converges in about 13 Newton iterations.
+     - The fs and psr CPU times in the README (23 and 24 s at typ) and the design notes.
    * - 16
      - The logic at transistor level costs at least 26 CPU minutes a microsecond.
      - serious
