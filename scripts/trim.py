@@ -19,7 +19,7 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
 OSDI = os.path.join(KIT, "libs.tech", "ngspice", "osdi")
 CELLS = ["ts_lshift", "ts_bias", "ts_array", "ts_trimdac", "ts_cell", "ts_driver", "ts_sense",
-         "ts_preamp", "ts_latch", "ts_dac"]
+         "ts_preamp", "ts_latch"]
 
 
 def spice_options():

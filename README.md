@@ -144,11 +144,14 @@ source against every lower source and the spare, which is what the trim aimed at
     m14         7       0       0                0.123
     m15         7       0       0                0.138
     LSB 0.9821 uA; worst DNL at a carry 0.138 LSB
-    CPU time of the simulation: 109.4 min
+    CPU time of the simulation: 59.9 min
 
 Every residual is within the 0.19 LSB that half-step rounding allows, and no search ended at either
-end. The run took 109 CPU minutes, over the plan's 60, while it shared the machine with a clean-clone
-CI run and the other trim.
+end. The run took 59.9 CPU minutes against the plan's 60, with reltol 1e-3 in the trim deck, while the
+machine was busy with other runs. The same trim with reltol 1e-4 had taken 109 CPU minutes and stored
+the same codes, flags and DNL to three decimals. Both printouts here were made on commit 412c62c
+with the trim deck of this commit, so the drain nets still carried their estimated wire loads, which
+settle within a decision and leave the codes alone.
 
 `make trim SEED=3 RANGE=lo` trims the 250 uA bank with REG_WAIT = 4, chosen from the 30 ns time
 constant of the 32 kohm sense node so that a 2 LSB trial step settles to 0.1 % (51 us of trim):
@@ -173,10 +176,10 @@ constant of the 32 kohm sense node so that a 2 LSB trial step settles to 0.1 % (
     m14         7       0       0                0.153
     m15         7       0       0                0.167
     LSB 0.2458 uA; worst DNL at a carry 0.179 LSB
-    CPU time of the simulation: 126.3 min
+    CPU time of the simulation: 72.2 min
 
-Here too every residual is within 0.19 LSB and no search ended at either end. The run took
-126 CPU minutes, over the plan's 90, on the same shared machine.
+Here too every residual is within 0.19 LSB and no search ended at either end. The run took 72.2 CPU
+minutes against the plan's 90 (126 with reltol 1e-4, same codes, flags and DNL).
 
 
 ## Layout
@@ -205,6 +208,7 @@ it (after run C, same netlists). A busy machine costs about half as much again.
 | wakeup | RANGE into 250 uA, 9 us after the change | 2.5 min | 2.7 min | 2.6 min typ | 5 min |
 | sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 8.8 to 10.2 min | 9.0 to 10.3 min | 6.1 min typ sample 1 | 3.5 min |
 | power | one period of the sine, plus the Liberty run of the logic | 3.5 min | | | 6 min |
+| make trim | the trim FSM in d_cosim on the whole DAC, seed 3, outside CI | | | 59.9 min (1 mA), 72.2 min (250 uA) | 60 and 90 min |
 | msb_settle (ts_array) | m8 step through its own cell on the full extraction | | | 53 to 85 s (run B) | 10 min with DRC, LVS and extraction |
 
 `/usr/bin/time` read 230 CPU minutes for the whole of run C and 42 minutes of wall time, against the
@@ -216,7 +220,7 @@ solver, because each of the former stopped a sample, and together they cost abou
 ramp is over its line when the machine is busy. Simulator options and steps that changed, each with
 its figures before and after in the design notes: xtrtol 7, reltol 1e-3 and a 2.5 ns step in the
 ramp, a 2 ns step and reltol 1e-3 in power, trtol 30 and the sparse solver in sense, a 10 ns step
-with xtrtol 7 in wakeup, and nodesets in fs, psr and settle.
+with xtrtol 7 in wakeup, reltol 1e-3 in the trim deck, and nodesets in fs, psr and settle.
 
 ## Blocks
 

@@ -121,10 +121,24 @@ analog default, the ramp runs at a 2.5 ns step and reltol 1e-3, and gives the sa
 0.0001 LSB as a 0.5 ns step at trtol 1 and reltol 1e-4, in 8 CPU minutes instead of 29 (typ, same
 netlist and stimulus). It still stopped at reltol 1e-4 with a 2.5 ns step. The wakeup bench runs
 a 10 ns step with trtol 7: 2.7997 us in 139 s, against 2.8004 us in 355 s with a 2.5 ns step and
-trtol 1 (typ), a move of 0.0007 us against a margin of 7.2 us. The trim bench keeps
-reltol 1e-4 for its sense decisions and a 1 ns step with trtol 7. Over the quiet start of a trim it
-simulated 1.5 us in 108 s against 144 s for 0.7 us with trtol 1 on a loaded machine; the whole trim on
-the 1 mA range (41.5 us) took 109 CPU minutes while it shared the machine with other runs.
+trtol 1 (typ), a move of 0.0007 us against a margin of 7.2 us. The trim bench keeps a 1
+ns step with trtol 7. Over the quiet start of a trim it simulated 1.5 us in 108 s against 144 s for
+0.7 us with trtol 1 on a loaded machine; the whole trim on the 1 mA range (41.5 us) took 109 CPU
+minutes at reltol 1e-4 while it shared the machine with other runs.
+
+## The trim deck at reltol 1e-3
+On a 6 us window of the 1 mA trim (about 19 decisions) and of the 250 uA trim (12), each variant's
+sense level at every decision was compared with the 1 ns, trtol 7, reltol 1e-4 run. reltol 1e-3 at
+1 ns kept every decision and moved a level by 0.0006 mV at most, against a resolution of 0.78 mV, and
+cost 1.15 and 1.07 CPU minutes a simulated microsecond against 1.79. A 2 ns step with reltol 1e-3 and
+trtol 100 flipped 7 decisions (the first with 6.5 mV at the latch input). Every 2 ns variant, and 1 ns
+with trtol 100, stopped with 'timestep too small' at a logic edge on the 250 uA range within 3 us of
+trim, and 2 ns with reltol 1e-3 stopped on the 1 mA range at the read-back's step to code 1023 after
+the whole trim; Newton failed there at every step down to 2.5e-21 s with KLU and with the sparse
+solver, and the cause was not found. The trim deck now runs reltol 1e-3 at 1 ns and trtol 7. Both full
+trims (seed 3) stored the same 17 codes and flags as at reltol 1e-4, with every DNL at a carry equal
+to three decimals (a move of 0.000 LSB against a tenth of the 0.5 LSB limit), in 59.9 and 72.2 CPU
+minutes against 109 and 126.
 
 ## The sense bench paid two slow operating points
 Every ngspice analysis starts its operating point from zero bias, and .noise refuses KLU, so a sense
