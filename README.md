@@ -60,7 +60,9 @@ with every transistor row met and only the rows of parts not built yet failing, 
 `signoff/pending`. ts_array ended SIGNOFF PASS. The transistor rows simulate the whole DAC as
 transistors, every block as its schematic except ts_array, which is its extraction with the parallel
 fingers merged and the coupling between drain nets lumped to ground (see the design notes). Trim
-codes are at 8 unless the row says otherwise.
+codes are at 8 unless the row says otherwise. Run D, the same in a clean clone of b9cf1c3 (trim deck
+and documents changed since run C), ended the same way with every figure equal, in 43 minutes of
+wall time and 247 CPU minutes by `/usr/bin/time` (276 by the decks' own rusage).
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -84,8 +86,9 @@ transient mended (design notes).
 The raw sense offset before the swap, which the trim range must hold, read 2.16 mV worst of 8
 samples at typ (2.13 slow, 2.33 fast, run C), and no search clipped. On a seed that the design never
 saw (`signoff sim signoff/tick_steer.toml sense --corner typ --samples 8 --seed 101`, outside CI, on
-the deck and netlist of run B) sense_error read 0.0044 to 0.0128 mV and noise_mv 0.156 to 0.163 mV, with raw offsets of 0.33 to 0.91 mV and no clipped
-search. The crossed corners of process, supply, temperature and passives are in doc/corners.md.
+commit b9cf1c3) seven samples read sense_error 0.0015 to 0.0084 mV and noise_mv 0.158 to 0.163 mV,
+with raw offsets of 0.33 to 0.90 mV and no clipped search. The eighth stopped with 'timestep too
+small' at a CMPCLK edge at 22.94 us and gave no figure, which is listed in `signoff/pending`. The crossed corners of process, supply, temperature and passives are in doc/corners.md.
 
 The linearity rows (dnl, inl, the model's agreement, SFDR) are judged on the real-number model, which
 is not built yet. They stand in `signoff/pending` with the rest of what is not built.

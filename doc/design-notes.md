@@ -239,3 +239,9 @@ and KLU and 0.00179 with trtol 30 and the sparse solver (extracted array both), 
 0.3724 and 0.3724, and noise_mv 0.16129 and 0.16204. The largest move, 0.0042 mV of err_mv, is under a
 tenth of its margin of about 1 mV. A sample now costs about 6 CPU minutes alone and 9 to 10 on a busy
 machine, against 4.7 before and 3.5 in the plan.
+
+On seed 101 at typ (outside CI, commit b9cf1c3), seven of eight samples met sense_error with 0.0084 mV
+at worst, but sample 8 stopped with 'timestep too small' at 22.94 us, a CMPCLK rising edge in the last
+segment, with the trouble reported at IREF. This is the same kind of stop that trtol 30 mended for the
+fixed seeds, so the deck's step control at the clock edges is still not robust. It stays listed in
+signoff/pending; a fix was not tried in this round.
