@@ -94,18 +94,28 @@ def merge(lines):
     return out, {key[0][0]: len(groups[key]) for key in order}
 
 
-def join_shorts(lines):
-    """Joins each inner node that a resistor under 1 ohm ties to another node, and drops the
-    two-terminal elements left with both ends on one node."""
+def subckt_ports(lines):
     header = next((line for line in lines if line.strip().lower().startswith(".subckt")), None)
     if header is None:
         raise MergeError("no .subckt line")
-    ports = set(header.split()[2:]) | {"0"}
+    return set(header.split()[2:])
+
+
+def join_shorts(lines):
+    """Joins each inner node that a resistor under 1 ohm ties to another node, and drops the
+    two-terminal elements left with both ends on one node."""
+    ports = subckt_ports(lines) | {"0"}
     joined = {}
+
+    def root(node):
+        while node in joined:
+            node = joined[node]
+        return node
+
     for line in lines:
         words = line.split()
         if len(words) == 4 and words[0][:1].upper() == "R" and value(words[3]) < 1.0:
-            first, second = (joined.get(node, node) for node in words[1:3])
+            first, second = (root(node) for node in words[1:3])
             if first not in ports:
                 joined[first] = second
             elif second not in ports:
@@ -117,7 +127,7 @@ def join_shorts(lines):
         words = line.split()
         if words and words[0][:1].upper() in "RCX" and not line.strip().lower().startswith((".subckt", ".ends")):
             count = 2 if words[0][:1].upper() in "RC" else 4
-            terminals = [joined.get(node, node) for node in words[1:1 + count]]
+            terminals = [root(node) for node in words[1:1 + count]]
             if count == 2 and terminals[0] == terminals[1]:
                 continue
             line = " ".join([words[0]] + terminals + words[1 + count:])
@@ -128,10 +138,7 @@ def join_shorts(lines):
 def lump_coupling(lines, kept=("AVDD", "VBP")):
     """Replaces each capacitor between two drain nets (ports other than the kept ones) by one from
     each net to ground."""
-    header = next((line for line in lines if line.strip().lower().startswith(".subckt")), None)
-    if header is None:
-        raise MergeError("no .subckt line")
-    drains = set(header.split()[2:]) - set(kept)
+    drains = subckt_ports(lines) - set(kept)
     out = []
     for line in lines:
         words = line.split()

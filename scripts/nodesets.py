@@ -94,13 +94,13 @@ def read_temperature(deck):
 
 
 def pick_runs(runs):
-    """One run a supply: where a bench ran at several temperatures, the one nearest 27 C, since the
-    nodesets are chosen by vdd alone."""
+    """One run a supply, as (vdd, folder): where a bench ran at several temperatures, the one nearest
+    27 C, since the nodesets are chosen by vdd alone."""
     chosen = {}
     for vdd, temperature, folder in runs:
         if vdd not in chosen or abs(temperature - 27) < abs(chosen[vdd][0] - 27):
             chosen[vdd] = (temperature, folder)
-    return [chosen[vdd][1] for vdd in sorted(chosen)]
+    return [(vdd, chosen[vdd][1]) for vdd in sorted(chosen)]
 
 
 def by_supply(corners):
@@ -153,15 +153,13 @@ def main(argv=None):
     runs = [(read_vdd(os.path.join(folder, "run.sp")), read_temperature(os.path.join(folder, "run.sp")), folder)
             for folder in corner_runs(args.bench)]
     picked = pick_runs(runs)
-    corners = [(read_vdd(os.path.join(folder, "run.sp")), read_operating_point(os.path.join(folder, "op.raw")))
-               for folder in picked]
-    second = [os.path.exists(os.path.join(folder, "op_range1.raw")) for folder in picked]
+    corners = [(vdd, read_operating_point(os.path.join(folder, "op.raw"))) for vdd, folder in picked]
+    second = [os.path.exists(os.path.join(folder, "op_range1.raw")) for _, folder in picked]
     if any(second) and not all(second):
         raise RawError("op_range1.raw is missing from some corners")
     corners_range1 = None
     if all(second):
-        corners_range1 = [(read_vdd(os.path.join(folder, "run.sp")),
-                           read_operating_point(os.path.join(folder, "op_range1.raw"))) for folder in picked]
+        corners_range1 = [(vdd, read_operating_point(os.path.join(folder, "op_range1.raw"))) for vdd, folder in picked]
     lines = nodeset_lines(corners, corners_range1)
     bench = os.path.splitext(os.path.basename(args.output))[0]
     header = [f"* written by scripts/nodesets.py (make nodesets) from the operating points of the {bench} runs",

@@ -98,3 +98,9 @@ def test_coupling_between_drains_is_lumped_to_ground():
     lumped = merge_extracted.lump_coupling(lines)
     assert lumped == [".subckt ts_array AVDD VBP DA DB", "Cw0a DA 0 2e-15", "Cw0b DB 0 2e-15", "Cw1 DA VBP 3e-15",
                       "Cw2 AVDD DB 4e-15", "Cw3 DA 0 1e-15", ".ends ts_array"]
+
+
+def test_chained_shorts_join_to_one_node():
+    lines = [".subckt ts_array AVDD DA", "R0 inner DA 1m", "R1 deeper inner 1m", "Cw0 deeper AVDD 1e-15",
+             ".ends ts_array"]
+    assert merge_extracted.join_shorts(lines) == [".subckt ts_array AVDD DA", "Cw0 DA AVDD 1e-15", ".ends ts_array"]

@@ -133,7 +133,7 @@ def test_no_runs_fail(tmp_path):
 @pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
 def test_one_run_a_supply_nearest_room_temperature(order):
     runs = [(2.7, -40, "slow_temp_-40"), (2.7, 27, "slow_temp_27"), (2.7, 125, "slow_temp_125"), (3.3, 125, "typ")]
-    assert nodesets.pick_runs([runs[index] for index in order]) == ["slow_temp_27", "typ"]
+    assert nodesets.pick_runs([runs[index] for index in order]) == [(2.7, "slow_temp_27"), (3.3, "typ")]
 
 
 def test_temperature_read_and_missing(tmp_path):
