@@ -35,6 +35,8 @@ nodesets: all
 	for bench in $(NODESET_BENCHES); do \
 	  $(PYTHON) scripts/nodesets.py benches/nodesets/$$bench.ns $(NODESET_DIR)/spec/$$bench || exit 1; \
 	done
+	signoff sim $(CONFIG) sense --corner typ,slow,fast --samples 2 --out $(NODESET_DIR)_sense
+	$(PYTHON) scripts/nodesets.py benches/nodesets/sense.ns $(NODESET_DIR)_sense/spec/sense
 
 # logic's Liberty power over the power bench's window
 LOGIC_POWER_DIR := build/logic_power

@@ -11,7 +11,9 @@
 * ngspice lowers trtol to 1 when XSPICE devices are present, and this restores the analog default
 set xtrtol=7
 save i(VMP) i(VMN)
-tran 2.5n 14.1u
+* Without a maximum step ngspice caps every step at 2.5 ns, also through the 10 us of wake-up where
+* little moves. A cap of 10 ns moved step_err_lsb by 0.006 LSB; 25 ns moved it by 0.063 (design notes).
+tran 2.5n 14.1u 0 10n
 let ioutp = i(VMP)
 let ioutn = i(VMN)
 set wr_singlescale

@@ -4,6 +4,9 @@
 * ts_dac is included here, not listed for sign-off, so that its drawn ts_array is simulated
 .include $ROOT/spice/ts_dac.spice
 
+* every operating point starts from the nodesets that make nodesets wrote from this deck's own runs
+.include $ROOT/benches/nodesets/sense.ns
+
 * supplies
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
@@ -22,55 +25,50 @@ CLN IOUTN 0 5p
 * mode controls
 VTRIM sTRIM 0 {dvdd}
 VPD sPD 0 0
-VRANGE sRANGE 0 pwl(0n {dvdd} 14000n {dvdd} 14000.2n 0)
+VRANGE sRANGE 0 pwl(0n {dvdd} 11000n {dvdd} 11000.2n 0)
 XBTRIM TRIM sTRIM DVDD 0 sg13g2_buf_1
 XBPD PD sPD DVDD 0 sg13g2_buf_1
 XBRANGE RANGE sRANGE DVDD 0 sg13g2_buf_1
 
 * one CMPCLK pulse a decision, rising 60 ns and falling 5 ns before the end of its period
-VCLK sCMPCLK 0 pwl(0n 0 1440n 0 1440.2n {dvdd} 1495n {dvdd} 1495.2n 0 1940n 0 1940.2n {dvdd} 1995n
-+ {dvdd} 1995.2n 0 2440n 0 2440.2n {dvdd} 2495n {dvdd} 2495.2n 0 2940n 0 2940.2n {dvdd} 2995n {dvdd}
-+ 2995.2n 0 3440n 0 3440.2n {dvdd} 3495n {dvdd} 3495.2n 0 3940n 0 3940.2n {dvdd} 3995n {dvdd}
-+ 3995.2n 0 4440n 0 4440.2n {dvdd} 4495n {dvdd} 4495.2n 0 4940n 0 4940.2n {dvdd} 4995n {dvdd}
-+ 4995.2n 0 5440n 0 5440.2n {dvdd} 5495n {dvdd} 5495.2n 0 5940n 0 5940.2n {dvdd} 5995n {dvdd}
-+ 5995.2n 0 6440n 0 6440.2n {dvdd} 6495n {dvdd} 6495.2n 0 8440n 0 8440.2n {dvdd} 8495n {dvdd}
+VCLK sCMPCLK 0 pwl(0n 0 940n 0 940.2n {dvdd} 995n {dvdd} 995.2n 0 1440n 0 1440.2n {dvdd} 1495n
++ {dvdd} 1495.2n 0 1940n 0 1940.2n {dvdd} 1995n {dvdd} 1995.2n 0 2440n 0 2440.2n {dvdd} 2495n {dvdd}
++ 2495.2n 0 2940n 0 2940.2n {dvdd} 2995n {dvdd} 2995.2n 0 3440n 0 3440.2n {dvdd} 3495n {dvdd}
++ 3495.2n 0 3940n 0 3940.2n {dvdd} 3995n {dvdd} 3995.2n 0 4440n 0 4440.2n {dvdd} 4495n {dvdd}
++ 4495.2n 0 4940n 0 4940.2n {dvdd} 4995n {dvdd} 4995.2n 0 6440n 0 6440.2n {dvdd} 6495n {dvdd}
++ 6495.2n 0 6940n 0 6940.2n {dvdd} 6995n {dvdd} 6995.2n 0 7440n 0 7440.2n {dvdd} 7495n {dvdd}
++ 7495.2n 0 7940n 0 7940.2n {dvdd} 7995n {dvdd} 7995.2n 0 8440n 0 8440.2n {dvdd} 8495n {dvdd}
 + 8495.2n 0 8940n 0 8940.2n {dvdd} 8995n {dvdd} 8995.2n 0 9440n 0 9440.2n {dvdd} 9495n {dvdd}
 + 9495.2n 0 9940n 0 9940.2n {dvdd} 9995n {dvdd} 9995.2n 0 10440n 0 10440.2n {dvdd} 10495n {dvdd}
-+ 10495.2n 0 10940n 0 10940.2n {dvdd} 10995n {dvdd} 10995.2n 0 11440n 0 11440.2n {dvdd} 11495n
-+ {dvdd} 11495.2n 0 11940n 0 11940.2n {dvdd} 11995n {dvdd} 11995.2n 0 12440n 0 12440.2n {dvdd}
-+ 12495n {dvdd} 12495.2n 0 12940n 0 12940.2n {dvdd} 12995n {dvdd} 12995.2n 0 13440n 0 13440.2n
-+ {dvdd} 13495n {dvdd} 13495.2n 0 18140n 0 18140.2n {dvdd} 18195n {dvdd} 18195.2n 0 18340n 0
-+ 18340.2n {dvdd} 18395n {dvdd} 18395.2n 0 18540n 0 18540.2n {dvdd} 18595n {dvdd} 18595.2n 0 18740n
-+ 0 18740.2n {dvdd} 18795n {dvdd} 18795.2n 0 18940n 0 18940.2n {dvdd} 18995n {dvdd} 18995.2n 0
-+ 19140n 0 19140.2n {dvdd} 19195n {dvdd} 19195.2n 0 19340n 0 19340.2n {dvdd} 19395n {dvdd} 19395.2n
-+ 0 19540n 0 19540.2n {dvdd} 19595n {dvdd} 19595.2n 0 19740n 0 19740.2n {dvdd} 19795n {dvdd}
-+ 19795.2n 0 19940n 0 19940.2n {dvdd} 19995n {dvdd} 19995.2n 0 20140n 0 20140.2n {dvdd} 20195n
-+ {dvdd} 20195.2n 0 20940n 0 20940.2n {dvdd} 20995n {dvdd} 20995.2n 0 21140n 0 21140.2n {dvdd}
-+ 21195n {dvdd} 21195.2n 0 21340n 0 21340.2n {dvdd} 21395n {dvdd} 21395.2n 0 21540n 0 21540.2n
-+ {dvdd} 21595n {dvdd} 21595.2n 0 21740n 0 21740.2n {dvdd} 21795n {dvdd} 21795.2n 0 21940n 0
-+ 21940.2n {dvdd} 21995n {dvdd} 21995.2n 0 22140n 0 22140.2n {dvdd} 22195n {dvdd} 22195.2n 0 22340n
-+ 0 22340.2n {dvdd} 22395n {dvdd} 22395.2n 0 22540n 0 22540.2n {dvdd} 22595n {dvdd} 22595.2n 0
-+ 22740n 0 22740.2n {dvdd} 22795n {dvdd} 22795.2n 0 22940n 0 22940.2n {dvdd} 22995n {dvdd} 22995.2n
-+ 0)
++ 10495.2n 0 15140n 0 15140.2n {dvdd} 15195n {dvdd} 15195.2n 0 15340n 0 15340.2n {dvdd} 15395n
++ {dvdd} 15395.2n 0 15540n 0 15540.2n {dvdd} 15595n {dvdd} 15595.2n 0 15740n 0 15740.2n {dvdd}
++ 15795n {dvdd} 15795.2n 0 15940n 0 15940.2n {dvdd} 15995n {dvdd} 15995.2n 0 16140n 0 16140.2n
++ {dvdd} 16195n {dvdd} 16195.2n 0 16340n 0 16340.2n {dvdd} 16395n {dvdd} 16395.2n 0 16540n 0
++ 16540.2n {dvdd} 16595n {dvdd} 16595.2n 0 16740n 0 16740.2n {dvdd} 16795n {dvdd} 16795.2n 0 17340n
++ 0 17340.2n {dvdd} 17395n {dvdd} 17395.2n 0 17540n 0 17540.2n {dvdd} 17595n {dvdd} 17595.2n 0
++ 17740n 0 17740.2n {dvdd} 17795n {dvdd} 17795.2n 0 17940n 0 17940.2n {dvdd} 17995n {dvdd} 17995.2n
++ 0 18140n 0 18140.2n {dvdd} 18195n {dvdd} 18195.2n 0 18340n 0 18340.2n {dvdd} 18395n {dvdd}
++ 18395.2n 0 18540n 0 18540.2n {dvdd} 18595n {dvdd} 18595.2n 0 18740n 0 18740.2n {dvdd} 18795n
++ {dvdd} 18795.2n 0 18940n 0 18940.2n {dvdd} 18995n {dvdd} 18995.2n 0)
 XBCLK CMPCLK sCMPCLK DVDD 0 sg13g2_buf_1
 
 * steering by segment, one source and buffer for each distinct waveform
 * A: source under test and half step on P, reference on N, the rest on DUMP; B swaps P and N
-VW0 sW0 0 pwl(0n 0 7000n 0 7000.2n {dvdd} 14000n {dvdd} 14000.2n 0 20400n 0 20400.2n {dvdd})
+VW0 sW0 0 pwl(0n 0 5500n 0 5500.2n {dvdd} 11000n {dvdd} 11000.2n 0 17000n 0 17000.2n {dvdd})
 XBW0 W0 sW0 DVDD 0 sg13g2_buf_1
-VW1 sW1 0 pwl(0n {dvdd} 7000n {dvdd} 7000.2n 0 14000n 0 14000.2n {dvdd} 20400n {dvdd} 20400.2n 0)
+VW1 sW1 0 pwl(0n {dvdd} 5500n {dvdd} 5500.2n 0 11000n 0 11000.2n {dvdd} 17000n {dvdd} 17000.2n 0)
 XBW1 W1 sW1 DVDD 0 sg13g2_buf_1
 VW2 sW2 0 0
 XBW2 W2 sW2 DVDD 0 sg13g2_buf_1
-VW3 sW3 0 pwl(0n {dvdd} 7000n {dvdd} 7000.2n 0 20400n 0 20400.2n {dvdd})
+VW3 sW3 0 pwl(0n {dvdd} 5500n {dvdd} 5500.2n 0 17000n 0 17000.2n {dvdd})
 XBW3 W3 sW3 DVDD 0 sg13g2_buf_1
-VW4 sW4 0 pwl(0n 0 7000n 0 7000.2n {dvdd} 20400n {dvdd} 20400.2n 0)
+VW4 sW4 0 pwl(0n 0 5500n 0 5500.2n {dvdd} 17000n {dvdd} 17000.2n 0)
 XBW4 W4 sW4 DVDD 0 sg13g2_buf_1
-VW5 sW5 0 pwl(0n 0 20400n 0 20400.2n {dvdd})
+VW5 sW5 0 pwl(0n 0 17000n 0 17000.2n {dvdd})
 XBW5 W5 sW5 DVDD 0 sg13g2_buf_1
-VW6 sW6 0 pwl(0n 0 14000n 0 14000.2n {dvdd} 20400n {dvdd} 20400.2n 0)
+VW6 sW6 0 pwl(0n 0 11000n 0 11000.2n {dvdd} 17000n {dvdd} 17000.2n 0)
 XBW6 W6 sW6 DVDD 0 sg13g2_buf_1
-VW7 sW7 0 pwl(0n {dvdd} 14000n {dvdd} 14000.2n 0)
+VW7 sW7 0 pwl(0n {dvdd} 11000n {dvdd} 11000.2n 0)
 XBW7 W7 sW7 DVDD 0 sg13g2_buf_1
 VW8 sW8 0 {dvdd}
 XBW8 W8 sW8 DVDD 0 sg13g2_buf_1
@@ -90,56 +88,119 @@ XDAC AVDD DVDD 0 IREF IOUTP IOUTN RANGE PD TRIM CMPCLK CMP W0 W0 W0 W0 W0 W3 W5 
 + CLO CLO CLO CHI CLO CLO CLO CHI CLO CLO CLO CHI ts_dac
 XBCMP CMPL CMP DVDD 0 sg13g2_buf_1
 
-* current injected at the P sense node, 1 uA per volt of VINJ, with a 1 ns edge
-VINJ INJC 0 dc 0 ac 1
+* The bisection, run by the bench in the circuit so that the transient never stops. Segment s
+* holds its injected level on As, which starts at 0. In the window before each CMPCLK fall, VCs
+* rises from 0 to 1 and back, and while it is above 0.5, Ms settles to As less the search's next
+* step (VSTPs) when CMP=1 (less on P), or plus it when CMP=0; while VCs is below 0.5, As follows
+* Ms. The two never conduct together, and each settles through at least 25 time constants, so
+* the levels are exact whatever the time steps. VSTPs changes at the CMPCLK rise, before its
+* window. GATEs passes As to INJB during its segment. RMs gives the pair a DC path (a 1 s time
+* constant against a segment of a few us).
+VSTP0 STP0 0 pwl(0n 0.244 1440n 0.244 1440.2n 0.122 1940n 0.122 1940.2n 0.061 2440n 0.061 2440.2n
++ 0.0305 2940n 0.0305 2940.2n 0.01525 3440n 0.01525 3440.2n 0.007625 3940n 0.007625 3940.2n
++ 0.0038125 4440n 0.0038125 4440.2n 0.00190625 4940n 0.00190625 4940.2n 0.000953125)
+VC0 C0 0 pwl(0n 0 975n 0 985n 1 995n 0 1475n 0 1485n 1 1495n 0 1975n 0 1985n 1 1995n 0 2475n 0 2485n
++ 1 2495n 0 2975n 0 2985n 1 2995n 0 3475n 0 3485n 1 3495n 0 3975n 0 3985n 1 3995n 0 4475n 0 4485n 1
++ 4495n 0 4975n 0 4985n 1 4995n 0)
+BM0 0 M0 I = 0.005 * max(0, 2 * V(C0) - 1) * (V(A0) + V(STP0) * (1 - 2 * V(CMP) / {dvdd}) - V(M0))
+CM0 M0 0 1p
+RM0 M0 0 1e12
+BA0 0 A0 I = 0.005 * max(0, 1 - 2 * V(C0)) * (V(M0) - V(A0))
+CA0 A0 0 1p
+VGATE0 GATE0 0 pwl(0n 1 5500n 1 5500.2n 0)
+VSTP1 STP1 0 pwl(0n 0.244 6940n 0.244 6940.2n 0.122 7440n 0.122 7440.2n 0.061 7940n 0.061 7940.2n
++ 0.0305 8440n 0.0305 8440.2n 0.01525 8940n 0.01525 8940.2n 0.007625 9440n 0.007625 9440.2n
++ 0.0038125 9940n 0.0038125 9940.2n 0.00190625 10440n 0.00190625 10440.2n 0.000953125)
+VC1 C1 0 pwl(0n 0 6475n 0 6485n 1 6495n 0 6975n 0 6985n 1 6995n 0 7475n 0 7485n 1 7495n 0 7975n 0
++ 7985n 1 7995n 0 8475n 0 8485n 1 8495n 0 8975n 0 8985n 1 8995n 0 9475n 0 9485n 1 9495n 0 9975n 0
++ 9985n 1 9995n 0 10475n 0 10485n 1 10495n 0)
+BM1 0 M1 I = 0.005 * max(0, 2 * V(C1) - 1) * (V(A1) + V(STP1) * (1 - 2 * V(CMP) / {dvdd}) - V(M1))
+CM1 M1 0 1p
+RM1 M1 0 1e12
+BA1 0 A1 I = 0.005 * max(0, 1 - 2 * V(C1)) * (V(M1) - V(A1))
+CA1 A1 0 1p
+VGATE1 GATE1 0 pwl(0n 0 5500n 0 5500.2n 1 11000n 1 11000.2n 0)
+VSTP2 STP2 0 pwl(0n 0.976 15340n 0.976 15340.2n 0.488 15540n 0.488 15540.2n 0.244 15740n 0.244
++ 15740.2n 0.122 15940n 0.122 15940.2n 0.061 16140n 0.061 16140.2n 0.0305 16340n 0.0305 16340.2n
++ 0.01525 16540n 0.01525 16540.2n 0.007625 16740n 0.007625 16740.2n 0.0038125)
+VC2 C2 0 pwl(0n 0 15175n 0 15185n 1 15195n 0 15375n 0 15385n 1 15395n 0 15575n 0 15585n 1 15595n 0
++ 15775n 0 15785n 1 15795n 0 15975n 0 15985n 1 15995n 0 16175n 0 16185n 1 16195n 0 16375n 0 16385n 1
++ 16395n 0 16575n 0 16585n 1 16595n 0 16775n 0 16785n 1 16795n 0)
+BM2 0 M2 I = 0.005 * max(0, 2 * V(C2) - 1) * (V(A2) + V(STP2) * (1 - 2 * V(CMP) / {dvdd}) - V(M2))
+CM2 M2 0 1p
+RM2 M2 0 1e12
+BA2 0 A2 I = 0.005 * max(0, 1 - 2 * V(C2)) * (V(M2) - V(A2))
+CA2 A2 0 1p
+VGATE2 GATE2 0 pwl(0n 0 11000n 0 11000.2n 1 17000n 1 17000.2n 0)
+VSTP3 STP3 0 pwl(0n 0.976 17540n 0.976 17540.2n 0.488 17740n 0.488 17740.2n 0.244 17940n 0.244
++ 17940.2n 0.122 18140n 0.122 18140.2n 0.061 18340n 0.061 18340.2n 0.0305 18540n 0.0305 18540.2n
++ 0.01525 18740n 0.01525 18740.2n 0.007625 18940n 0.007625 18940.2n 0.0038125)
+VC3 C3 0 pwl(0n 0 17375n 0 17385n 1 17395n 0 17575n 0 17585n 1 17595n 0 17775n 0 17785n 1 17795n 0
++ 17975n 0 17985n 1 17995n 0 18175n 0 18185n 1 18195n 0 18375n 0 18385n 1 18395n 0 18575n 0 18585n 1
++ 18595n 0 18775n 0 18785n 1 18795n 0 18975n 0 18985n 1 18995n 0)
+BM3 0 M3 I = 0.005 * max(0, 2 * V(C3) - 1) * (V(A3) + V(STP3) * (1 - 2 * V(CMP) / {dvdd}) - V(M3))
+CM3 M3 0 1p
+RM3 M3 0 1e12
+BA3 0 A3 I = 0.005 * max(0, 1 - 2 * V(C3)) * (V(M3) - V(A3))
+CA3 A3 0 1p
+VGATE3 GATE3 0 pwl(0n 0 17000n 0 17000.2n 1)
+BINJ INJB 0 V = V(A0) * V(GATE0) + V(A1) * V(GATE1) + V(A2) * V(GATE2) + V(A3) * V(GATE3)
+
+* current injected at the P sense node, 1 uA per volt of INJC, with a 1 ns edge; VINJ is the
+* input of the noise analysis
+VINJ INJC INJB dc 0 ac 1
 RINJ INJC INJF 1k
 CINJ INJF 0 1p
 GINJ 0 XDAC.OUTP_I INJF 0 1u
 
-* The latch and buffer edges take longer steps with trtol=30 (100 stopped one sample at a clock
-* edge with 'timestep too small'). The figures are read at settled levels, and reltol stays at
-* 1e-4 for the tens of microvolts that they resolve.
-* noopiter skips Newton from zero bias, which meets a singular matrix at once. In the sparse solver
-* that first attempt leaves an ordering that slows the gmin stepping after it past 15 CPU minutes
-* at the slow corner, while gmin stepping straight away takes about a minute. Nodesets are no help
-* here: with them, each resume after the range change stopped with 'timestep too small'.
-.options method=gear reltol=1e-4 trtol=30 noopiter
+* trtol 10: at 30, a CMPCLK edge stopped one sample at reltol 1e-4 and another at 1e-3 with
+* 'timestep too small'. reltol 1e-3 and 9 decisions a search moved err_mv by a few hundredths of
+* a millivolt against the 1 mV limit (figures before and after in the design notes).
+.options method=gear reltol=1e-3 trtol=10
 
 .control
 echo "segment level decision" > sense_record.txt
 echo "segment_a segment_b vstar_a vstar_b rsense" > sense_levels.txt
 
+* The operating point of the starting state, for make nodesets.
+option sparse
+op
+write op.raw
+
 * noise at the starting operating point (250 uA range, b4 step, orientation A)
 * ngspice has no periodic noise analysis, so noise_mv is an estimate: the preamp output noise from
 * 10 kHz to 10 GHz over its low-frequency gain from the sense nodes, with the latch in reset.
-* .noise needs the sparse solver and solves its own operating point. ngspice starts every analysis
-* from zero bias, so the transient below pays a second one.
-option sparse
+* .noise needs the sparse solver. Every analysis solves its own operating point, each from the
+* nodesets in a few Newton iterations.
 noise v(xdac.prep, xdac.pren) vinj dec 10 10k 10G
 setplot const
 let onz = noise2.onoise_total
 let hinj = sqrt(noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0])
 
-* The transient stays on the sparse solver. With KLU its operating point failed on one slow sample
-* (gmin and source stepping both), where the sparse one converged.
+* One transient, with no stop: the bench's integrators run the bisection. It stays on the sparse
+* solver, since a KLU operating point failed on one slow sample where the sparse one converged.
+save v(cmp) v(xdac.sensep) v(xdac.sensen) v(injb) v(dvdd)
+tran 1e-08 1.92e-05 0 1e-07
+let vlogic = v(dvdd)[0]
 
 * segment timing, two orientations a step
-compose t0 values 0 7e-06 1.4e-05 2.04e-05
+compose t0 values 0 5.5e-06 1.1e-05 1.7e-05
 compose tdec values 5e-07 5e-07 2e-07 2e-07
 compose ilsb values 2.44e-07 2.44e-07 9.76e-07 9.76e-07
-compose nset values 2 2 20 2
-compose nper values 14 14 32 14
+compose nset values 1 1 20 1
+compose nper values 11 11 30 11
 let nseg = 4
-let ndec = 11
+let ndec = 9
 let window = 2
 let imid = vector(nseg * ndec)
 let istar = vector(nseg)
 let clipped = 0
+let faults = 0
 
-* bisection on the injected current, window LSB either side, where CMP=1 asks for less on P
-* Each decision is read, and the next level applied, at the breakpoint where CMPCLK starts to
-* fall. The time step is short there already, so the jump in VINJ costs few extra timepoints.
-save v(cmp) v(xdac.sensep) v(xdac.sensen)
+* The decisions, read back where each was taken: CMP must hold its level over the integration window,
+* and the level held during the decision must follow the search to 0.1 % of its window. The record
+* holds the level that the circuit held, which the integrators' time steps leave within that. A
+* disagreement writes a line that the measurement refuses.
 let s = 0
 while s < nseg
   let lo = -window * ilsb[s]
@@ -147,45 +208,44 @@ while s < nseg
   let k = 0
   while k < ndec
     let mid = (lo + hi) / 2
-    let imid[s * ndec + k] = mid
-    let vset = mid * 1e6
-    alter vinj dc = $&vset
     let k = k + 1
-    let ts = t0[s] + (nset[s] + k) * tdec[s] - 5.001e-9
-    delete all
-    stop when time > $&ts
-    if s + k = 1
-      tran 1e-08 2.32e-05 0 1e-07
-    else
-      resume
+    let tfall = t0[s] + (nset[s] + k) * tdec[s] - 5e-9
+    let tw0 = tfall - 2e-08
+    let tw1 = tfall - 1e-09
+    meas tran cstart find v(cmp) at=$&tw0
+    meas tran cend find v(cmp) at=$&tw1
+    meas tran held find v(injb) at=$&tw0
+    let level = held * 1e-6
+    let imid[s * ndec + k - 1] = level
+    if abs(cstart - cend) > 0.1 * vlogic
+      let faults = faults + 1
     end
-    let c = v(cmp)[length(v(cmp)) - 1]
-    if c > 0.5
+    if abs(level - mid) > 1e-3 * window * ilsb[s]
+      let faults = faults + 1
+    end
+    if cend > 0.5 * vlogic
       let hi = mid
-      echo "$&s $&mid 1" >> sense_record.txt
+      echo "$&s $&level 1" >> sense_record.txt
     else
       let lo = mid
-      echo "$&s $&mid 0" >> sense_record.txt
+      echo "$&s $&level 0" >> sense_record.txt
     end
   end
-
-  * hold the flip point for one period, then release it where the next segment's steering starts
-  let mid = (lo + hi) / 2
-  let istar[s] = mid
-  if abs(mid) > 0.995 * window * ilsb[s]
+  * the flip point as held after the last decision
+  let th = t0[s] + nper[s] * tdec[s] - 70e-9
+  meas tran heldflip find v(injb) at=$&th
+  let istar[s] = heldflip * 1e-6
+  if abs(heldflip * 1e-6 - (lo + hi) / 2) > 1e-3 * window * ilsb[s]
+    let faults = faults + 1
+  end
+  if abs(istar[s]) > 0.995 * window * ilsb[s]
     let clipped = clipped + 1
   end
-  let vset = mid * 1e6
-  alter vinj dc = $&vset
-  let ts = t0[s] + nper[s] * tdec[s] - 1e-12
-  delete all
-  stop when time > $&ts
-  resume
-  alter vinj dc = 0
   let s = s + 1
 end
-delete all
-resume
+if faults > 0
+  echo "bisection broke: $&faults decisions unsettled or levels off" >> sense_record.txt
+end
 
 * flip points to sense voltages
 * V* is the settled P-N sense voltage with the flip current held. The raw offset is the mean flip
@@ -215,6 +275,6 @@ end
 let noise_mv = onz * rfirst * 1e-6 / hinj * 1e3
 let clipped_searches = clipped
 print noise_mv clipped_searches
-rusage time
+rusage time totiter
 .endc
 .end

@@ -8,13 +8,17 @@ import sys
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 combos = sys.argv[1].split(',') if len(sys.argv) > 1 else ['b4lo', 'm8hi']
 dest = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, 'benches', 'sense.sp')
-NSET, NDEC, NHOLD = 2, 11, 1
+NSET, NDEC, NHOLD = 1, 9, 1
 WINDOW = 2.0
 TDEC = {'lo': 500e-9, 'hi': 200e-9}
 ILSB = {'lo': 0.244e-6, 'hi': 0.976e-6}
 EDGE = 0.2e-9
+# Each decision moves the bench's injected level in a window of TWIN that ends where CMPCLK starts
+# to fall, while the latch holds its decision; CMP is read TWEND before the fall as well.
+TWIN, TWEND = 20e-9, 1e-9
+GHOLD = 5e-3
 TSTEP, TMAX = 10e-9, 100e-9
-OPTIONS = "method=gear reltol=1e-4 trtol=30 noopiter"
+OPTIONS = "method=gear reltol=1e-3 trtol=10"
 
 # The bias takes microseconds to settle after RANGE changes, so the first search on a new range
 # waits 4 us. Quiet periods cost few timepoints.
@@ -74,6 +78,9 @@ w("* written by scripts/sense_deck.py from benches/sense_control.txt")
 w("")
 w("* ts_dac is included here, not listed for sign-off, so that its drawn ts_array is simulated")
 w(".include $ROOT/spice/ts_dac.spice")
+w("")
+w("* every operating point starts from the nodesets that make nodesets wrote from this deck's own runs")
+w(".include $ROOT/benches/nodesets/sense.ns")
 w("")
 w("* supplies")
 w("VAVDD AVDD 0 {vdd}")
@@ -143,19 +150,48 @@ for l in wrap("", "XDAC AVDD DVDD 0 IREF IOUTP IOUTN RANGE PD TRIM CMPCLK CMP " 
     w(l)
 w("XBCMP CMPL CMP DVDD 0 sg13g2_buf_1")
 w("")
-w("* current injected at the P sense node, 1 uA per volt of VINJ, with a 1 ns edge")
-w("VINJ INJC 0 dc 0 ac 1")
+w("* The bisection, run by the bench in the circuit so that the transient never stops. Segment s")
+w("* holds its injected level on As, which starts at 0. In the window before each CMPCLK fall, VCs")
+w("* rises from 0 to 1 and back, and while it is above 0.5, Ms settles to As less the search's next")
+w("* step (VSTPs) when CMP=1 (less on P), or plus it when CMP=0; while VCs is below 0.5, As follows")
+w("* Ms. The two never conduct together, and each settles through at least 25 time constants, so")
+w("* the levels are exact whatever the time steps. VSTPs changes at the CMPCLK rise, before its")
+w("* window. GATEs passes As to INJB during its segment. RMs gives the pair a DC path (a 1 s time")
+w("* constant against a segment of a few us).")
+for n, sg in enumerate(segs):
+    cpts = [(0.0, 0.0)]
+    spts = [(0.0, WINDOW * sg['il'] / 2 * 1e6)]
+    for k in range(1, NDEC + 1):
+        tr = sg['t0'] + (sg['settle'] + k) * sg['T'] - 60e-9
+        fall = tr + 55e-9
+        step = WINDOW * sg['il'] / 2 ** k * 1e6
+        if k > 1:
+            spts += [(tr, WINDOW * sg['il'] / 2 ** (k - 1) * 1e6), (tr + EDGE, step)]
+        cpts += [(fall - TWIN, 0.0), (fall - TWIN / 2, 1.0), (fall, 0.0)]
+    for name, pts in ((f"VSTP{n} STP{n}", spts), (f"VC{n} C{n}", cpts)):
+        body = " ".join(f"{fmt(t)} {v:.6g}" for t, v in pts)
+        for l in wrap("", f"{name} 0 pwl({body})"):
+            w(l)
+    w(f"BM{n} 0 M{n} I = {GHOLD:g} * max(0, 2 * V(C{n}) - 1) * (V(A{n}) + V(STP{n}) * (1 - 2 * V(CMP) / {{dvdd}}) - V(M{n}))")
+    w(f"CM{n} M{n} 0 1p")
+    w(f"RM{n} M{n} 0 1e12")
+    w(f"BA{n} 0 A{n} I = {GHOLD:g} * max(0, 1 - 2 * V(C{n})) * (V(M{n}) - V(A{n}))")
+    w(f"CA{n} A{n} 0 1p")
+    levels = [(x['t0'], m == n) for m, x in enumerate(segs)]
+    for l in wrap("", f"VGATE{n} GATE{n} 0 " + pwl(levels).replace("{dvdd}", "1")):
+        w(l)
+w("BINJ INJB 0 V = " + " + ".join(f"V(A{n}) * V(GATE{n})" for n in range(len(segs))))
+w("")
+w("* current injected at the P sense node, 1 uA per volt of INJC, with a 1 ns edge; VINJ is the")
+w("* input of the noise analysis")
+w("VINJ INJC INJB dc 0 ac 1")
 w("RINJ INJC INJF 1k")
 w("CINJ INJF 0 1p")
 w("GINJ 0 XDAC.OUTP_I INJF 0 1u")
 w("")
-w("* The latch and buffer edges take longer steps with trtol=30 (100 stopped one sample at a clock")
-w("* edge with 'timestep too small'). The figures are read at settled levels, and reltol stays at")
-w("* 1e-4 for the tens of microvolts that they resolve.")
-w("* noopiter skips Newton from zero bias, which meets a singular matrix at once. In the sparse solver")
-w("* that first attempt leaves an ordering that slows the gmin stepping after it past 15 CPU minutes")
-w("* at the slow corner, while gmin stepping straight away takes about a minute. Nodesets are no help")
-w("* here: with them, each resume after the range change stopped with 'timestep too small'.")
+w("* trtol 10: at 30, a CMPCLK edge stopped one sample at reltol 1e-4 and another at 1e-3 with")
+w("* 'timestep too small'. reltol 1e-3 and 9 decisions a search moved err_mv by a few hundredths of")
+w("* a millivolt against the 1 mV limit (figures before and after in the design notes).")
 w(".options " + OPTIONS)
 w("")
 ctl = open(os.path.join(ROOT, 'benches', 'sense_control.txt')).read()
@@ -167,6 +203,7 @@ ctl = ctl.replace('@NSEG@', str(len(segs))).replace('@TEND@', f"{tend:.6g}")
 ctl = ctl.replace('@NAMES@', " ".join(combos))
 ctl = ctl.replace('@NSET@', " ".join(str(s['settle']) for s in segs)).replace('@NDEC@', str(NDEC))
 ctl = ctl.replace('@NPER@', " ".join(str(s['periods']) for s in segs)).replace('@WINDOW@', f"{WINDOW:g}")
+ctl = ctl.replace('@TWIN@', f"{TWIN:.6g}").replace('@TWEND@', f"{TWEND:.6g}")
 ctl = ctl.replace('@TSTEP@', f"{TSTEP:.6g}").replace('@TMAX@', f"{TMAX:.6g}")
 w(ctl.rstrip())
 w(".end")

@@ -245,3 +245,73 @@ at worst, but sample 8 stopped with 'timestep too small' at 22.94 us, a CMPCLK r
 segment, with the trouble reported at IREF. This is the same kind of stop that trtol 30 mended for the
 fixed seeds, so the deck's step control at the clock edges is still not robust. It stays listed in
 signoff/pending; a fix was not tried in this round.
+
+## The sense bench in one transient
+A sense sample took about 19,000 Newton iterations (6.1 CPU minutes alone at typ, 8.8 to 10.3 in run
+C): two operating points of about 1,400 iterations of gmin stepping each, and some 3,400 time points
+at reltol 1e-4 in a transient that stopped and resumed at each of its 44 decisions. The plan's line is
+3.5 minutes.
+
+Tried and dropped:
+- Nodesets with the stopped transient (again). ngspice's CKTdoJob calls CKTic each time an analysis
+  that uses initial conditions is run or resumed, and CKTic writes every nodeset value back into the
+  last solution of its node, so each resume restarts Newton from the operating point's values. On the
+  250 uA range these are close; after the change to 1 mA they are not, and the first resume stopped
+  with 'timestep too small' (typ sample 1, decisions identical to the run without nodesets until
+  then). Leaving out the 167 nodes that move with the range (from the fs runs' two operating points)
+  made the direct Newton attempt fail, and the gmin stepping after it in the sparse solver was still
+  running after 90 s when it was stopped.
+- Source stepping alone, and true gmin stepping with 20 steps, both failed; gminfactor 100 took 1,462
+  iterations against 1,357.
+- A bench integrator (a current into a capacitor) to hold the search's level: the first step after
+  each breakpoint is backward Euler, and on a ramp of current it left 0.3 % of a step (0.75 nA on the
+  250 uA range), more than the last interval of the search (0.95 nA).
+- CMPCLK edges of 1 ns instead of 0.2 ns: typ sample 1 stopped at a rising edge.
+- A 10 ns maximum step in place of 2.5 ns in the ramp is kept; 25 ns moved step_err_lsb from 0.160 to
+  0.223 LSB (typ), more than a tenth of the 0.34 LSB margin of ramp_typ, and was dropped.
+
+What the deck does now (scripts/sense_deck.py):
+- The bisection runs in the circuit. Each segment holds its injected level on a capacitor pair: in a
+  20 ns window before each CMPCLK fall, while the latch holds its decision, the first capacitor
+  settles to the held level less the next step when CMP=1, or plus it when CMP=0; outside the window
+  the second follows the first. The two never conduct together and each settles through at least 25
+  time constants, so the levels are exact whatever the time steps. The control block reads each
+  decision and the level that was held back from the waveforms, and writes a line that the
+  measurement refuses if CMP changed inside a window or a level strayed from the search by more than
+  0.1 % of its window.
+- With no resume, every analysis starts from nodesets (benches/nodesets/sense.ns, written by `make
+  nodesets` from the deck's own operating points at three corners): about 13 Newton iterations each
+  instead of 1,400, and noopiter is gone.
+- 9 decisions a search instead of 11 and one settling period a segment instead of two; reltol 1e-3.
+- trtol 10 instead of 30. With reltol 1e-3 and trtol 30, fast sample 1 stopped with 'timestep too
+  small' at a CMPCLK rise at 2.44 us (trouble reported at IREF), and so did reltol 3e-4 and a 1 pF
+  load on IREF; trtol 10 ran through. The same kind of stop had been seen with reltol 1e-4 and trtol
+  30 on seed 101, sample 8, and trtol 10 ran that one through as well.
+
+The figures, before (run E, commit baabb0e) and after (same netlists and samples, outside CI):
+
+| Sample | err_mv before | after | offset_mv before | after | noise_mv before | after |
+|---|---|---|---|---|---|---|
+| typ 1 | 0.00179 | 0.00908 | 0.3724 | 0.3952 | 0.16204 | 0.16204 |
+| typ 2 | 0.00234 | 0.01300 | 0.3960 | 0.3655 | 0.15977 | 0.15978 |
+| slow 1 | 0.00090 | 0.00925 | 0.2398 | 0.2316 | 0.17601 | 0.17603 |
+| slow 2 | 0.00782 | 0.03302 | 0.3646 | 0.3646 | 0.17337 | 0.17339 |
+| fast 1 | 0.00105 | 0.01983 | 0.6163 | 0.6162 | 0.14082 | 0.14083 |
+| fast 2 | 0.00415 | 0.02415 | 0.3579 | 0.3648 | 0.13994 | 0.13993 |
+
+The largest move of err_mv is 0.025 mV against a tenth of its margin, 0.099 mV; most of it is the
+coarser search, whose last interval is 0.12 mV at the sense nodes, so a flip point is known to
+within 0.06 mV. noise_mv moved by 0.00003 mV at most. offset_mv is printed, not a row.
+
+Typ sample 1 alone now takes 9,580 Newton iterations and 274 CPU seconds (4.6 minutes), against
+19,076 and 6.1 minutes. Each Newton iteration still costs about 20 ms of device evaluation, and each
+decision period about 58 time points: some 17 at the CMPCLK rise, 13 in the hold window, 16 at the fall
+and the rest in between. The sample is still over the plan's 3.5 minutes (signoff/pending).
+
+## The ramp's maximum step
+ngspice caps each step at tstep when no maximum step is given, so the ramp took 2.5 ns steps through
+its 10 us of wake-up, where little moves: 4,000 of its 7,254 time points. A maximum step of 10 ns
+(tstep kept at 2.5 ns) took it from about 21,900 to 14,900 Newton iterations (typ) and from 10.6 to
+about 6.4 CPU minutes. step_err_lsb moved from 0.1599 to 0.1654 LSB at typ and from 0.1600 to 0.1627
+at slow, against a tenth of the ramp_typ margin of 0.034 LSB; t_wake_release_us moved from 6.3581 to
+6.3585 and from 5.6183 to 5.6187 us.
