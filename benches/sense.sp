@@ -153,10 +153,11 @@ RINJ INJC INJF 1k
 CINJ INJF 0 1p
 GINJ 0 XDAC.OUTP_I INJF 0 1u
 
-* trtol 10: at 30, a CMPCLK edge stopped one sample at reltol 1e-4 and another at 1e-3 with
-* 'timestep too small'. reltol 1e-3 and 9 decisions a search moved err_mv by a few hundredths of
-* a millivolt against the 1 mV limit (figures before and after in the design notes).
-.options method=gear reltol=1e-3 trtol=10
+* itl4=40: with ngspice's 10 Newton iterations a time point, the latch's regeneration at a CMPCLK
+* rise stopped single samples with 'timestep too small', at trtol 30 and at trtol 10 alike; with 40
+* they run through. reltol 1e-3 and 9 decisions a search moved err_mv by a few hundredths of a
+* millivolt against the 1 mV limit (figures before and after in the design notes).
+.options method=gear reltol=1e-3 trtol=30 itl4=40
 
 .control
 echo "segment level decision" > sense_record.txt

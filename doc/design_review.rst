@@ -107,12 +107,13 @@ time from the locked rows. Their findings continue the numbering.
      - serious
      - Level shifters without output inverters and driver gates taken from the shifter nodes
        (710 devices fewer), one buffer a level for the static trim codes in the static benches,
-       nodesets for the operating points of fs, psr and settle, longer steps and a looser
-       reltol where the figures hold (see the design notes for each change with its figures
-       before and after).
-     - The CPU time of each bench in the README, and the CI log's run time. Run C took 42
-       minutes of wall time; sense and with it ``make test`` stay over their budgets, listed in
-       ``signoff/pending``.
+       nodesets for the operating points of fs, psr, settle and sense, a sense bench whose
+       bisection runs in the circuit so that its transient never stops, a 10 ns maximum step in
+       the ramp, longer steps and a looser reltol where the figures hold (see the design notes
+       for each change with its figures before and after).
+     - The CPU time of each bench in the README, and the CI log's run time. Run F took 25
+       minutes of wall time and 176 CPU minutes against 240; the sense bench alone stays over its
+       line, listed in ``signoff/pending``.
    * - 10
      - Bias wake-up. VBP carries some 45 pF of unit gates against a 41 U diode, and the ramp
        started while it recovered from the first clock edges, so ramp_typ read 0.649 LSB.
@@ -128,8 +129,9 @@ time from the locked rows. Their findings continue the numbering.
      - SENSEP and SENSEN are held low outside trim, the preamp's supply node is held low when it
        is off, and rshunt is gone from the simulator options.
      - Every bench runs without rshunt. The ``sense`` bench gave figures for all 24 samples in
-       run C, after its transient moved to the sparse solver (one slow sample's operating point
-       failed with KLU) and trtol 30 (trtol 100 stopped a sample at a clock edge).
+       run G, on the sparse solver (one slow sample's operating point had failed with KLU) and
+       with 40 Newton iterations a time point (trtol 100, and trtol 30 or 10 with ngspice's
+       10, each stopped a sample at a clock edge), and for all 8 samples of seed 101 outside CI.
    * - 12
      - The trim loop had never run to its end on transistors.
      - serious
@@ -147,10 +149,14 @@ time from the locked rows. Their findings continue the numbering.
      - A sense sample paid two operating points and could not reach 2 CPU minutes, and reltol
        1e-3 allows 0.6 mV on a 0.6 V sense node.
      - serious
-     - reltol 1e-4 kept in the sense deck, 3.5 CPU minutes a sample as the budget. The deck
-       still pays two operating points, since .noise needs the sparse solver and nodesets broke
-       its resumed transient.
-     - The sense bench's CPU time in the README: about 6 CPU minutes a sample, over its budget
+     - The bench now runs its bisection in the circuit, so its transient never stops, and each
+       of its operating points (its own, .noise's and the transient's) starts from nodesets in
+       about 13 Newton iterations. reltol went to 1e-3 after it was measured: with it and the
+       coarser search, err_mv moved by 0.036 mV at most on the six samples compared, against a
+       tenth of its margin, 0.099 mV; the 0.6 mV of the finding bounds Newton's last correction,
+       not the error seen.
+     - The figures before and after in the design notes, and the sense bench's CPU time in the
+       README: 4.9 CPU minutes a sample alone at typ and 4.7 to 5.5 in run F, still over 3.5
        and listed in ``signoff/pending``.
    * - 15
      - fs, psr and the model rested on an operating-point fix that was never measured.

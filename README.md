@@ -53,42 +53,40 @@ about 0.8 % sigma on the 250 uA range). Larger weights are more fingers of U on 
 
 ## Results
 
-Every figure below is from run C unless its row says otherwise: `.ci/run` (`make test`) in a clean
-clone of commit 7b2322b with an empty HOME on this 8-core machine, 42 minutes of wall time and 230 CPU
-minutes while two `make trim` runs shared the cores. Its tick_steer configuration ended SIGNOFF OPEN,
-with every transistor row met and only the rows of parts not built yet failing, each listed in
-`signoff/pending`. ts_array ended SIGNOFF PASS. The transistor rows simulate the whole DAC as
-transistors, every block as its schematic except ts_array, which is its extraction with the parallel
-fingers merged and the coupling between drain nets lumped to ground (see the design notes). Trim
-codes are at 8 unless the row says otherwise. Run D, the same in a clean clone of b9cf1c3 (trim deck
-and documents changed since run C), ended the same way with every figure equal, in 43 minutes of
-wall time and 247 CPU minutes by `/usr/bin/time` (276 by the decks' own rusage).
+Every figure below is from run F unless its row says otherwise: `.ci/run` (`make test`) in a clean
+clone of commit 49167f1 with an empty HOME on this 8-core machine, 25 minutes of wall time and 176 CPU
+minutes by `/usr/bin/time`. Its tick_steer configuration ended SIGNOFF OPEN, with every transistor
+row met and only the rows of parts not built yet failing, each listed in `signoff/pending`. ts_array
+ended SIGNOFF PASS. The transistor rows simulate the whole DAC as transistors, every block as its
+schematic except ts_array, which is its extraction with the parallel fingers merged and the coupling
+between drain nets lumped to ground (see the design notes). Trim codes are at 8 unless the row says
+otherwise. Against run C (commit 7b2322b), only the ramp and sense figures moved, since only their
+decks changed (a longer maximum step in the ramp, a new sense deck; figures before and after in the
+design notes); every other figure is equal.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| ramp_typ and ramp, step error, 1 mA, 20 MS/s | 0.5 LSB (typ), 1.0 LSB | 0.160 LSB | 0.160 LSB | 0.156 LSB |
+| ramp_typ and ramp, step error, 1 mA, 20 MS/s | 0.5 LSB (typ), 1.0 LSB | 0.165 LSB | 0.163 LSB | 0.159 LSB |
 | full_scale_hi | 0.97 to 1.03 mA | 1.0035 mA | 1.0028 mA | 1.0048 mA |
 | full_scale_lo | 0.2425 to 0.2575 mA | 0.25088 mA | 0.25073 mA | 0.25106 mA |
 | supply_shift_hi, AVDD 2.7 to 3.6 V, worst of -40, 27, 125 C | 1 LSB | 0.38 LSB | 0.35 LSB | 0.52 LSB |
 | supply_shift_lo | 1 LSB | 0.25 LSB | 0.24 LSB | 0.26 LSB |
 | settling_hi, 511 to 512, 500 ohm and 5 pF | 40 ns | 7.1 ns | 6.6 ns | 8.1 ns |
 | settling_lo | 150 ns | 10.4 ns | 10.0 ns | 11.8 ns |
-| sense_error, after the swap, worst of 8 samples | 1 mV | 0.0056 mV | 0.0092 mV | 0.0123 mV |
+| sense_error, after the swap, worst of 8 samples | 1 mV | 0.022 mV | 0.043 mV | 0.036 mV |
 | sense_noise (stretch), .noise estimate, worst of 8 | 0.3 mV | 0.163 mV | 0.178 mV | 0.141 mV |
 | power, 1 mA, 20 MS/s, 1 MHz full-scale sine | 8 mW | 3.96 mW | | |
 | wake_range (project row), RANGE into 250 uA | 10 us | 2.87 us | 2.49 us | 3.47 us |
 | msb_settle_hi (ts_array's own row, full extraction) | 10 ns | 3.45 ns | 2.98 ns | 4.22 ns |
 
-Every one of the 24 sense runs gave a figure in run C. In run B three had stopped (two with 'timestep
-too small' at a clock edge, one in its operating point), which trtol 30 and the sparse solver for the
-transient mended (design notes).
+Every one of the 24 sense runs gave a figure in run F. The sense bench finds each flip point to
+within 0.06 mV at the sense nodes (9 decisions over 2 LSB either side), which sets the size of these
+figures; the earlier deck, with 11 decisions, read 0.0056, 0.0092 and 0.0123 mV in run C.
 
-The raw sense offset before the swap, which the trim range must hold, read 2.16 mV worst of 8
-samples at typ (2.13 slow, 2.33 fast, run C), and no search clipped. On a seed that the design never
-saw (`signoff sim signoff/tick_steer.toml sense --corner typ --samples 8 --seed 101`, outside CI, on
-commit b9cf1c3) seven samples read sense_error 0.0015 to 0.0084 mV and noise_mv 0.158 to 0.163 mV,
-with raw offsets of 0.33 to 0.90 mV and no clipped search. The eighth stopped with 'timestep too
-small' at a CMPCLK edge at 22.94 us and gave no figure, which is listed in `signoff/pending`. The crossed corners of process, supply, temperature and passives are in doc/corners.md.
+The raw sense offset before the swap, which the trim range must hold, read 2.17 mV worst of 8
+samples at typ (2.14 slow, 2.35 fast, run F), and no search clipped. SEED101
+
+The crossed corners of process, supply, temperature and passives are in doc/corners.md.
 
 The linearity rows (dnl, inl, the model's agreement, SFDR) are judged on the real-number model, which
 is not built yet. They stand in `signoff/pending` with the rest of what is not built.
@@ -97,7 +95,7 @@ is not built yet. They stand in `signoff/pending` with the rest of what is not b
 
 The bias is powered down while RST_N is low, and VBP carries the gates of every unit (about 50 pF).
 After the release, full scale is within 0.5 LSB in 6.4 us at typ (5.6 slow, 7.7 fast), as
-the ramp bench prints it (`t_wake_release_us`, run C). After RANGE changes into 250 uA it takes
+the ramp bench prints it (`t_wake_release_us`, run F). After RANGE changes into 250 uA it takes
 2.87 us at typ. On the 250 uA range the bias keeps 40 uA in its reference and switches 123 more units
 into the reference diode, so the diode has four times the gm and VBP settles about three times
 faster than with a 10 uA reference (time constant 0.40 us against 1.14 us at typ). Codes applied
@@ -198,32 +196,32 @@ it has no DRC error, LVS matches, and its extracted wiring adds 5157 fF (VBP 3.4
 
 ## Benches and CPU time
 
-CPU time of one run, one ngspice thread. The column "run C" is the deck's own `rusage` in run C,
-while every core was busy; "alone" is user time from `/usr/bin/time` with only two other runs beside
-it (after run C, same netlists). A busy machine costs about half as much again.
+CPU time of one run, one ngspice thread. The columns "run F" are the deck's own `rusage` in run F,
+while every core was busy; "alone" is user time from `/usr/bin/time` with at most two other runs
+beside it, on the netlists of the run named. A busy machine costs about a fifth to a half more.
 
-| Bench | What it runs | run C, typ | run C, slow | alone | Budget of the plan |
+| Bench | What it runs | run F, typ | run F, slow | alone | Budget of the plan |
 |---|---|---|---|---|---|
-| ramp | whole DAC with ts_logic in d_cosim, release, 10 us wake-up, 64 codes in steps of 16, then 0, 1, 2, 4, 8 | 11.4 min | 12.2 min | | 10 min |
-| fs | code 1023, one operating point a range from nodesets | | | 23 s typ, 19 s slow | 45 s |
-| psr | fs with AVDD swept 2.7 to 3.6 V, both ranges, one temperature | | | 24 s typ, 21 s slow | 60 s |
-| settle | 511 to 512, both sides, both ranges | | | 77 s typ, 81 s slow | 2 min |
-| wakeup | RANGE into 250 uA, 9 us after the change | 2.5 min | 2.7 min | 2.6 min typ | 5 min |
-| sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 8.8 to 10.2 min | 9.0 to 10.3 min | 6.1 min typ sample 1 | 3.5 min |
-| power | one period of the sine, plus the Liberty run of the logic | 3.5 min | | | 6 min |
+| ramp | whole DAC with ts_logic in d_cosim, release, 10 us wake-up, 64 codes in steps of 16, then 0, 1, 2, 4, 8 | 7.5 min | 7.3 min | | 10 min |
+| fs | code 1023, one operating point a range from nodesets | | | 23 s typ, 19 s slow (run C) | 45 s |
+| psr | fs with AVDD swept 2.7 to 3.6 V, both ranges, one temperature | | | 24 s typ, 21 s slow (run C) | 60 s |
+| settle | 511 to 512, both sides, both ranges | | | 77 s typ, 81 s slow (run C) | 2 min |
+| wakeup | RANGE into 250 uA, 9 us after the change | 2.6 min | 2.8 min | 2.6 min typ (run C) | 5 min |
+| sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 4.8 to 5.5 min | 4.8 to 5.4 min | 4.9 min, typ sample 1 | 3.5 min |
+| power | one period of the sine, plus the Liberty run of the logic | 3.8 min | | | 6 min |
 | make trim | the trim FSM in d_cosim on the whole DAC, seed 3, outside CI | | | 59.9 min (1 mA), 72.2 min (250 uA) | 60 and 90 min |
 | msb_settle (ts_array) | m8 step through its own cell on the full extraction | | | 53 to 85 s (run B) | 10 min with DRC, LVS and extraction |
 
-`/usr/bin/time` read 230 CPU minutes for the whole of run C and 42 minutes of wall time, against the
-plan's 240 for `make test` and CI's aim of 45. The decks' own rusage figures add up to 277 minutes,
-so the first figure misses part of the runs, and `make test` is over its budget, mostly in sense.
-fs, psr and settle came within their lines once they started from nodesets (see the design notes).
-The sense deck is over its line: trtol went from 100 to 30 and its transient from KLU to the sparse
-solver, because each of the former stopped a sample, and together they cost about 30 % more. The
-ramp is over its line when the machine is busy. Simulator options and steps that changed, each with
-its figures before and after in the design notes: xtrtol 7, reltol 1e-3 and a 2.5 ns step in the
-ramp, a 2 ns step and reltol 1e-3 in power, trtol 30 and the sparse solver in sense, a 10 ns step
-with xtrtol 7 in wakeup, reltol 1e-3 in the trim deck, and nodesets in fs, psr and settle.
+`/usr/bin/time` read 176 CPU minutes for the whole of run F and 25 minutes of wall time, against the
+plan's 240 for `make test` and CI's aim of 45 (run C: 230 and 42). Of the decks' own rusage, sense
+takes 122 CPU minutes over its 24 runs, the ramp 22, wakeup 8, power 4, and fs and psr together
+1.5. The sense bench is still over its line (listed in `signoff/pending`): a sample is about 9,000
+Newton iterations, half of what it was, at some 20 ms of device evaluation each, and its decision
+periods need about 58 time points each at trtol 10. The ramp came within its line with a 10 ns
+maximum step. Simulator options and steps that changed, each with its figures before and after in the
+design notes: xtrtol 7, reltol 1e-3, a 2.5 ns step and a 10 ns maximum step in the ramp, a 2 ns step
+and reltol 1e-3 in power, the sparse solver, trtol 10, reltol 1e-3 and nodesets in sense, a 10 ns
+step with xtrtol 7 in wakeup, reltol 1e-3 in the trim deck, and nodesets in fs, psr and settle.
 
 ## Blocks
 

@@ -283,28 +283,41 @@ What the deck does now (scripts/sense_deck.py):
   nodesets` from the deck's own operating points at three corners): about 13 Newton iterations each
   instead of 1,400, and noopiter is gone.
 - 9 decisions a search instead of 11 and one settling period a segment instead of two; reltol 1e-3.
-- trtol 10 instead of 30. With reltol 1e-3 and trtol 30, fast sample 1 stopped with 'timestep too
-  small' at a CMPCLK rise at 2.44 us (trouble reported at IREF), and so did reltol 3e-4 and a 1 pF
-  load on IREF; trtol 10 ran through. The same kind of stop had been seen with reltol 1e-4 and trtol
-  30 on seed 101, sample 8, and trtol 10 ran that one through as well.
+- itl4 40 instead of ngspice's 10 Newton iterations a time point, with trtol kept at 30. With
+  reltol 1e-3 and trtol 30, fast sample 1 stopped with 'timestep too small' at a CMPCLK rise at
+  2.44 us (trouble reported at IREF), and so did reltol 3e-4 and a 1 pF load on IREF. trtol 10 ran
+  that sample through, as it had seed 101 sample 8 with reltol 1e-4, but with a 5 mS hold it stopped
+  seed 101 sample 1 at the CMPCLK rise at 10.44 us, with itl4 40 too and with abstol 1e-10 or
+  1e-11. With trtol 30 and itl4 40, fast sample 1, seed 101 sample 1 and typ sample 1 ran through,
+  typ sample 1 in 7,502 Newton iterations against 9,021 at trtol 10. Each stop fell at a latch
+  regeneration, where Newton needs more iterations than the default allows and the step was cut
+  instead until it vanished.
 
-The figures, before (run E, commit baabb0e) and after (same netlists and samples, outside CI):
+The figures, before (run E, commit baabb0e) and after (run F, commit 49167f1), on the same netlists
+and samples:
 
 | Sample | err_mv before | after | offset_mv before | after | noise_mv before | after |
 |---|---|---|---|---|---|---|
-| typ 1 | 0.00179 | 0.00908 | 0.3724 | 0.3952 | 0.16204 | 0.16204 |
-| typ 2 | 0.00234 | 0.01300 | 0.3960 | 0.3655 | 0.15977 | 0.15978 |
-| slow 1 | 0.00090 | 0.00925 | 0.2398 | 0.2316 | 0.17601 | 0.17603 |
-| slow 2 | 0.00782 | 0.03302 | 0.3646 | 0.3646 | 0.17337 | 0.17339 |
-| fast 1 | 0.00105 | 0.01983 | 0.6163 | 0.6162 | 0.14082 | 0.14083 |
-| fast 2 | 0.00415 | 0.02415 | 0.3579 | 0.3648 | 0.13994 | 0.13993 |
+| typ 1 | 0.00179 | 0.01211 | 0.3724 | 0.3952 | 0.16204 | 0.16204 |
+| typ 2 | 0.00234 | 0.01297 | 0.3960 | 0.3655 | 0.15977 | 0.15977 |
+| slow 1 | 0.00090 | 0.00600 | 0.2398 | 0.2316 | 0.17601 | 0.17603 |
+| slow 2 | 0.00782 | 0.04341 | 0.3646 | 0.3986 | 0.17337 | 0.17339 |
+| fast 1 | 0.00105 | 0.01737 | 0.6163 | 0.6163 | 0.14082 | 0.14083 |
+| fast 2 | 0.00415 | 0.01119 | 0.3579 | 0.3929 | 0.13994 | 0.13993 |
 
-The largest move of err_mv is 0.025 mV against a tenth of its margin, 0.099 mV; most of it is the
-coarser search, whose last interval is 0.12 mV at the sense nodes, so a flip point is known to
-within 0.06 mV. noise_mv moved by 0.00003 mV at most. offset_mv is printed, not a row.
+Over all 24 samples the worst err_mv went from 0.0056, 0.0092 and 0.0123 mV (typ, slow, fast) to
+0.0216, 0.0434 and 0.0365 mV. The largest move of a sample is 0.036 mV, and of a corner's worst 0.034
+mV, against a tenth of its margin, 0.099 mV; most of it is the coarser search, whose last interval is
+0.12 mV at the sense nodes, so a flip point is known to within 0.06 mV. noise_mv moved by 0.00003 mV
+at most. offset_mv is printed, not a row. Before run F the same deck with a hold conductance of 0.02 S
+instead of 5 mS read err_mv 0.00908 and 0.01300 at typ, 0.00925 and 0.03302 at slow and 0.01983 and
+0.02415 at fast on samples 1 and 2.
 
-Typ sample 1 alone now takes 9,580 Newton iterations and 274 CPU seconds (4.6 minutes), against
-19,076 and 6.1 minutes. Each Newton iteration still costs about 20 ms of device evaluation, and each
+Typ sample 1 alone took 9,580 Newton iterations and 274 CPU seconds (4.6 minutes) with a hold
+conductance of 0.02 S, and 9,021 iterations and 292 s (4.9 minutes, on a machine whose speed varies by
+about a tenth) with the 5 mS of the deck now, against 19,076 iterations and 6.1 minutes before; the
+smaller conductance spreads the hold's settling over more of its window. In run F, with every core
+busy, the 24 samples took 4.7 to 5.5 CPU minutes each, against 8.8 to 10.3 in run C. Each Newton iteration still costs about 20 ms of device evaluation, and each
 decision period about 58 time points: some 17 at the CMPCLK rise, 13 in the hold window, 16 at the fall
 and the rest in between. The sample is still over the plan's 3.5 minutes (signoff/pending).
 
