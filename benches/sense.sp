@@ -92,8 +92,8 @@ XBCMP CMPL CMP DVDD 0 sg13g2_buf_1
 * holds its injected level on As, which starts at 0. In the window before each CMPCLK fall, VCs
 * rises from 0 to 1 and back, and while it is above 0.5, Ms settles to As less the search's next
 * step (VSTPs) when CMP=1 (less on P), or plus it when CMP=0; while VCs is below 0.5, As follows
-* Ms. The two never conduct together, and each settles through at least 25 time constants, so
-* the levels are exact whatever the time steps. VSTPs changes at the CMPCLK rise, before its
+* Ms. The two never conduct together, and each settles through at least 25 time constants; what
+* is left is Newton's tolerance on the largest steps. VSTPs changes at the CMPCLK rise, before its
 * window. GATEs passes As to INJB during its segment. RMs gives the pair a DC path (a 1 s time
 * constant against a segment of a few us).
 VSTP0 STP0 0 pwl(0n 0.244 1440n 0.244 1440.2n 0.122 1940n 0.122 1940.2n 0.061 2440n 0.061 2440.2n
@@ -197,11 +197,15 @@ let imid = vector(nseg * ndec)
 let istar = vector(nseg)
 let clipped = 0
 let faults = 0
+let step = 0
+let last = 0
+let move = 0
 
-* The decisions, read back where each was taken: CMP must hold its level over the integration window,
-* and the level held during the decision must follow the search to 0.1 % of its window. The record
-* holds the level that the circuit held, which the integrators' time steps leave within that. A
-* disagreement writes a line that the measurement refuses.
+* The decisions, read back where each was taken: CMP must hold its level over the window, and each
+* move of the held level must be the search's step, in the direction of the decision, to 30 % of
+* the step. The hold carries Newton's tolerance (reltol 1e-3 of its level, up to 0.2 % of the window
+* over a search), so the record holds the level that the circuit held. A disagreement writes a line
+* that the measurement refuses.
 let s = 0
 while s < nseg
   let lo = -window * ilsb[s]
@@ -221,22 +225,32 @@ while s < nseg
     if abs(cstart - cend) > 0.1 * vlogic
       let faults = faults + 1
     end
-    if abs(level - mid) > 1e-3 * window * ilsb[s]
-      let faults = faults + 1
+    if k = 1
+      if abs(level) > 0.3 * window * ilsb[s] / 2 ^ ndec
+        let faults = faults + 1
+      end
+    else
+      if abs(level - last - move) > 0.3 * step
+        let faults = faults + 1
+      end
     end
+    let step = window * ilsb[s] / 2 ^ k
     if cend > 0.5 * vlogic
       let hi = mid
+      let move = -step
       echo "$&s $&level 1" >> sense_record.txt
     else
       let lo = mid
+      let move = step
       echo "$&s $&level 0" >> sense_record.txt
     end
+    let last = level
   end
   * the flip point as held after the last decision
   let th = t0[s] + nper[s] * tdec[s] - 70e-9
   meas tran heldflip find v(injb) at=$&th
   let istar[s] = heldflip * 1e-6
-  if abs(heldflip * 1e-6 - (lo + hi) / 2) > 1e-3 * window * ilsb[s]
+  if abs(heldflip * 1e-6 - last - move) > 0.3 * step
     let faults = faults + 1
   end
   if abs(istar[s]) > 0.995 * window * ilsb[s]

@@ -154,8 +154,8 @@ w("* The bisection, run by the bench in the circuit so that the transient never 
 w("* holds its injected level on As, which starts at 0. In the window before each CMPCLK fall, VCs")
 w("* rises from 0 to 1 and back, and while it is above 0.5, Ms settles to As less the search's next")
 w("* step (VSTPs) when CMP=1 (less on P), or plus it when CMP=0; while VCs is below 0.5, As follows")
-w("* Ms. The two never conduct together, and each settles through at least 25 time constants, so")
-w("* the levels are exact whatever the time steps. VSTPs changes at the CMPCLK rise, before its")
+w("* Ms. The two never conduct together, and each settles through at least 25 time constants; what")
+w("* is left is Newton's tolerance on the largest steps. VSTPs changes at the CMPCLK rise, before its")
 w("* window. GATEs passes As to INJB during its segment. RMs gives the pair a DC path (a 1 s time")
 w("* constant against a segment of a few us).")
 for n, sg in enumerate(segs):

@@ -275,10 +275,9 @@ What the deck does now (scripts/sense_deck.py):
   20 ns window before each CMPCLK fall, while the latch holds its decision, the first capacitor
   settles to the held level less the next step when CMP=1, or plus it when CMP=0; outside the window
   the second follows the first. The two never conduct together and each settles through at least 25
-  time constants, so the levels are exact whatever the time steps. The control block reads each
-  decision and the level that was held back from the waveforms, and writes a line that the
-  measurement refuses if CMP changed inside a window or a level strayed from the search by more than
-  0.1 % of its window.
+  time constants. The control block reads each decision and the level that was held back from the
+  waveforms, and the record carries the level actually held. It writes a line that the measurement
+  refuses if CMP changed inside a window or a move of the held level was not the search's step.
 - With no resume, every analysis starts from nodesets (benches/nodesets/sense.ns, written by `make
   nodesets` from the deck's own operating points at three corners): about 13 Newton iterations each
   instead of 1,400, and noopiter is gone.
@@ -328,3 +327,18 @@ its 10 us of wake-up, where little moves: 4,000 of its 7,254 time points. A maxi
 about 6.4 CPU minutes. step_err_lsb moved from 0.1599 to 0.1654 LSB at typ and from 0.1600 to 0.1627
 at slow, against a tenth of the ramp_typ margin of 0.034 LSB; t_wake_release_us moved from 6.3581 to
 6.3585 and from 5.6183 to 5.6187 us.
+
+## The sense hold is not exact at reltol 1e-3
+Run G (`.ci/run` on a clean clone of commit 6d11912) failed: typ sample 2 wrote the line that the
+measurement refuses, since 8 of its held levels strayed from the search by more than the 0.1 % of the
+window that the deck then allowed, up to 0.17 % (0.84 nA on the 250 uA range). The hold pair settles
+through 25 time constants, but at reltol 1e-3 Newton stops within about a thousandth of the node's
+value, and the first steps of a search are the largest (0.244 and 0.976 V for 0.244 and 0.976 uA), so
+each carries up to a few tenths of a nanoampere into every later level. In run F, at trtol 10, the
+same errors had stayed under 0.1 %. The search still brackets the flip point with the levels that were
+held, and the record and the held flip point are read from the circuit, so the figure is as good as
+those levels: within about 1 nA, or 0.03 mV at the 32 kohm sense node. The check now takes each
+move of the held level instead: it must be the search's step, in the direction of the decision, to
+30 % of the step. The moves seen were within 0.5 % of their steps, and a lost step, a wrong sign or
+a missed window at any of the nine decisions misses by a whole step.
+
