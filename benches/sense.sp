@@ -153,11 +153,11 @@ RINJ INJC INJF 1k
 CINJ INJF 0 1p
 GINJ 0 XDAC.OUTP_I INJF 0 1u
 
-* itl4=40: with ngspice's 10 Newton iterations a time point, the latch's regeneration at a CMPCLK
-* rise stopped single samples with 'timestep too small', at trtol 30 and at trtol 10 alike; with 40
-* they run through. reltol 1e-3 and 9 decisions a search moved err_mv by a few hundredths of a
-* millivolt against the 1 mV limit (figures before and after in the design notes).
-.options method=gear reltol=1e-3 trtol=30 itl4=40
+* trtol 10: at 30, a CMPCLK rise stopped one sample with 'timestep too small', and with 40 Newton
+* iterations a time point (itl4) it ran through but err_mv moved by up to 0.17 mV at fast. reltol
+* 1e-3 and 9 decisions a search moved err_mv by at most 0.036 mV against the 1 mV limit (figures
+* before and after in the design notes).
+.options method=gear reltol=1e-3 trtol=10
 
 .control
 echo "segment level decision" > sense_record.txt

@@ -18,7 +18,7 @@ EDGE = 0.2e-9
 TWIN, TWEND = 20e-9, 1e-9
 GHOLD = 5e-3
 TSTEP, TMAX = 10e-9, 100e-9
-OPTIONS = "method=gear reltol=1e-3 trtol=30 itl4=40"
+OPTIONS = "method=gear reltol=1e-3 trtol=10"
 
 # The bias takes microseconds to settle after RANGE changes, so the first search on a new range
 # waits 4 us. Quiet periods cost few timepoints.
@@ -189,10 +189,10 @@ w("RINJ INJC INJF 1k")
 w("CINJ INJF 0 1p")
 w("GINJ 0 XDAC.OUTP_I INJF 0 1u")
 w("")
-w("* itl4=40: with ngspice's 10 Newton iterations a time point, the latch's regeneration at a CMPCLK")
-w("* rise stopped single samples with 'timestep too small', at trtol 30 and at trtol 10 alike; with 40")
-w("* they run through. reltol 1e-3 and 9 decisions a search moved err_mv by a few hundredths of a")
-w("* millivolt against the 1 mV limit (figures before and after in the design notes).")
+w("* trtol 10: at 30, a CMPCLK rise stopped one sample with 'timestep too small', and with 40 Newton")
+w("* iterations a time point (itl4) it ran through but err_mv moved by up to 0.17 mV at fast. reltol")
+w("* 1e-3 and 9 decisions a search moved err_mv by at most 0.036 mV against the 1 mV limit (figures")
+w("* before and after in the design notes).")
 w(".options " + OPTIONS)
 w("")
 ctl = open(os.path.join(ROOT, 'benches', 'sense_control.txt')).read()

@@ -282,15 +282,17 @@ What the deck does now (scripts/sense_deck.py):
   nodesets` from the deck's own operating points at three corners): about 13 Newton iterations each
   instead of 1,400, and noopiter is gone.
 - 9 decisions a search instead of 11 and one settling period a segment instead of two; reltol 1e-3.
-- itl4 40 instead of ngspice's 10 Newton iterations a time point, with trtol kept at 30. With
-  reltol 1e-3 and trtol 30, fast sample 1 stopped with 'timestep too small' at a CMPCLK rise at
-  2.44 us (trouble reported at IREF), and so did reltol 3e-4 and a 1 pF load on IREF. trtol 10 ran
-  that sample through, as it had seed 101 sample 8 with reltol 1e-4, but with a 5 mS hold it stopped
-  seed 101 sample 1 at the CMPCLK rise at 10.44 us, with itl4 40 too and with abstol 1e-10 or
-  1e-11. With trtol 30 and itl4 40, fast sample 1, seed 101 sample 1 and typ sample 1 ran through,
-  typ sample 1 in 7,502 Newton iterations against 9,021 at trtol 10. Each stop fell at a latch
-  regeneration, where Newton needs more iterations than the default allows and the step was cut
-  instead until it vanished.
+- trtol 10 instead of 30. With reltol 1e-3 and trtol 30, fast sample 1 stopped with 'timestep too
+  small' at a CMPCLK rise at 2.44 us (trouble reported at IREF), and so did reltol 3e-4 and a 1 pF
+  load on IREF; trtol 10 ran it through, as it had seed 101 sample 8 with reltol 1e-4. With trtol 10
+  and a 5 mS hold, seed 101 sample 1 stopped at the CMPCLK rise at 10.44 us instead, also with 40
+  Newton iterations a time point (itl4 40, against ngspice's 10) and with abstol 1e-10 or 1e-11.
+- Tried and dropped: trtol 30 with itl4 40. It ran every sample through, seed 101 included, and cost
+  less (typ sample 1 in 7,502 Newton iterations and 211 CPU seconds alone, slow sample 1 in 8,622 and
+  248 s), but in run H (`.ci/run` on a clean clone of commit ba796c9) err_mv read up to 0.170 mV at
+  fast, against 0.012 in run E and 0.036 in run F: on the 1 mA range the settled sense voltages of the
+  two orientations differed by up to 0.34 mV. That is more than a tenth of the margin, and at reltol
+  1e-3 the longer steps leave the settled sense nodes within the 0.6 mV that finding 14 warned of.
 
 The figures, before (run E, commit baabb0e) and after (run F, commit 49167f1), on the same netlists
 and samples:
