@@ -111,8 +111,8 @@ time from the locked rows. Their findings continue the numbering.
        bisection runs in the circuit so that its transient never stops, a 10 ns maximum step in
        the ramp, longer steps and a looser reltol where the figures hold (see the design notes
        for each change with its figures before and after).
-     - The CPU time of each bench in the README, and the CI log's run time. Run F took 25
-       minutes of wall time and 176 CPU minutes against 240; the sense bench alone stays over its
+     - The CPU time of each bench in the README, and the CI log's run time. Run I took 26
+       minutes of wall time and 180 CPU minutes against 240; the sense bench alone stays over its
        line, listed in ``signoff/pending``.
    * - 10
      - Bias wake-up. VBP carries some 45 pF of unit gates against a 41 U diode, and the ramp
@@ -129,9 +129,10 @@ time from the locked rows. Their findings continue the numbering.
      - SENSEP and SENSEN are held low outside trim, the preamp's supply node is held low when it
        is off, and rshunt is gone from the simulator options.
      - Every bench runs without rshunt. The ``sense`` bench gave figures for all 24 samples in
-       run G, on the sparse solver (one slow sample's operating point had failed with KLU) and
-       with 40 Newton iterations a time point (trtol 100, and trtol 30 or 10 with ngspice's
-       10, each stopped a sample at a clock edge), and for all 8 samples of seed 101 outside CI.
+       runs F and I, on the sparse solver (one slow sample's operating point had failed with
+       KLU) and at trtol 10 (trtol 100 and 30 each stopped a sample at a clock edge), and for 7
+       of the 8 samples of seed 101 outside CI; the eighth stopped at a clock edge and is
+       listed in ``signoff/pending``.
    * - 12
      - The trim loop had never run to its end on transistors.
      - serious
@@ -156,7 +157,7 @@ time from the locked rows. Their findings continue the numbering.
        tenth of its margin, 0.099 mV; the 0.6 mV of the finding bounds Newton's last correction,
        not the error seen.
      - The figures before and after in the design notes, and the sense bench's CPU time in the
-       README: 4.9 CPU minutes a sample alone at typ and 4.7 to 5.5 in run F, still over 3.5
+       README: 4.9 CPU minutes a sample alone at typ and 4.3 to 6.0 in run I, still over 3.5
        and listed in ``signoff/pending``.
    * - 15
      - fs, psr and the model rested on an operating-point fix that was never measured.

@@ -53,16 +53,17 @@ about 0.8 % sigma on the 250 uA range). Larger weights are more fingers of U on 
 
 ## Results
 
-Every figure below is from run F unless its row says otherwise: `.ci/run` (`make test`) in a clean
-clone of commit 49167f1 with an empty HOME on this 8-core machine, 25 minutes of wall time and 176 CPU
+Every figure below is from run I unless its row says otherwise: `.ci/run` (`make test`) in a clean
+clone of commit 05265a6 with an empty HOME on this 8-core machine, 26 minutes of wall time and 180 CPU
 minutes by `/usr/bin/time`. Its tick_steer configuration ended SIGNOFF OPEN, with every transistor
 row met and only the rows of parts not built yet failing, each listed in `signoff/pending`. ts_array
 ended SIGNOFF PASS. The transistor rows simulate the whole DAC as transistors, every block as its
 schematic except ts_array, which is its extraction with the parallel fingers merged and the coupling
 between drain nets lumped to ground (see the design notes). Trim codes are at 8 unless the row says
-otherwise. Against run C (commit 7b2322b), only the ramp and sense figures moved, since only their
-decks changed (a longer maximum step in the ramp, a new sense deck; figures before and after in the
-design notes); every other figure is equal.
+otherwise. Run F (commit 49167f1, the same circuits and simulator options) gave every figure equal.
+Against run C (commit 7b2322b), only the ramp and sense figures moved, since only their decks changed
+(a longer maximum step in the ramp, a new sense deck; figures before and after in the design notes);
+every other figure is equal.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -79,12 +80,16 @@ design notes); every other figure is equal.
 | wake_range (project row), RANGE into 250 uA | 10 us | 2.87 us | 2.49 us | 3.47 us |
 | msb_settle_hi (ts_array's own row, full extraction) | 10 ns | 3.45 ns | 2.98 ns | 4.22 ns |
 
-Every one of the 24 sense runs gave a figure in run F. The sense bench finds each flip point to
+Every one of the 24 sense runs gave a figure in run I. The sense bench finds each flip point to
 within 0.06 mV at the sense nodes (9 decisions over 2 LSB either side), which sets the size of these
 figures; the earlier deck, with 11 decisions, read 0.0056, 0.0092 and 0.0123 mV in run C.
 
 The raw sense offset before the swap, which the trim range must hold, read 2.17 mV worst of 8
-samples at typ (2.14 slow, 2.35 fast, run F), and no search clipped. SEED101
+samples at typ (2.14 slow, 2.35 fast, run I), and no search clipped. On a seed that the design
+never saw (`signoff sim signoff/tick_steer.toml sense --corner typ --samples 8 --seed 101`, outside
+CI, on the circuits and options of commit 05265a6), seven samples read sense_error 0.0123 to 0.0244
+mV and noise_mv 0.157 to 0.163 mV with no clipped search; sample 1 stopped with 'timestep too small'
+at a CMPCLK rise at 10.44 us and gave no figure, which is listed in `signoff/pending`.
 
 The crossed corners of process, supply, temperature and passives are in doc/corners.md.
 
@@ -95,7 +100,7 @@ is not built yet. They stand in `signoff/pending` with the rest of what is not b
 
 The bias is powered down while RST_N is low, and VBP carries the gates of every unit (about 50 pF).
 After the release, full scale is within 0.5 LSB in 6.4 us at typ (5.6 slow, 7.7 fast), as
-the ramp bench prints it (`t_wake_release_us`, run F). After RANGE changes into 250 uA it takes
+the ramp bench prints it (`t_wake_release_us`, run I). After RANGE changes into 250 uA it takes
 2.87 us at typ. On the 250 uA range the bias keeps 40 uA in its reference and switches 123 more units
 into the reference diode, so the diode has four times the gm and VBP settles about three times
 faster than with a 10 uA reference (time constant 0.40 us against 1.14 us at typ). Codes applied
@@ -196,28 +201,29 @@ it has no DRC error, LVS matches, and its extracted wiring adds 5157 fF (VBP 3.4
 
 ## Benches and CPU time
 
-CPU time of one run, one ngspice thread. The columns "run F" are the deck's own `rusage` in run F,
+CPU time of one run, one ngspice thread. The columns "run I" are the deck's own `rusage` in run I,
 while every core was busy; "alone" is user time from `/usr/bin/time` with at most two other runs
 beside it, on the netlists of the run named. A busy machine costs about a fifth to a half more.
 
-| Bench | What it runs | run F, typ | run F, slow | alone | Budget of the plan |
+| Bench | What it runs | run I, typ | run I, slow | alone | Budget of the plan |
 |---|---|---|---|---|---|
-| ramp | whole DAC with ts_logic in d_cosim, release, 10 us wake-up, 64 codes in steps of 16, then 0, 1, 2, 4, 8 | 7.5 min | 7.3 min | | 10 min |
+| ramp | whole DAC with ts_logic in d_cosim, release, 10 us wake-up, 64 codes in steps of 16, then 0, 1, 2, 4, 8 | 7.3 min | 6.9 min | | 10 min |
 | fs | code 1023, one operating point a range from nodesets | | | 23 s typ, 19 s slow (run C) | 45 s |
 | psr | fs with AVDD swept 2.7 to 3.6 V, both ranges, one temperature | | | 24 s typ, 21 s slow (run C) | 60 s |
 | settle | 511 to 512, both sides, both ranges | | | 77 s typ, 81 s slow (run C) | 2 min |
 | wakeup | RANGE into 250 uA, 9 us after the change | 2.6 min | 2.8 min | 2.6 min typ (run C) | 5 min |
-| sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 4.8 to 5.5 min | 4.8 to 5.4 min | 4.9 min, typ sample 1 | 3.5 min |
+| sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 4.3 to 5.2 min | 5.7 to 6.0 min | 4.9 min, typ sample 1 | 3.5 min |
 | power | one period of the sine, plus the Liberty run of the logic | 3.8 min | | | 6 min |
 | make trim | the trim FSM in d_cosim on the whole DAC, seed 3, outside CI | | | 59.9 min (1 mA), 72.2 min (250 uA) | 60 and 90 min |
 | msb_settle (ts_array) | m8 step through its own cell on the full extraction | | | 53 to 85 s (run B) | 10 min with DRC, LVS and extraction |
 
-`/usr/bin/time` read 176 CPU minutes for the whole of run F and 25 minutes of wall time, against the
+`/usr/bin/time` read 180 CPU minutes for the whole of run I and 26 minutes of wall time, against the
 plan's 240 for `make test` and CI's aim of 45 (run C: 230 and 42). Of the decks' own rusage, sense
-takes 122 CPU minutes over its 24 runs, the ramp 22, wakeup 8, power 4, and fs and psr together
-1.5. The sense bench is still over its line (listed in `signoff/pending`): a sample is about 9,000
+takes 129 CPU minutes over its 24 runs, the ramp 21, wakeup 8, power 4, and fs and psr together
+1.4. The sense bench is still over its line (listed in `signoff/pending`): a sample is about 9,000
 Newton iterations, half of what it was, at some 20 ms of device evaluation each, and its decision
-periods need about 58 time points each at trtol 10. The ramp came within its line with a 10 ns
+periods need about 58 time points each at trtol 10 (trtol 30 cost less but moved err_mv too far at
+fast; design notes). The ramp came within its line with a 10 ns
 maximum step. Simulator options and steps that changed, each with its figures before and after in the
 design notes: xtrtol 7, reltol 1e-3, a 2.5 ns step and a 10 ns maximum step in the ramp, a 2 ns step
 and reltol 1e-3 in power, the sparse solver, trtol 10, reltol 1e-3 and nodesets in sense, a 10 ns

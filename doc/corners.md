@@ -42,3 +42,9 @@ extracted array with the drain coupling lumped to ground, the same bench at its 
 2.488 us at slow_cold_high and 2.488 us at slow_passives_fast, in 151 and 140 CPU seconds (commit
 5136e96, `signoff sim tests/cases/crossed_corners.toml wakeup --corner
 slow_cold_high,slow_passives_fast`). Why the schematic array stopped at slow_cold_high was not found.
+
+The sense figures above come from the sense deck of that time. The deck has since changed (the
+bisection runs in the circuit, every operating point starts from nodesets chosen by AVDD alone,
+reltol 1e-3, trtol 10; see the design notes), and it was not rerun at these crossings. At a crossing
+its nodesets come from the locked corner of the same AVDD, a guess made at another process and
+temperature.

@@ -318,7 +318,8 @@ Typ sample 1 alone took 9,580 Newton iterations and 274 CPU seconds (4.6 minutes
 conductance of 0.02 S, and 9,021 iterations and 292 s (4.9 minutes, on a machine whose speed varies by
 about a tenth) with the 5 mS of the deck now, against 19,076 iterations and 6.1 minutes before; the
 smaller conductance spreads the hold's settling over more of its window. In run F, with every core
-busy, the 24 samples took 4.7 to 5.5 CPU minutes each, against 8.8 to 10.3 in run C. Each Newton iteration still costs about 20 ms of device evaluation, and each
+busy, the 24 samples took 4.7 to 5.5 CPU minutes each (4.3 to 6.0 in run I, commit 05265a6, with
+the same figures), against 8.8 to 10.3 in run C. Each Newton iteration still costs about 20 ms of device evaluation, and each
 decision period about 58 time points: some 17 at the CMPCLK rise, 13 in the hold window, 16 at the fall
 and the rest in between. The sample is still over the plan's 3.5 minutes (signoff/pending).
 
