@@ -281,7 +281,7 @@ Further targets:
 
     make trim SEED=3 RANGE=hi    # trim FSM in d_cosim on the whole ts_dac, one mismatch sample
     make layout extract          # ts_array's GDS and picture, extraction, and signoff/ts_array.toml
-    make nodesets                # operating-point guesses of fs, psr and settle from their runs at three corners
+    make nodesets                # operating-point guesses of fs, psr, settle and sense from their runs at three corners
     make logic-power             # the logic's power from the kit's Liberty over the power bench's codes
     make logic-power-check       # the same 200 ns of the logic as kit-cell transistors
     make logic-check             # self-checking bench of ts_logic around a behavioural source model
