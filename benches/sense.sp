@@ -178,7 +178,7 @@ setplot const
 let onz = noise2.onoise_total
 let hinj = sqrt(noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0])
 
-* One transient, with no stop: the bench's integrators run the bisection. It stays on the sparse
+* One transient, with no stop: the bench's hold pairs run the bisection. It stays on the sparse
 * solver, since a KLU operating point failed on one slow sample where the sparse one converged.
 save v(cmp) v(xdac.sensep) v(xdac.sensen) v(injb) v(dvdd)
 tran 1e-08 1.92e-05 0 1e-07

@@ -43,6 +43,13 @@ for c in combos:
         t += periods * TDEC[rng]
 tend = t
 
+# CMPCLK of decision k rises 60 ns and falls 5 ns before the end of its period; the steps of the
+# bench's hold change at the rise, and its window ends at the fall.
+HIGH = 55e-9
+
+def clock_rise(seg, k):
+    return seg['t0'] + (seg['settle'] + k) * seg['T'] - 60e-9
+
 def fmt(x):
     return f"{x * 1e9:.6g}n"
 
@@ -110,8 +117,8 @@ w("* one CMPCLK pulse a decision, rising 60 ns and falling 5 ns before the end o
 clk = [(0.0, 0)]
 for s in segs:
     for k in range(1, NDEC + 1):
-        tr = s['t0'] + (s['settle'] + k) * s['T'] - 60e-9
-        clk += [(tr, 0), (tr + EDGE, 1), (tr + 55e-9, 1), (tr + 55e-9 + EDGE, 0)]
+        tr = clock_rise(s, k)
+        clk += [(tr, 0), (tr + EDGE, 1), (tr + HIGH, 1), (tr + HIGH + EDGE, 0)]
 body = " ".join(f"{fmt(a)} {'{dvdd}' if b else '0'}" for a, b in clk)
 for l in wrap("", f"VCLK sCMPCLK 0 pwl({body})"):
     w(l)
@@ -162,8 +169,8 @@ for n, sg in enumerate(segs):
     cpts = [(0.0, 0.0)]
     spts = [(0.0, WINDOW * sg['il'] / 2 * 1e6)]
     for k in range(1, NDEC + 1):
-        tr = sg['t0'] + (sg['settle'] + k) * sg['T'] - 60e-9
-        fall = tr + 55e-9
+        tr = clock_rise(sg, k)
+        fall = tr + HIGH
         step = WINDOW * sg['il'] / 2 ** k * 1e6
         if k > 1:
             spts += [(tr, WINDOW * sg['il'] / 2 ** (k - 1) * 1e6), (tr + EDGE, step)]
