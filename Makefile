@@ -6,11 +6,12 @@ CONFIG := signoff/tick_steer.toml
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all typ trim test unit stimulus nodesets logic-check logic-power logic-power-check clean
+.PHONY: all typ trim test unit stimulus nodesets logic-check logic-power logic-power-check model-test agree-check clean
 
-all: build/ts_logic_cosim.so build/ts_logic_cells.spice stimulus
+all: build/ts_logic_cosim.so build/ts_logic_cells.spice build/ts_dac_model_tb.vvp stimulus
 
 include rtl/logic.mk
+include rtl/model.mk
 
 stimulus: build/stimulus/ramp.vec
 
@@ -37,6 +38,11 @@ nodesets: all
 	done
 	signoff sim $(CONFIG) sense --corner typ,slow,fast --samples 2 --out $(NODESET_DIR)_sense
 	$(PYTHON) scripts/nodesets.py benches/nodesets/sense.ns $(NODESET_DIR)_sense/spec/sense
+	rm -f benches/nodesets/model.ns benches/nodesets/model_sense.ns
+	-TS_MODEL_OPERATING_POINT=1 signoff sim $(CONFIG) model --corner typ,slow,fast --samples 2 --out $(NODESET_DIR)_model
+	$(PYTHON) scripts/nodesets.py --deck currents0.sp benches/nodesets/model.ns $(NODESET_DIR)_model/spec/model
+	$(PYTHON) scripts/nodesets.py --deck sense0.sp --raw op_sense.raw --range1 op_sense_range1.raw \
+		benches/nodesets/model_sense.ns $(NODESET_DIR)_model/spec/model
 
 # logic's Liberty power over the power bench's window
 LOGIC_POWER_DIR := build/logic_power
@@ -61,11 +67,27 @@ logic-power-check: build/ts_logic_cells.spice build/ts_logic_cells.v stimulus
 	grep -E '^(logic_cells_mw|clock_rise_ns|Total analysis time)' $(LOGIC_CHECK_DIR)/run.log
 	$(PYTHON) scripts/logic_power.py logic --folder $(LOGIC_CHECK_DIR)/liberty --window 3.25e-7 5.25e-7
 
+# the model bench over 16 mismatch samples at three corners, with DNL and INL against code
+MODEL_TEST_DIR := build/model_test
+JOBS ?= 4
+
+model-test: all
+	signoff sim $(CONFIG) model --corner typ,slow,fast --samples 16 -j $(JOBS) --out $(MODEL_TEST_DIR) \
+		| tee build/model_test.log
+	$(PYTHON) scripts/plot_model.py $(MODEL_TEST_DIR)/spec/model doc/model_dnl_inl.png
+
+# the agreement against a true transistor sweep of the codes, on one run of make model-test; each
+# code flips level shifters, so it takes about 20 CPU minutes and stays out of make test
+AGREE_RUN ?= $(MODEL_TEST_DIR)/spec/model/typ_sample_1
+
+agree-check:
+	$(PYTHON) scripts/agree_check.py $(AGREE_RUN)
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, then the open items
-test: all unit logic-check build/extracted/ts_array_merged.spice
+test: all unit logic-check model-check build/extracted/ts_array_merged.spice
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

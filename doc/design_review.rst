@@ -24,7 +24,7 @@ not built yet (those parts stand in ``signoff/pending``).
        under test, each search has a fifth bit, and the stored code is
        floor((g_A + g_B + 3) / 4). The residual is at most 0.19 LSB.
      - ``make logic-check`` (``tb/ts_logic_tb.sv``) checks the stored code against the nearest
-       code over balances and offsets. The model's ``dnl_*`` rows are not built yet.
+       code over balances and offsets. The model's ``dnl_*`` rows at three corners on 16 samples.
    * - 2
      - Each search sees the raw sense offset. An MSB 1.5 LSB high with a raw offset of 4 steps
        clips at 0 in orientation A, and the mean stores a code 0.375 LSB off.
@@ -41,8 +41,9 @@ not built yet (those parts stand in ``signoff/pending``).
      - Unit finger U of 12 um2 (sg13_hv_pmos, 1.2 um by 10 um), every source built from it by
        finger count or series stacks, each source its own instance.
      - ``spice/ts_array.spice`` and ``spice/ts_trimdac.spice``. ``make trim`` prints each search's
-       flags and the DNL at each carry, but has not been run to the end yet. The model bench over
-       16 samples is not built yet.
+       flags and the DNL at each carry (README). The model bench prints ``search_margin_lsb``, the
+       smallest distance of any search from either end of its range, over 16 samples at three
+       corners.
    * - 4
      - A sense run that ramps its input in 0.1 mV steps takes about 190 latch clocks, and the
        model fault reran it 48 times, about 6 hours of CI on 2 cores.
@@ -72,10 +73,11 @@ A second reading of the plan added three cases.
      - The model's comparator decides on R_A I_A - R_B I_B + V_os, in which offset and load
        mismatch cancel in the swap. Kickback, memory, settling and leakage do not cancel on
        silicon, and decision noise is missing, so a DNL row could pass while the chip misses.
-     - The model's comparator will carry the error after the swap measured by the sense chain
-       at the same corner and sample, as a term that follows the source under test, and random
-       decision noise from the .noise estimate.
-     - Not built yet: the model (``signoff/pending``).
+     - The model's comparator carries the 1 mV that the sense row allows at its input, on the side
+       of the source under test, and trims once with each sign (finding 24 below), with decision
+       noise drawn with a fixed seed from the .noise estimate of the sense chain.
+     - The model's ``dnl_*`` and ``inl_*`` rows, and ``make model-check`` (the sense error's side,
+       the loads, the offset and the noise of ``rtl/ts_dac_model.sv``).
    * - 7
      - No transistor bench told b0 to b3 apart. Swapped LSB wiring passed every row, since the
        ramp moves in steps of 16 and trim uses b0 to b3 only as a group.
@@ -184,3 +186,69 @@ time from the locked rows. Their findings continue the numbering.
      - moderate
      - Ramp budget 10 CPU minutes, make trim 60 and 90 CPU minutes by range.
      - The README's bench table and the make trim printouts.
+
+A review after the corners work read the netlists and the configuration, reran fs and psr at three
+corners and sense on a seed that no project file names, and took the plan for the model and the
+logic's sign-off against the specification, the lock and the measured costs. Its findings continue
+the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - make test took 180 to 191 CPU minutes, 129 of them in the sense bench, and the model's 48
+       runs at the planned 70 s with the logic's sign-off would pass the 240 that keeps CI under its
+       limit on a 2-core machine.
+     - serious
+     - The model bench runs no transient and reads every current of a range in one DC sweep of
+       supply and temperature, from nodesets. Its target was 40 CPU seconds a run.
+     - The model bench's CPU time in the README (about 52 s a run with every core busy, over the
+       40 s and listed in ``signoff/pending``) and make test's CPU time on a clean clone.
+   * - 20
+     - A model bench that took its comparator from a transient with the latch would stop in some
+       of its 48 runs on draws that were never run.
+     - serious
+     - No transient in the model bench. The loads, the preamplifier's offset and gain and the
+       latch pair's thresholds come from a DC sweep of a bench current at the sense node, and the
+       noise from .noise.
+     - The model bench at three corners on 16 samples, and on seed 101 outside CI (README).
+   * - 21
+     - The make trim printouts were made on a netlist whose drain nets carried estimated wire
+       loads, so a comparison with the model could show the netlists and not the model.
+     - moderate
+     - make trim SEED=3 was run again on both ranges on the landed netlist.
+     - The README's make trim printouts and the comparison with the model's codes.
+   * - 22
+     - The logic's DVDD power from the kit's Liberty is 2.6 times the transistor-level figure over
+       the same window, for reasons not known.
+     - moderate
+     - Find which cells carry the difference and give the datasheet's figure with its grounds.
+     - Not done yet: the logic's sign-off and the datasheet (``signoff/pending``,
+       ``power_liberty_gap``).
+   * - 23
+     - The sense deck stops with 'timestep too small' at a CMPCLK rise on about one sample in
+       sixteen of draws it has not seen, so a change that redraws the 24 sense runs of CI turns CI
+       red by chance.
+     - serious
+     - Find the cause at seed 101 sample 1 and make the deck robust there.
+     - See the README's record of seed 101 (16 samples at three corners) and the design notes.
+   * - 24
+     - A comparator on R_P I_P - R_N I_N + V_os cancels everything but second-order terms after
+       the swap, so the sense row's 1 mV would never reach a DNL row of the model.
+     - serious
+     - The model adds the 1 mV that the sense row allows at the comparator input, on the side of
+       the source under test in both orientations, trims once with each sign and keeps the worse.
+     - The model's ``dnl_*`` and ``inl_*`` rows at three corners on 16 samples.
+   * - 25
+     - ts_logic stores a trim in the bank that RANGE selected at the start, but the analog takes
+       RANGE from the pin, so a RANGE change during a trim trims later sources on the other
+       range's currents and stores them with no flag.
+     - moderate
+     - ts_logic drives the analog's range select, the trim's range while it is busy.
+     - Not done yet: the logic's sign-off (``signoff/pending``, ``range_select_from_logic``).

@@ -149,17 +149,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output")
     parser.add_argument("bench", help="a bench's folder of sign-off runs, each with run.sp and op.raw")
+    parser.add_argument("--raw", default="op.raw", help="the operating point's file in each run folder")
+    parser.add_argument("--deck", default="run.sp", help="the deck in each run folder that sets vdd")
+    parser.add_argument("--range1", default="op_range1.raw",
+                        help="the operating point on the 250 uA range, where the runs wrote one; '' for none")
     args = parser.parse_args(argv)
-    runs = [(read_vdd(os.path.join(folder, "run.sp")), read_temperature(os.path.join(folder, "run.sp")), folder)
+    runs = [(read_vdd(os.path.join(folder, args.deck)), read_temperature(os.path.join(folder, args.deck)), folder)
             for folder in corner_runs(args.bench)]
     picked = pick_runs(runs)
-    corners = [(vdd, read_operating_point(os.path.join(folder, "op.raw"))) for vdd, folder in picked]
-    second = [os.path.exists(os.path.join(folder, "op_range1.raw")) for _, folder in picked]
+    corners = [(vdd, read_operating_point(os.path.join(folder, args.raw))) for vdd, folder in picked]
+    second = [bool(args.range1) and os.path.exists(os.path.join(folder, args.range1)) for _, folder in picked]
     if any(second) and not all(second):
         raise RawError("op_range1.raw is missing from some corners")
     corners_range1 = None
     if all(second):
-        corners_range1 = [(vdd, read_operating_point(os.path.join(folder, "op_range1.raw"))) for vdd, folder in picked]
+        corners_range1 = [(vdd, read_operating_point(os.path.join(folder, args.range1))) for vdd, folder in picked]
     lines = nodeset_lines(corners, corners_range1)
     bench = os.path.splitext(os.path.basename(args.output))[0]
     header = [f"* written by scripts/nodesets.py (make nodesets) from the operating points of the {bench} runs",

@@ -345,3 +345,45 @@ move of the held level instead: it must be the search's step, in the direction o
 30 % of the step. The moves seen were within 0.5 % of their steps, and a lost step, a wrong sign or
 a missed window at any of the nine decisions misses by a whole step.
 
+
+## Level shifters in a DC sweep
+The model bench first ran every state of the whole DAC in DC sweeps of one ngspice run: the code,
+the range and the sense state, each picked by the swept source through B-sources at the bench's
+buffer inputs. Every step that changed a control flipped level shifters in ts_driver, ts_bias or
+ts_sense, and ngspice reached the new point only through gmin stepping. An operating point on the
+250 uA range from nodesets of the 1 mA range took 1,472 Newton iterations and 44 CPU seconds, and a
+sweep over codes took about 30 s a code. Raising the DC iteration limit (itl2 200 and 400), a lower
+pivtol, gmin 1e-10 and rshunt 1e12 did not help. Most points also reported a singular matrix at the
+internal bulk node of XHOLDP in ts_sense, whose terminals all sit at 0 V in conversion.
+
+The bench now keeps each ngspice run to one state of the shifters. The currents of a range come from
+a run of their own at code 511 with every trim bit set, from nodesets of that range (117 to 126
+Newton iterations for 24 points at three temperatures). The transistor side of the agreement comes
+from the same run: every source's and trim element's current is read over the output swing at the
+corner's supply and temperature, and the current of a code is the sum over its sources at the output
+voltage that the sum sets. In DC a source's current depends only on VBP, VBC, AVDD and its own output
+node, so this is the code sweep without the flips. `make agree-check` runs the true code sweep once,
+outside CI, and compares the two (README).
+
+## .noise on the whole DAC
+.noise refuses KLU, and the sparse solver took about a second a Newton iteration on the whole DAC (13
+iterations and 15 CPU seconds for one operating point of the fs deck, against 5.8 s with KLU).
+Switching the solver between analyses of one run stopped ngspice with 'incomplete or empty netlist'.
+The noise, the loads, the preamp's offset and gain and the latch pair's thresholds therefore come
+from a slice of the same blocks: ts_bias, ts_array, the cells, drivers and trim DACs of m1 and m2,
+ts_sense, ts_preamp and ts_latch, on the sparse solver, a run a range. It takes about 70 Newton
+iterations and under a second of analysis. The slice has a mismatch draw of its own, not the whole
+DAC's. The comparator's terms cancel in the swap, so the draw reaches the model's figures only
+through the search margin and through noise.
+
+## KLU takes no nodeset on a node that nothing loads
+A nodeset on a node that only a voltage source drives and only a B-source reads has no diagonal entry
+in the matrix. KLU warned that it could not create the element, and the next DC sweep stopped with
+'doAnalyses: out of memory'. Every such node in the model decks has 1 Mohm to ground.
+
+## What an analysis of the whole DAC costs
+Each ngspice analysis of the whole DAC costs about 5 CPU seconds before its Newton iterations count
+(an operating point from nodesets: 13 iterations and 5.5 to 5.8 s, the same again when repeated), and
+a DC sweep pays it again at each temperature. Reading and expanding the netlist takes about 10 s. A
+model run is two such runs (about 25 s each), the sense slice (about 3 s) and two trims in Icarus
+(about 1 s each): 52 CPU seconds with every core busy, against the plan's 40 s (signoff/pending).
