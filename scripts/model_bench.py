@@ -432,6 +432,15 @@ def write_parameters(path, unit, element, terms):
         handle.write("\n".join(lines) + "\n")
 
 
+def swap_error(terms, reference_amps, sense_error):
+    """The model comparator's error after the swap, referred to its input, for a source balanced
+    against reference_amps: the mean of the two orientations' flip currents against the balance."""
+    load_p, load_n, offset = terms["load_p"], terms["load_n"], terms["offset"]
+    flip_a = (load_n * reference_amps - offset - sense_error) / load_p
+    flip_b = (load_p * reference_amps + offset - sense_error) / load_n
+    return ((flip_a + flip_b) / 2 - reference_amps) * (load_p + load_n) / 2
+
+
 def trim_step_error(unit, element):
     """Largest error of a trim element against its weight at the trim condition, in LSB of the
     measured b0 to b3 and spare."""
@@ -579,6 +588,10 @@ def figures(folder, vdd, temperature):
     out["search_margin_lsb"] = float(np.min(np.minimum(flips, 31 - flips))) * 0.125
     out["flagged_searches"] = int(sum(np.count_nonzero(results[sign][1]) for sign in (0, 1)))
     out["trim_step_err_lsb"] = trim_step_error(unit, element)
+    # at the sense bench's two steps, b4 on the 250 uA range and an MSB on the 1 mA range
+    lsb = [unit[r, TRIM_CONDITION, [0, 1, 2, 3, SPARE]].sum() / 16 for r in (0, 1)]
+    out["model_err_mv"] = max(abs(swap_error(terms[r], weight * lsb[r], sign * SENSE_ERROR_V)) * 1e3
+                              for r, weight in ((1, 16), (0, 64)) for sign in (1, -1))
     for r in (0, 1):
         out[f"offset_{r}_mv"] = terms[r]["offset"] * 1e3
         out[f"noise_{r}_mv"] = terms[r]["noise"] * 1e3

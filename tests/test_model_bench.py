@@ -244,3 +244,15 @@ def test_noise_file_is_read_and_refused_when_garbled(tmp_path):
     path.write_text("output gain\n0.0063\n")
     with pytest.raises(MeasureError):
         bench.read_noise(str(path))
+
+
+def test_swap_error_is_the_sense_error_and_a_second_order_rest():
+    equal = {"load_p": 8000.0, "load_n": 8000.0, "offset": 2e-3}
+    assert bench.swap_error(equal, 64e-6, 0.0) == pytest.approx(0.0, abs=1e-12)
+    assert bench.swap_error(equal, 64e-6, 1e-3) == pytest.approx(-1e-3)
+    assert bench.swap_error(equal, 64e-6, -1e-3) == pytest.approx(1e-3)
+    # a load mismatch of +-0.5 % leaves the offset times the mismatch and twice its square times the
+    # sense level, 10 uV and 25.6 uV at 2 mV and 0.512 V
+    skewed = {"load_p": 8040.0, "load_n": 7960.0, "offset": 2e-3}
+    assert bench.swap_error(skewed, 64e-6, 0.0) == pytest.approx(2e-3 * 0.005 + 2 * 0.005 ** 2 * 0.512, rel=0.02)
+    assert bench.swap_error(dict(skewed, offset=-2e-3), 64e-6, 0.0) == pytest.approx(-1e-5 + 2.56e-5, rel=0.05)

@@ -93,8 +93,106 @@ at a CMPCLK rise at 10.44 us and gave no figure, which is listed in `signoff/pen
 
 The crossed corners of process, supply, temperature and passives are in doc/corners.md.
 
-The linearity rows (dnl, inl, the model's agreement, SFDR) are judged on the real-number model, which
-is not built yet. They stand in `signoff/pending` with the rest of what is not built.
+## Post-trim linearity
+
+The post-trim rows are judged on `rtl/ts_dac_model.sv`, a real-number model of the analog part.
+Each source is its current with every trim element off plus the elements that its trim code
+switches in, and each output is the sum of the sources steered to it. The comparator decides on
+R_P I_P - R_N I_N plus its offset, a sense error and decision noise. ts_logic trims both banks around
+the model in Icarus at 27 C and 3.3 V, and the held codes then give DNL and INL at each of the nine
+hold conditions (2.7, 3.3 and 3.6 V at -40, 27 and 125 C). Every parameter comes from transistor
+runs at the corner and sample (see The model bench below).
+
+The swap cancels the comparator's offset and load mismatch, so we add the 1 mV that the sense row
+allows at the comparator input, on the side of the source under test in both orientations, where
+it survives the swap. The bench trims once with +1 mV and once with -1 mV and keeps the worse of each
+figure. An MSB inherits the errors of b4 and b5 through its reference, so the two signs move the MSB
+codes about four codes (1 LSB) apart, and the DNL still stays within 0.38 LSB.
+
+Run K is `signoff sim signoff/tick_steer.toml model --corner typ,slow,fast --samples 16` on the model
+and decks of commit 66c50c1 (what `make model-test` runs), worst of 16 samples.
+
+| Row | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| dnl_hi, 1 mA | 0.5 LSB | 0.274 | 0.257 | 0.377 |
+| dnl_lo, 250 uA | 0.5 LSB | 0.331 | 0.318 | 0.329 |
+| inl_hi | 1.0 LSB | 0.268 | 0.312 | 0.356 |
+| inl_lo | 1.0 LSB | 0.454 | 0.477 | 0.441 |
+| dnl_lo_fine (stretch) | 0.25 LSB | 0.331, missed | 0.318, missed | 0.329, missed |
+| sfdr (stretch), static, 1 MHz at 20 MS/s | 60 dBc | 76.0 | 74.5 | 73.2 |
+| model_agreement, MSB steps | 0.25 LSB | 0.0009 | 0.0012 | 0.00004 |
+| trim_step (project row), worst of 16 | 0.0625 LSB | 0.031 | 0.031 | 0.032 |
+| search_margin_lsb (printed), least of 16 | | 0.75 | 0.875 | 0.75 |
+
+No search of any run ended at either end of its range, and no source was flagged. The SFDR is
+static: a coherent full-scale tone (205 cycles in 4,096 samples) through the held transfer curve at
+each hold condition, worst of the nine, with no glitch or settling error in it. The stretch row
+dnl_lo_fine is missed at every corner (listed in `signoff/pending`): the 250 uA range carries twice
+the relative mismatch of the 1 mA range and the same 0.19 LSB of half-step rounding.
+
+![Post-trim DNL and INL of the model](doc/model_dnl_inl.png)
+
+The plot holds, for each of the 48 runs of run K and each range, the curve of the hold condition and
+sense-error sign with the worst DNL.
+
+### The comparator's terms beside the sense row
+
+| Corner | sense_error, transistors (run I) | sense_noise, .noise (run I) | model offset, both ranges | model noise, 1 mA / 250 uA | model sense error |
+|---|---|---|---|---|---|
+| typ | 0.022 mV | 0.163 mV | -0.93 to 1.32 mV | 0.074 to 0.077 / 0.223 to 0.233 mV | +1 and -1 mV |
+| slow | 0.043 mV | 0.178 mV | -0.76 to 1.33 mV | 0.083 to 0.086 / 0.259 to 0.271 mV | +1 and -1 mV |
+| fast | 0.036 mV | 0.141 mV | -1.31 to 1.32 mV | 0.065 to 0.067 / 0.183 to 0.188 mV | +1 and -1 mV |
+
+The model bench also prints the model's own error after the swap, `model_err_mv`, at the sense
+bench's two steps: the 1 mV it carries plus a rest of second order in offset and load mismatch
+(1.0004 mV at typ sample 1 of run K). The model's offset and noise are ranges over the 16 samples of
+run K. Its noise is taken with m1 and
+m2 on the loads, near 0.5 V at the sense nodes, and the sense row's with the b4 step on the 250 uA
+range, near 0.12 V, which is why the 250 uA figures differ. The model's sense error is the row's
+limit, not the measured error after the swap, which lies under the sense bench's resolution.
+
+### The model bench
+
+`scripts/model_bench.py` is the bench `model`, one command that simulates its blocks through the
+sign-off header and netlist at its corner and sample. It runs no transient.
+
+1. A run a range of the whole ts_dac at code 511 with every trim bit set reads the current of every
+   source (at its cascode) and of every trim element (at its switch) in one DC sweep of supply and
+   temperature, the nine hold conditions, with the outputs held at half scale (0.25 V and 62.5 mV).
+   The same sweep reads every current over the output swing at the corner's own supply and
+   temperature.
+2. A slice of the sense chain (ts_bias, ts_array, the cells, drivers and trim DACs of m1 and m2,
+   ts_sense, ts_preamp and ts_latch), a run a range, gives the loads and the preamp's gain and offset
+   from a DC sweep of a bench current at the P sense node, the latch pair's threshold difference
+   over that gain, and the noise from .noise (10 kHz to 10 GHz, referred to the sense nodes).
+3. Icarus runs ts_logic around the model twice (+1 and -1 mV) and writes the codes, flags, flip
+   points and the transfer curve of each range at each hold condition.
+
+Each range has a run of its own, and the sense chain a slice, because a change of range or of the
+sense state flips level shifters, and a DC solution after a flip took some 1,500 Newton iterations
+of gmin stepping on the whole DAC, while .noise needs the sparse solver, which takes about a second a
+Newton iteration there (design notes). The slice has its own mismatch draw. Its terms cancel in the
+swap, so they reach the figures only through the search margin and the noise.
+
+The transistor side of model_agreement is built from step 1: the current of a code is the sum of its
+sources, with the elements of the held trim codes, each taken at the output voltage that the sum
+sets into 500 ohm. In DC a source's current depends only on VBP, VBC, AVDD and its own output node,
+so this is the transistors' DC sweep of the codes without the level-shifter flips. The figure mainly
+holds the model's one simplification, that it reads each source at half scale. `make agree-check`
+runs the true DC sweep of the 32 codes around the MSB steps once (about 20 CPU minutes of gmin
+stepping) and compares both. On typ sample 1 of run K (20.2 CPU minutes, 39,636 Newton iterations)
+the model differs from the true sweep by at most 0.0061 LSB over the 15 MSB steps and the superposition
+by 0.0054 LSB, against the 0.25 LSB of the row. The true sweep reads every MSB step 0.003 to 0.006 LSB
+lower than both, so the superposition leaves out something of that size, which we have not traced.
+
+A run takes 50.5 to 57.3 CPU seconds in run K (four runs beside each other and other work), against
+the plan's 40 s: two whole-DAC runs of about 25 s, most of it reading the netlist (about 10 s) and the
+setup of each analysis and temperature (about 4 s each), the slice, and the two Icarus runs (about
+1 s each). It is listed in `signoff/pending`.
+
+`make model-check` is a short test of the model alone: hand-computed currents of every trim bit,
+PD, the comparator's sign with the source under test on either side, the sense error's side, the
+loads and the offset, and eight broken parameter files, each of which must stop the load.
 
 ## Wake-up
 
@@ -150,14 +248,15 @@ source against every lower source and the spare, which is what the trim aimed at
     m14         7       0       0                0.123
     m15         7       0       0                0.138
     LSB 0.9821 uA; worst DNL at a carry 0.138 LSB
-    CPU time of the simulation: 59.9 min
+    CPU time of the simulation: 70.0 min
 
 Every residual is within the 0.19 LSB that half-step rounding allows, and no search ended at either
-end. The run took 59.9 CPU minutes against the plan's 60, with reltol 1e-3 in the trim deck, while the
-machine was busy with other runs. The same trim with reltol 1e-4 had taken 109 CPU minutes and stored
-the same codes, flags and DNL to three decimals. Both printouts here were made on commit 412c62c
-with the trim deck of this commit, so the drain nets still carried their estimated wire loads, which
-settle within a decision and leave the codes alone.
+end. Both printouts here come from runs on the netlist of commit e0ddee4, whose drain nets no longer
+carry the estimated wire loads of the first printouts (commit 412c62c). Every code, flag and DNL came
+out as before, but for m12 on the 250 uA range (0.034 LSB against 0.033). The 1 mA run took 70.0 CPU
+minutes and the 250 uA run 86.3, against the plan's 60 and 90, with every core of the machine busy
+(59.9 and 72.2 minutes before, on a quieter machine). The deck runs at reltol 1e-3. The same trim with
+reltol 1e-4 had taken 109 CPU minutes and stored the same codes, flags and DNL to three decimals.
 
 `make trim SEED=3 RANGE=lo` trims the 250 uA bank with REG_WAIT = 4, chosen from the 30 ns time
 constant of the 32 kohm sense node so that a 2 LSB trial step settles to 0.1 % (51 us of trim):
@@ -177,15 +276,41 @@ constant of the 32 kohm sense node so that a 2 LSB trial step settles to 0.1 % (
     m9          6       0       0               -0.031
     m10         7       0       0                0.044
     m11         7       0       0                0.147
-    m12         7       0       0                0.033
+    m12         7       0       0                0.034
     m13         7       0       0                0.136
     m14         7       0       0                0.153
     m15         7       0       0                0.167
     LSB 0.2458 uA; worst DNL at a carry 0.179 LSB
-    CPU time of the simulation: 72.2 min
+    CPU time of the simulation: 86.3 min
 
-Here too every residual is within 0.19 LSB and no search ended at either end. The run took 72.2 CPU
-minutes against the plan's 90 (126 with reltol 1e-4, same codes, flags and DNL).
+Here too every residual is within 0.19 LSB and no search ended at either end (126 CPU minutes with
+reltol 1e-4, same codes, flags and DNL).
+
+### The model's codes for the same sample
+
+The model bench's typ sample 3 runs with the same seed. Its trims without the sense error, read from
+the bench's parameter file with `vvp -n build/ts_dac_model_tb.vvp +params=... +error=0`, against
+make trim's codes:
+
+| Bank | b4 | b5 | m1 | m2 | m3 | m4 | m5 | m6 | m7 | m8 | m9 | m10 | m11 | m12 | m13 | m14 | m15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 mA, make trim | 7 | 7 | 6 | 7 | 7 | 6 | 7 | 7 | 7 | 7 | 6 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 1 mA, model | 7 | 7 | 6 | 6 | 7 | 6 | 7 | 6 | 6 | 7 | 6 | 6 | 6 | 6 | 6 | 7 | 6 |
+| 250 uA, make trim | 7 | 7 | 6 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 6 | 7 | 7 | 7 | 7 | 7 | 7 |
+| 250 uA, model | 8 | 8 | 8 | 9 | 8 | 8 | 9 | 8 | 8 | 9 | 8 | 8 | 8 | 8 | 8 | 9 | 8 |
+| 250 uA, model without noise | 7 | 7 | 6 | 7 | 7 | 6 | 7 | 6 | 6 | 7 | 6 | 6 | 6 | 6 | 6 | 7 | 6 |
+
+On the 250 uA range b4 balanced 0.03 LSB short of a half step, and the model's decision noise
+(0.22 mV rms at the sense nodes) turned its orientation B search by one half step, so it stored 8.
+b5 is trimmed against b4 and every MSB against both, so each of them stored one or two codes more.
+The transistor trim has no decision noise, since ngspice's devices are silent in a transient. With
+the noise set to zero the model stores the last row. Every other difference is one code, always
+lower in the model. The two runs do not share a mismatch draw: make trim simulates the schematic
+array with the devices in its own order, and the model bench the extracted array in the sign-off
+netlist, so the same seed draws other values. We have not separated that from any systematic cause.
+The carry DNL that each set of codes gives on its own draw is within 0.138 (1 mA) and 0.179 LSB
+(250 uA) for make trim, with means of +0.04 and +0.07 LSB, and within 0.128 and 0.159 LSB for the
+model without noise, with means of -0.03 and +0.03 LSB (0.169 LSB with the noise).
 
 
 ## Layout
@@ -214,7 +339,9 @@ beside it, on the netlists of the run named. A busy machine costs about a fifth 
 | wakeup | RANGE into 250 uA, 9 us after the change | 2.6 min | 2.8 min | 2.6 min typ (run C) | 5 min |
 | sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 4.3 to 5.2 min | 5.7 to 6.0 min | 4.9 min, typ sample 1 | 3.5 min |
 | power | one period of the sine, plus the Liberty run of the logic | 3.8 min | | | 6 min |
-| make trim | the trim FSM in d_cosim on the whole DAC, seed 3, outside CI | | | 59.9 min (1 mA), 72.2 min (250 uA) | 60 and 90 min |
+| model | a DC sweep of the whole DAC a range, the sense slice, two trims in Icarus | 50.5 to 57.3 s (run K) | 51.2 to 55.4 s (run K) | | 40 s |
+| make trim | the trim FSM in d_cosim on the whole DAC, seed 3, outside CI | | | 70.0 min (1 mA) and 86.3 min (250 uA), every core busy | 60 and 90 min |
+| make agree-check | the 32 codes around the MSB steps as a DC sweep of the whole DAC, outside CI | 20.2 min (typ sample 1) | | | |
 | msb_settle (ts_array) | m8 step through its own cell on the full extraction | | | 53 to 85 s (run B) | 10 min with DRC, LVS and extraction |
 
 `/usr/bin/time` read 180 CPU minutes for the whole of run I and 26 minutes of wall time, against the
@@ -244,6 +371,7 @@ step with xtrtol 7 in wakeup, reltol 1e-3 in the trim deck, and nodesets in fs, 
 | ts_latch | spice/ts_latch.spice | StrongARM latch with an SR output latch |
 | ts_dac | spice/ts_dac.spice | analog top with every block above |
 | ts_logic | rtl/ts_logic.sv | input register, decoder, unit controls, trim banks, trim FSM |
+| ts_dac_model | rtl/ts_dac_model.sv | real-number model of ts_dac for the post-trim rows, parameters from the model bench |
 
 ## Ports
 
@@ -281,10 +409,13 @@ Further targets:
 
     make trim SEED=3 RANGE=hi    # trim FSM in d_cosim on the whole ts_dac, one mismatch sample
     make layout extract          # ts_array's GDS and picture, extraction, and signoff/ts_array.toml
-    make nodesets                # operating-point guesses of fs, psr, settle and sense from their runs at three corners
+    make nodesets                # operating-point guesses of the static benches, sense and model
     make logic-power             # the logic's power from the kit's Liberty over the power bench's codes
     make logic-power-check       # the same 200 ns of the logic as kit-cell transistors
     make logic-check             # self-checking bench of ts_logic around a behavioural source model
+    make model-test              # the model bench over 16 samples at three corners, doc/model_dnl_inl.png
+    make agree-check             # the model's agreement against a true DC sweep of the codes, one run
+    make model-check             # short test of rtl/ts_dac_model.sv and its parameter file
     make unit                    # known-answer tests of the bench measurements
 
 ## Sign-off

@@ -387,3 +387,18 @@ Each ngspice analysis of the whole DAC costs about 5 CPU seconds before its Newt
 a DC sweep pays it again at each temperature. Reading and expanding the netlist takes about 10 s. A
 model run is two such runs (about 25 s each), the sense slice (about 3 s) and two trims in Icarus
 (about 1 s each): 52 CPU seconds with every core busy, against the plan's 40 s (signoff/pending).
+
+## The model bench's first cuts
+Three cuts of the model bench came before the one in use, each a recorded attempt at its 40 CPU
+seconds (the runs are under build/ of this session, not committed):
+- One ngspice run of the whole DAC with .noise first on the sparse solver, then the sweeps on KLU.
+  It stopped with 'incomplete or empty netlist' at the first sweep after the solver changed.
+- The same on KLU throughout, with the noise and sense terms from the slice and the sense state,
+  the currents and the agreement's code sweep as states of one DC sweep. The sense and currents
+  sweeps took 9,880 Newton iterations and 218 CPU seconds, and the code sweep took some 30 s a code,
+  so the run passed the sign-off time-out of 10 minutes (see Level shifters in a DC sweep).
+- A run a range for the currents, the slice for both ranges in one run: 58 CPU seconds, 3,041 of its
+  iterations in the slice's gmin stepping after its range change, and the noise vectors lost to the
+  `save` list.
+The bench in use runs the slice a range too, from nodesets of each range, and reads the noise before
+it cuts down the saved vectors. It takes 50.5 to 57.3 CPU seconds a run (run K), still over 40.
