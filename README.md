@@ -130,6 +130,14 @@ each hold condition, worst of the nine, with no glitch or settling error in it. 
 dnl_lo_fine is missed at every corner (listed in `signoff/pending`): the 250 uA range carries twice
 the relative mismatch of the 1 mA range and the same 0.19 LSB of half-step rounding.
 
+On a seed that the design never saw (`signoff sim signoff/tick_steer.toml model --corner
+typ,slow,fast --samples 16 --seed 101`, outside CI, on the model and decks of commit 66c50c1) all 48
+runs gave figures, and every binding row was met: dnl_hi 0.315, 0.306 and 0.334 LSB (typ, slow,
+fast), dnl_lo 0.354, 0.349 and 0.358, inl_hi 0.433, 0.378 and 0.472, inl_lo 0.578, 0.557 and 0.439,
+model_agreement at most 0.0009 LSB and trim_step at most 0.036 LSB. The SFDR was at least 72.6 dBc,
+the least search margin 0.75 LSB, and no search was flagged. dnl_lo_fine was missed, as on the CI
+seed. The runs took 40.3 to 57.2 CPU seconds.
+
 ![Post-trim DNL and INL of the model](doc/model_dnl_inl.png)
 
 The plot holds, for each of the 48 runs of run K and each range, the curve of the hold condition and
