@@ -52,6 +52,30 @@ VCLK sCMPCLK 0 pwl(0n 0 940n 0 940.2n {dvdd} 995n {dvdd} 995.2n 0 1440n 0 1440.2
 + {dvdd} 18795.2n 0 18940n 0 18940.2n {dvdd} 18995n {dvdd} 18995.2n 0)
 XBCLK CMPCLK sCMPCLK DVDD 0 sg13g2_buf_1
 
+* step pacing through the latch's regeneration
+* ngspice let the step grow past the latch's regeneration time constant (77 ps against about 60)
+* and diverged. The truncation error of a sine and a cosine on two 1 pF capacitors of their own,
+* under a pulse of about 0.5 ns after each CMPCLK rise, holds the step to 40 to 50 ps there. They
+* touch no node of the circuit, and the gate's corners sit on CMPCLK's, so no breakpoint is added.
+VPACEGATE PACEGATE 0 pwl(0n 0 940.2n 0 995n 1 995.2n 0 1440.2n 0 1495n 1 1495.2n 0 1940.2n 0 1995n 1
++ 1995.2n 0 2440.2n 0 2495n 1 2495.2n 0 2940.2n 0 2995n 1 2995.2n 0 3440.2n 0 3495n 1 3495.2n 0
++ 3940.2n 0 3995n 1 3995.2n 0 4440.2n 0 4495n 1 4495.2n 0 4940.2n 0 4995n 1 4995.2n 0 6440.2n 0
++ 6495n 1 6495.2n 0 6940.2n 0 6995n 1 6995.2n 0 7440.2n 0 7495n 1 7495.2n 0 7940.2n 0 7995n 1
++ 7995.2n 0 8440.2n 0 8495n 1 8495.2n 0 8940.2n 0 8995n 1 8995.2n 0 9440.2n 0 9495n 1 9495.2n 0
++ 9940.2n 0 9995n 1 9995.2n 0 10440.2n 0 10495n 1 10495.2n 0 15140.2n 0 15195n 1 15195.2n 0 15340.2n
++ 0 15395n 1 15395.2n 0 15540.2n 0 15595n 1 15595.2n 0 15740.2n 0 15795n 1 15795.2n 0 15940.2n 0
++ 15995n 1 15995.2n 0 16140.2n 0 16195n 1 16195.2n 0 16340.2n 0 16395n 1 16395.2n 0 16540.2n 0
++ 16595n 1 16595.2n 0 16740.2n 0 16795n 1 16795.2n 0 17340.2n 0 17395n 1 17395.2n 0 17540.2n 0
++ 17595n 1 17595.2n 0 17740.2n 0 17795n 1 17795.2n 0 17940.2n 0 17995n 1 17995.2n 0 18140.2n 0
++ 18195n 1 18195.2n 0 18340.2n 0 18395n 1 18395.2n 0 18540.2n 0 18595n 1 18595.2n 0 18740.2n 0
++ 18795n 1 18795.2n 0 18940.2n 0 18995n 1 18995.2n 0)
+RPACEDECAY sCMPCLK PACEDECAY 2.5e+08
+CPACEDECAY PACEDECAY 0 1a
+BPACESIN PACESIN 0 V = 30000 * pwr(max(0, (V(sCMPCLK) - V(PACEDECAY)) / {dvdd} - 0.15) * V(PACEGATE), 2) * sin(6.283185 * time / 9e-10)
+CPACESIN PACESIN 0 1p
+BPACECOS PACECOS 0 V = 30000 * pwr(max(0, (V(sCMPCLK) - V(PACEDECAY)) / {dvdd} - 0.15) * V(PACEGATE), 2) * cos(6.283185 * time / 9e-10)
+CPACECOS PACECOS 0 1p
+
 * steering by segment, one source and buffer for each distinct waveform
 * A: source under test and half step on P, reference on N, the rest on DUMP; B swaps P and N
 VW0 sW0 0 pwl(0n 0 5500n 0 5500.2n {dvdd} 11000n {dvdd} 11000.2n 0 17000n 0 17000.2n {dvdd})

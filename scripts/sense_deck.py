@@ -18,6 +18,8 @@ EDGE = 0.2e-9
 TWIN, TWEND = 20e-9, 1e-9
 GHOLD = 5e-3
 TSTEP, TMAX = 10e-9, 100e-9
+# Period and gain set a paced step of about 45 ps, and the floor ends the pulse 0.5 ns after the rise.
+PACE_PERIOD, PACE_TAU, PACE_GAIN, PACE_FLOOR = 900e-12, 250e-12, 3e4, 0.15
 OPTIONS = "method=gear reltol=1e-3 trtol=10"
 
 # The bias takes microseconds to settle after RANGE changes, so the first search on a new range
@@ -123,6 +125,26 @@ body = " ".join(f"{fmt(a)} {'{dvdd}' if b else '0'}" for a, b in clk)
 for l in wrap("", f"VCLK sCMPCLK 0 pwl({body})"):
     w(l)
 w("XBCLK CMPCLK sCMPCLK DVDD 0 sg13g2_buf_1")
+w("")
+w("* step pacing through the latch's regeneration")
+w("* ngspice let the step grow past the latch's regeneration time constant (77 ps against about 60)")
+w("* and diverged. The truncation error of a sine and a cosine on two 1 pF capacitors of their own,")
+w("* under a pulse of about 0.5 ns after each CMPCLK rise, holds the step to 40 to 50 ps there. They")
+w("* touch no node of the circuit, and the gate's corners sit on CMPCLK's, so no breakpoint is added.")
+gate = [(0.0, 0.0)]
+for s in segs:
+    for k in range(1, NDEC + 1):
+        tr = clock_rise(s, k)
+        gate += [(tr + EDGE, 0.0), (tr + HIGH, 1.0), (tr + HIGH + EDGE, 0.0)]
+body = " ".join(f"{fmt(a)} {v:g}" for a, v in gate)
+for l in wrap("", f"VPACEGATE PACEGATE 0 pwl({body})"):
+    w(l)
+w(f"RPACEDECAY sCMPCLK PACEDECAY {PACE_TAU / 1e-18:.6g}")
+w("CPACEDECAY PACEDECAY 0 1a")
+for name, wave in (("SIN", "sin"), ("COS", "cos")):
+    w(f"BPACE{name} PACE{name} 0 V = {PACE_GAIN:g} * pwr(max(0, (V(sCMPCLK) - V(PACEDECAY)) / {{dvdd}} - {PACE_FLOOR:g})"
+      f" * V(PACEGATE), 2) * {wave}({2 * math.pi:.7g} * time / {PACE_PERIOD:.6g})")
+    w(f"CPACE{name} PACE{name} 0 1p")
 w("")
 w("* steering by segment, one source and buffer for each distinct waveform")
 w("* A: source under test and half step on P, reference on N, the rest on DUMP; B swaps P and N")

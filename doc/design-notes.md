@@ -402,3 +402,31 @@ seconds (the runs are under build/ of this session, not committed):
   `save` list.
 The bench in use runs the slice a range too, from nodesets of each range, and reads the noise before
 it cuts down the saved vectors. It takes 50.5 to 57.3 CPU seconds a run (run K), still over 40.
+
+## The sense deck stopped in the latch's regeneration
+On seed 101 at typ (`signoff sim signoff/tick_steer.toml sense --corner typ --samples 8 --seed 101`,
+outside CI) sample 1 stopped at the ninth decision of the second b4 search. CMPCLK had finished
+rising at 10440.2 ns, and the latch was resolving 7.3 mV into CMP=1. ngspice took steps of 8.8, 17.6,
+35.1, 37.8, 55.6 and 77.1 ps, over which VOP less VON grew from 17 to 52 to 504 mV, a regeneration
+time constant of about 60 ps. The next step failed and its retries went down to 0.125 as. After the
+stop every device read nan, so each retry had started from a diverged solution. IREF had moved by
+2 uV and is only the node that ngspice names, and the bisection took no part (that decision's hold
+window opens at 10475 ns). ngspice weighs the truncation error of a capacitor against its whole
+charge, so at trtol 10 it lets the step grow past the regeneration time constant of the latch nodes,
+which sit near 1.2 V. We take it that a step near 1.5 time constants leaves gear's Newton matrix nearly
+singular for that mode; the step sizes show it, the matrix was not read. With pacing at that one
+decision only, the run was identical to the bit up to 10440.26 ns, then took steps of 25 to 50 ps,
+and CMP rose at 10440.65 ns.
+
+The deck now paces the step after every CMPCLK rise (scripts/sense_deck.py). Two 1 pF capacitors on
+nodes of their own carry a sine and a cosine under a pulse that starts at the end of the rise and ends
+about 0.5 ns later, and their truncation error holds the step to 40 to 50 ps there. The gate has its
+corners on those of CMPCLK, so it adds no breakpoint, and no node of the circuit is touched. On the CI
+seed (`signoff sim signoff/tick_steer.toml sense --corner typ --samples 8`, and the same at slow and
+fast) err_mv moved by 0.021 mV at most, against a tenth of its margin of about 0.096 mV, offset_mv by
+0.066 mV and noise_mv by 0.00002 mV. A sample takes about 3 % more Newton iterations. On seed 101
+(`--samples 16 --seed 101` at each corner) all 16 samples at typ gave a figure, but at slow sample 6
+still stopped, at 15.14 us on the first decision on the 1 mA range. There the latch regenerates in
+about 100 ps, and its SR output flipped 0.57 ns after the rise, after the pulse had ended. A pulse
+twice as long ran that decision through in a run up to 15.16 us, but costs about 16 % more iterations
+and is not checked on the CI seed, so it is not in the deck (signoff/pending).
