@@ -208,8 +208,9 @@ the numbering.
      - serious
      - The model bench runs no transient and reads every current of a range in one DC sweep of
        supply and temperature, from nodesets. Its target was 40 CPU seconds a run.
-     - The model bench's CPU time in the README (about 52 s a run with every core busy, over the
-       40 s and listed in ``signoff/pending``) and make test's CPU time on a clean clone.
+     - The model bench's CPU time in the README (47 to 57 s a run with every core busy, over the
+       40 s and listed in ``signoff/pending``) and make test's on a clean clone: 203.5 CPU minutes
+       and 36.7 minutes of wall time in run L, within the 240.
    * - 20
      - A model bench that took its comparator from a transient with the latch would stop in some
        of its 48 runs on draws that were never run.
@@ -237,7 +238,9 @@ the numbering.
        red by chance.
      - serious
      - Find the cause at seed 101 sample 1 and make the deck robust there.
-     - See the README's record of seed 101 (16 samples at three corners) and the design notes.
+     - The README's record of seed 101 (16 samples at three corners): with the step pacing of the
+       sense deck 47 of 48 runs gave a figure, and slow sample 6 still stops
+       (``signoff/pending``, ``sense_unseen_seed``).
    * - 24
      - A comparator on R_P I_P - R_N I_N + V_os cancels everything but second-order terms after
        the swap, so the sense row's 1 mV would never reach a DNL row of the model.

@@ -117,10 +117,12 @@ w("XBRANGE RANGE sRANGE DVDD 0 sg13g2_buf_1")
 w("")
 w("* one CMPCLK pulse a decision, rising 60 ns and falling 5 ns before the end of its period")
 clk = [(0.0, 0)]
+gate = [(0.0, 0.0)]
 for s in segs:
     for k in range(1, NDEC + 1):
         tr = clock_rise(s, k)
         clk += [(tr, 0), (tr + EDGE, 1), (tr + HIGH, 1), (tr + HIGH + EDGE, 0)]
+        gate += [(tr + EDGE, 0.0), (tr + HIGH, 1.0), (tr + HIGH + EDGE, 0.0)]
 body = " ".join(f"{fmt(a)} {'{dvdd}' if b else '0'}" for a, b in clk)
 for l in wrap("", f"VCLK sCMPCLK 0 pwl({body})"):
     w(l)
@@ -131,11 +133,6 @@ w("* ngspice let the step grow past the latch's regeneration time constant (77 p
 w("* and diverged. The truncation error of a sine and a cosine on two 1 pF capacitors of their own,")
 w("* under a pulse of about 0.5 ns after each CMPCLK rise, holds the step to 40 to 50 ps there. They")
 w("* touch no node of the circuit, and the gate's corners sit on CMPCLK's, so no breakpoint is added.")
-gate = [(0.0, 0.0)]
-for s in segs:
-    for k in range(1, NDEC + 1):
-        tr = clock_rise(s, k)
-        gate += [(tr + EDGE, 0.0), (tr + HIGH, 1.0), (tr + HIGH + EDGE, 0.0)]
 body = " ".join(f"{fmt(a)} {v:g}" for a, v in gate)
 for l in wrap("", f"VPACEGATE PACEGATE 0 pwl({body})"):
     w(l)

@@ -53,17 +53,18 @@ about 0.8 % sigma on the 250 uA range). Larger weights are more fingers of U on 
 
 ## Results
 
-Every figure below is from run I unless its row says otherwise: `.ci/run` (`make test`) in a clean
-clone of commit 05265a6 with an empty HOME on this 8-core machine, 26 minutes of wall time and 180 CPU
-minutes by `/usr/bin/time`. Its tick_steer configuration ended SIGNOFF OPEN, with every transistor
-row met and only the rows of parts not built yet failing, each listed in `signoff/pending`. ts_array
-ended SIGNOFF PASS. The transistor rows simulate the whole DAC as transistors, every block as its
-schematic except ts_array, which is its extraction with the parallel fingers merged and the coupling
-between drain nets lumped to ground (see the design notes). Trim codes are at 8 unless the row says
-otherwise. Run F (commit 49167f1, the same circuits and simulator options) gave every figure equal.
-Against run C (commit 7b2322b), only the ramp and sense figures moved, since only their decks changed
-(a longer maximum step in the ramp, a new sense deck; figures before and after in the design notes);
-every other figure is equal.
+Every figure below is from run L unless its row says otherwise: `.ci/run` (`make test`) in a clean
+clone of commit e17c4bd with an empty HOME on this 8-core machine, 36.7 minutes of wall time and 203.5
+CPU minutes by `/usr/bin/time`, with the seed 101 sense runs on two more cores for its first 30
+minutes. Its tick_steer configuration ended SIGNOFF OPEN, with every transistor and model row met and
+only the rows of the logic's sign-off, which is not built yet, failing, each listed in
+`signoff/pending`. ts_array ended SIGNOFF PASS. The transistor rows simulate the whole DAC as
+transistors, every block as its schematic except ts_array, which is its extraction with the parallel
+fingers merged and the coupling between drain nets lumped to ground (see the design notes). Trim
+codes are at 8 unless the row says otherwise. Against run I (commit 05265a6), only the sense figures
+moved, since only the sense deck changed (the pacing of its time step; figures before and after in the
+design notes); every other transistor figure is equal. The model rows of run L are equal to those of
+run K (below).
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -74,22 +75,27 @@ every other figure is equal.
 | supply_shift_lo | 1 LSB | 0.25 LSB | 0.24 LSB | 0.26 LSB |
 | settling_hi, 511 to 512, 500 ohm and 5 pF | 40 ns | 7.1 ns | 6.6 ns | 8.1 ns |
 | settling_lo | 150 ns | 10.4 ns | 10.0 ns | 11.8 ns |
-| sense_error, after the swap, worst of 8 samples | 1 mV | 0.022 mV | 0.043 mV | 0.036 mV |
-| sense_noise (stretch), .noise estimate, worst of 8 | 0.3 mV | 0.163 mV | 0.178 mV | 0.141 mV |
+| sense_error, after the swap, worst of 8 samples | 1 mV | 0.026 mV | 0.040 mV | 0.017 mV |
+| sense_noise (stretch), .noise estimate, worst of 8 | 0.3 mV | 0.164 mV | 0.178 mV | 0.141 mV |
 | power, 1 mA, 20 MS/s, 1 MHz full-scale sine | 8 mW | 3.96 mW | | |
 | wake_range (project row), RANGE into 250 uA | 10 us | 2.87 us | 2.49 us | 3.47 us |
 | msb_settle_hi (ts_array's own row, full extraction) | 10 ns | 3.45 ns | 2.98 ns | 4.22 ns |
 
-Every one of the 24 sense runs gave a figure in run I. The sense bench finds each flip point to
+Every one of the 24 sense runs gave a figure in run L. The sense bench finds each flip point to
 within 0.06 mV at the sense nodes (9 decisions over 2 LSB either side), which sets the size of these
 figures; the earlier deck, with 11 decisions, read 0.0056, 0.0092 and 0.0123 mV in run C.
 
 The raw sense offset before the swap, which the trim range must hold, read 2.17 mV worst of 8
-samples at typ (2.14 slow, 2.35 fast, run I), and no search clipped. On a seed that the design
-never saw (`signoff sim signoff/tick_steer.toml sense --corner typ --samples 8 --seed 101`, outside
-CI, on the circuits and options of commit 05265a6), seven samples read sense_error 0.0123 to 0.0244
-mV and noise_mv 0.157 to 0.163 mV with no clipped search; sample 1 stopped with 'timestep too small'
-at a CMPCLK rise at 10.44 us and gave no figure, which is listed in `signoff/pending`.
+samples at typ (2.14 slow, 2.32 fast, run L), and no search clipped.
+
+The sense deck paces its time step for about 0.5 ns after each CMPCLK rise, while the latch
+regenerates (design notes). On a seed that the design never saw (`signoff sim
+signoff/tick_steer.toml sense --corner typ --samples 16 --seed 101`, and the same at slow and fast,
+outside CI, on the deck of commit e17c4bd but for its comments), 47 of the 48 runs gave a figure, with sense_error 0.0011
+to 0.0251 mV (typ), 0.0034 to 0.0458 mV (slow) and 0.0034 to 0.0232 mV (fast), noise_mv 0.157 to
+0.163, 0.169 to 0.178 and 0.138 to 0.141 mV, and no clipped search. Slow sample 6 stopped with
+'timestep too small' at 15.14 us, on the first decision on the 1 mA range, and gave no figure. It is
+listed in `signoff/pending`. Before the pacing, typ sample 1 of the same seed stopped at 10.44 us.
 
 The crossed corners of process, supply, temperature and passives are in doc/corners.md.
 
@@ -145,11 +151,11 @@ sense-error sign with the worst DNL.
 
 ### The comparator's terms beside the sense row
 
-| Corner | sense_error, transistors (run I) | sense_noise, .noise (run I) | model offset, both ranges | model noise, 1 mA / 250 uA | model sense error |
+| Corner | sense_error, transistors (run L) | sense_noise, .noise (run L) | model offset, both ranges | model noise, 1 mA / 250 uA | model sense error |
 |---|---|---|---|---|---|
-| typ | 0.022 mV | 0.163 mV | -0.93 to 1.32 mV | 0.074 to 0.077 / 0.223 to 0.233 mV | +1 and -1 mV |
-| slow | 0.043 mV | 0.178 mV | -0.76 to 1.33 mV | 0.083 to 0.086 / 0.259 to 0.271 mV | +1 and -1 mV |
-| fast | 0.036 mV | 0.141 mV | -1.31 to 1.32 mV | 0.065 to 0.067 / 0.183 to 0.188 mV | +1 and -1 mV |
+| typ | 0.026 mV | 0.164 mV | -0.93 to 1.32 mV | 0.074 to 0.077 / 0.223 to 0.233 mV | +1 and -1 mV |
+| slow | 0.040 mV | 0.178 mV | -0.76 to 1.33 mV | 0.083 to 0.086 / 0.259 to 0.271 mV | +1 and -1 mV |
+| fast | 0.017 mV | 0.141 mV | -1.31 to 1.32 mV | 0.065 to 0.067 / 0.183 to 0.188 mV | +1 and -1 mV |
 
 The model bench also prints the model's own error after the swap, `model_err_mv`, at the sense
 bench's two steps: the 1 mV it carries plus a rest of second order in offset and load mismatch
@@ -334,35 +340,36 @@ it has no DRC error, LVS matches, and its extracted wiring adds 5157 fF (VBP 3.4
 
 ## Benches and CPU time
 
-CPU time of one run, one ngspice thread. The columns "run I" are the deck's own `rusage` in run I,
-while every core was busy; "alone" is user time from `/usr/bin/time` with at most two other runs
+CPU time of one run, one ngspice thread. The columns "run L" are each deck's own time in run L, while
+every core was busy; "alone" is user time from `/usr/bin/time` with at most two other runs
 beside it, on the netlists of the run named. A busy machine costs about a fifth to a half more.
 
-| Bench | What it runs | run I, typ | run I, slow | alone | Budget of the plan |
+| Bench | What it runs | run L, typ | run L, slow | alone | Budget of the plan |
 |---|---|---|---|---|---|
-| ramp | whole DAC with ts_logic in d_cosim, release, 10 us wake-up, 64 codes in steps of 16, then 0, 1, 2, 4, 8 | 7.3 min | 6.9 min | | 10 min |
+| ramp | whole DAC with ts_logic in d_cosim, release, 10 us wake-up, 64 codes in steps of 16, then 0, 1, 2, 4, 8 | 9.3 min | 9.1 min | 7.3 and 6.9 min in run I | 10 min |
 | fs | code 1023, one operating point a range from nodesets | | | 23 s typ, 19 s slow (run C) | 45 s |
 | psr | fs with AVDD swept 2.7 to 3.6 V, both ranges, one temperature | | | 24 s typ, 21 s slow (run C) | 60 s |
 | settle | 511 to 512, both sides, both ranges | | | 77 s typ, 81 s slow (run C) | 2 min |
-| wakeup | RANGE into 250 uA, 9 us after the change | 2.6 min | 2.8 min | 2.6 min typ (run C) | 5 min |
-| sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 4.3 to 5.2 min | 5.7 to 6.0 min | 4.9 min, typ sample 1 | 3.5 min |
+| wakeup | RANGE into 250 uA, 9 us after the change | 2.5 min | 2.7 min | 2.6 min typ (run C) | 5 min |
+| sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 5.2 to 6.3 min | 5.8 to 6.7 min | 4.9 min, typ sample 1, before the pacing | 3.5 min |
 | power | one period of the sine, plus the Liberty run of the logic | 3.8 min | | | 6 min |
-| model | a DC sweep of the whole DAC a range, the sense slice, two trims in Icarus | 50.5 to 57.3 s (run K) | 51.2 to 55.4 s (run K) | | 40 s |
+| model | a DC sweep of the whole DAC a range, the sense slice, two trims in Icarus | 47.3 to 57.0 s | 48.2 to 53.6 s | 40.3 to 57.2 s over all three corners of seed 101 | 40 s |
 | make trim | the trim FSM in d_cosim on the whole DAC, seed 3, outside CI | | | 70.0 min (1 mA) and 86.3 min (250 uA), every core busy | 60 and 90 min |
 | make agree-check | the 32 codes around the MSB steps as a DC sweep of the whole DAC, outside CI | 20.2 min (typ sample 1) | | | |
 | msb_settle (ts_array) | m8 step through its own cell on the full extraction | | | 53 to 85 s (run B) | 10 min with DRC, LVS and extraction |
 
-`/usr/bin/time` read 180 CPU minutes for the whole of run I and 26 minutes of wall time, against the
-plan's 240 for `make test` and CI's aim of 45 (run C: 230 and 42). Of the decks' own rusage, sense
-takes 129 CPU minutes over its 24 runs, the ramp 21, wakeup 8, power 4, and fs and psr together
-1.4. The sense bench is still over its line (listed in `signoff/pending`): a sample is about 9,000
-Newton iterations, half of what it was, at some 20 ms of device evaluation each, and its decision
-periods need about 58 time points each at trtol 10 (trtol 30 cost less but moved err_mv too far at
-fast; design notes). The ramp came within its line with a 10 ns
-maximum step. Simulator options and steps that changed, each with its figures before and after in the
-design notes: xtrtol 7, reltol 1e-3, a 2.5 ns step and a 10 ns maximum step in the ramp, a 2 ns step
-and reltol 1e-3 in power, the sparse solver, trtol 10, reltol 1e-3 and nodesets in sense, a 10 ns
-step with xtrtol 7 in wakeup, reltol 1e-3 in the trim deck, and nodesets in fs, psr and settle.
+`/usr/bin/time` read 203.5 CPU minutes for the whole of run L and 36.7 minutes of wall time, against
+the plan's 240 for `make test` (run I: 180 and 26, without the model). The decks' own times count the
+waiting of a busy machine and add up to more: sense about 144 minutes over its 24 runs, the model 40
+over its 48, the ramp 27. The sense bench is still over its line (listed in `signoff/pending`): a
+sample is about 9,000 to 10,400 Newton iterations, about 3 % more with the pacing, at some 20 ms of
+device evaluation each, and its decision periods need about 58 time points each at trtol 10 (trtol 30
+cost less but moved err_mv too far at fast; design notes). The model bench is over its 40 s, also
+listed. The ramp read 9.3 minutes in run L, within its line only just on a busy machine (7.3 in run I).
+Simulator options and steps that changed, each with its figures before and after in the design notes:
+xtrtol 7, reltol 1e-3, a 2.5 ns step and a 10 ns maximum step in the ramp, a 2 ns step and reltol
+1e-3 in power, the sparse solver, trtol 10, reltol 1e-3, nodesets and the step pacing in sense, a
+10 ns step with xtrtol 7 in wakeup, reltol 1e-3 in the trim deck, and nodesets in fs, psr and settle.
 
 ## Blocks
 
