@@ -208,9 +208,9 @@ the numbering.
      - serious
      - The model bench runs no transient and reads every current of a range in one DC sweep of
        supply and temperature, from nodesets. Its target was 40 CPU seconds a run.
-     - The model bench's CPU time in the README (47 to 57 s a run with every core busy, over the
-       40 s and listed in ``signoff/pending``) and make test's on a clean clone: 203.5 CPU minutes
-       and 36.7 minutes of wall time in run L, within the 240.
+     - The model bench's CPU time in the README (41 to 51 s a run in run M, over the 40 s and
+       listed in ``signoff/pending``) and make test's on a clean clone: 201.7 CPU minutes and 30.8
+       minutes of wall time in run M, within the 240.
    * - 20
      - A model bench that took its comparator from a transient with the latch would stop in some
        of its 48 runs on draws that were never run.

@@ -94,8 +94,6 @@ def probe_names():
     for k in range(TRIMMED):
         for b in range(4):
             names[("element", k, b)] = f"@n.xdac.xtrim{k}.xs{b}.nsg13_hv_pmos[ids]"
-        names[("fixed", k, 0)] = f"@n.xdac.xtrim{k}.xf2.nsg13_hv_pmos[ids]"
-        names[("fixed", k, 1)] = f"@n.xdac.xtrim{k}.xf88.nsg13_hv_pmos[ids]"
     return names
 
 
@@ -324,8 +322,6 @@ def crossing(vin, vout):
     """Input of the preamp's zero output and its gain there, from the two sweep points that bracket
     the crossing."""
     for k in range(len(vin) - 1):
-        if vout[k] == 0.0:
-            k = max(k - 1, 0) if k == len(vin) - 1 else k
         if vout[k] <= 0.0 < vout[k + 1] or vout[k] >= 0.0 > vout[k + 1]:
             gain = (vout[k + 1] - vout[k]) / (vin[k + 1] - vin[k])
             if not gain > 0:

@@ -82,8 +82,7 @@ def current_table(r, scale=1e-6, conductance=0.0):
                 value += 3.75 * scale
             table[bench.column(entry)] = value - conductance * bench.WEIGHTS[entry[1]] * volts
         else:
-            value = bench.ELEMENT_WEIGHTS[entry[2]] * scale if entry[0] == "element" else scale
-            table[bench.column(entry)] = np.full(rows, value)
+            table[bench.column(entry)] = np.full(rows, bench.ELEMENT_WEIGHTS[entry[2]] * scale)
     return table
 
 

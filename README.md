@@ -53,18 +53,18 @@ about 0.8 % sigma on the 250 uA range). Larger weights are more fingers of U on 
 
 ## Results
 
-Every figure below is from run L unless its row says otherwise: `.ci/run` (`make test`) in a clean
-clone of commit e17c4bd with an empty HOME on this 8-core machine, 36.7 minutes of wall time and 203.5
-CPU minutes by `/usr/bin/time`, with the seed 101 sense runs on two more cores for its first 30
-minutes. Its tick_steer configuration ended SIGNOFF OPEN, with every transistor and model row met and
-only the rows of the logic's sign-off, which is not built yet, failing, each listed in
-`signoff/pending`. ts_array ended SIGNOFF PASS. The transistor rows simulate the whole DAC as
-transistors, every block as its schematic except ts_array, which is its extraction with the parallel
-fingers merged and the coupling between drain nets lumped to ground (see the design notes). Trim
-codes are at 8 unless the row says otherwise. Against run I (commit 05265a6), only the sense figures
-moved, since only the sense deck changed (the pacing of its time step; figures before and after in the
-design notes); every other transistor figure is equal. The model rows of run L are equal to those of
-run K (below).
+Every figure below is from run M unless its row says otherwise: `.ci/run` (`make test`) in a clean
+clone of commit c74c8b1 with an empty HOME on this 8-core machine, with nothing else running, 30.8
+minutes of wall time and 201.7 CPU minutes by `/usr/bin/time`. Its tick_steer configuration ended
+SIGNOFF OPEN, with every transistor and model row met and only the rows of the logic's sign-off,
+which is not built yet, failing, each listed in `signoff/pending`. ts_array ended SIGNOFF PASS. The
+transistor rows simulate the whole DAC as transistors, every block as its schematic except ts_array,
+which is its extraction with the parallel fingers merged and the coupling between drain nets lumped
+to ground (see the design notes). Trim codes are at 8 unless the row says otherwise. Run L, a clean
+clone of commit e17c4bd with the seed 101 sense runs beside it, gave every figure equal. Against run I
+(commit 05265a6), only the sense figures moved, since only the sense deck changed (the pacing of its
+time step; figures before and after in the design notes); every other transistor figure is equal. The
+model rows of runs L and M are equal to those of run K (below).
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -81,12 +81,12 @@ run K (below).
 | wake_range (project row), RANGE into 250 uA | 10 us | 2.87 us | 2.49 us | 3.47 us |
 | msb_settle_hi (ts_array's own row, full extraction) | 10 ns | 3.45 ns | 2.98 ns | 4.22 ns |
 
-Every one of the 24 sense runs gave a figure in run L. The sense bench finds each flip point to
+Every one of the 24 sense runs gave a figure in runs L and M. The sense bench finds each flip point to
 within 0.06 mV at the sense nodes (9 decisions over 2 LSB either side), which sets the size of these
 figures; the earlier deck, with 11 decisions, read 0.0056, 0.0092 and 0.0123 mV in run C.
 
 The raw sense offset before the swap, which the trim range must hold, read 2.17 mV worst of 8
-samples at typ (2.14 slow, 2.32 fast, run L), and no search clipped.
+samples at typ (2.14 slow, 2.32 fast, run M), and no search clipped.
 
 The sense deck paces its time step for about 0.5 ns after each CMPCLK rise, while the latch
 regenerates (design notes). On a seed that the design never saw (`signoff sim
@@ -151,7 +151,7 @@ sense-error sign with the worst DNL.
 
 ### The comparator's terms beside the sense row
 
-| Corner | sense_error, transistors (run L) | sense_noise, .noise (run L) | model offset, both ranges | model noise, 1 mA / 250 uA | model sense error |
+| Corner | sense_error, transistors (run M) | sense_noise, .noise (run M) | model offset, both ranges | model noise, 1 mA / 250 uA | model sense error |
 |---|---|---|---|---|---|
 | typ | 0.026 mV | 0.164 mV | -0.93 to 1.32 mV | 0.074 to 0.077 / 0.223 to 0.233 mV | +1 and -1 mV |
 | slow | 0.040 mV | 0.178 mV | -0.76 to 1.33 mV | 0.083 to 0.086 / 0.259 to 0.271 mV | +1 and -1 mV |
@@ -340,32 +340,32 @@ it has no DRC error, LVS matches, and its extracted wiring adds 5157 fF (VBP 3.4
 
 ## Benches and CPU time
 
-CPU time of one run, one ngspice thread. The columns "run L" are each deck's own time in run L, while
-every core was busy; "alone" is user time from `/usr/bin/time` with at most two other runs
+CPU time of one run, one ngspice thread. The columns "run M" are each deck's own time in run M, with
+every core busy with CI's own runs; "alone" is user time from `/usr/bin/time` with at most two other runs
 beside it, on the netlists of the run named. A busy machine costs about a fifth to a half more.
 
-| Bench | What it runs | run L, typ | run L, slow | alone | Budget of the plan |
+| Bench | What it runs | run M, typ | run M, slow | alone | Budget of the plan |
 |---|---|---|---|---|---|
-| ramp | whole DAC with ts_logic in d_cosim, release, 10 us wake-up, 64 codes in steps of 16, then 0, 1, 2, 4, 8 | 9.3 min | 9.1 min | 7.3 and 6.9 min in run I | 10 min |
+| ramp | whole DAC with ts_logic in d_cosim, release, 10 us wake-up, 64 codes in steps of 16, then 0, 1, 2, 4, 8 | 6.7 min | 6.3 min | | 10 min |
 | fs | code 1023, one operating point a range from nodesets | | | 23 s typ, 19 s slow (run C) | 45 s |
 | psr | fs with AVDD swept 2.7 to 3.6 V, both ranges, one temperature | | | 24 s typ, 21 s slow (run C) | 60 s |
 | settle | 511 to 512, both sides, both ranges | | | 77 s typ, 81 s slow (run C) | 2 min |
-| wakeup | RANGE into 250 uA, 9 us after the change | 2.5 min | 2.7 min | 2.6 min typ (run C) | 5 min |
-| sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 5.2 to 6.3 min | 5.8 to 6.7 min | 4.9 min, typ sample 1, before the pacing | 3.5 min |
-| power | one period of the sine, plus the Liberty run of the logic | 3.8 min | | | 6 min |
-| model | a DC sweep of the whole DAC a range, the sense slice, two trims in Icarus | 47.3 to 57.0 s | 48.2 to 53.6 s | 40.3 to 57.2 s over all three corners of seed 101 | 40 s |
+| wakeup | RANGE into 250 uA, 9 us after the change | 2.3 min | 2.5 min | 2.6 min typ (run C) | 5 min |
+| sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 4.1 to 4.6 min | 4.4 to 4.8 min | 4.9 min, typ sample 1, before the pacing | 3.5 min |
+| power | one period of the sine, plus the Liberty run of the logic | 3.5 min | | | 6 min |
+| model | a DC sweep of the whole DAC a range, the sense slice, two trims in Icarus | 40.9 to 50.3 s | 46.8 to 51.0 s | | 40 s |
 | make trim | the trim FSM in d_cosim on the whole DAC, seed 3, outside CI | | | 70.0 min (1 mA) and 86.3 min (250 uA), every core busy | 60 and 90 min |
 | make agree-check | the 32 codes around the MSB steps as a DC sweep of the whole DAC, outside CI | 20.2 min (typ sample 1) | | | |
 | msb_settle (ts_array) | m8 step through its own cell on the full extraction | | | 53 to 85 s (run B) | 10 min with DRC, LVS and extraction |
 
-`/usr/bin/time` read 203.5 CPU minutes for the whole of run L and 36.7 minutes of wall time, against
-the plan's 240 for `make test` (run I: 180 and 26, without the model). The decks' own times count the
-waiting of a busy machine and add up to more: sense about 144 minutes over its 24 runs, the model 40
-over its 48, the ramp 27. The sense bench is still over its line (listed in `signoff/pending`): a
+`/usr/bin/time` read 201.7 CPU minutes for the whole of run M and 30.8 minutes of wall time, against
+the plan's 240 for `make test` (run I: 180 and 26, without the model; run L: 203.5 and 36.7 with two
+more runs beside it). The faults took 160 s of run M, the trim_step fault's six model runs most of it.
+The sense bench is still over its line (listed in `signoff/pending`): a
 sample is about 9,000 to 10,400 Newton iterations, about 3 % more with the pacing, at some 20 ms of
 device evaluation each, and its decision periods need about 58 time points each at trtol 10 (trtol 30
 cost less but moved err_mv too far at fast; design notes). The model bench is over its 40 s, also
-listed. The ramp read 9.3 minutes in run L, within its line only just on a busy machine (7.3 in run I).
+listed.
 Simulator options and steps that changed, each with its figures before and after in the design notes:
 xtrtol 7, reltol 1e-3, a 2.5 ns step and a 10 ns maximum step in the ramp, a 2 ns step and reltol
 1e-3 in power, the sparse solver, trtol 10, reltol 1e-3, nodesets and the step pacing in sense, a
