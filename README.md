@@ -64,7 +64,9 @@ to ground (see the design notes). Trim codes are at 8 unless the row says otherw
 clone of commit e17c4bd with the seed 101 sense runs beside it, gave every figure equal. Against run I
 (commit 05265a6), only the sense figures moved, since only the sense deck changed (the pacing of its
 time step; figures before and after in the design notes); every other transistor figure is equal. The
-model rows of runs L and M are equal to those of run K (below).
+model rows of runs L and M are equal to those of run K (below). Run N, a clean clone of commit 9caa883
+(the model bench without two pieces of unused code), gave every figure of run M again, in 31.1 minutes
+of wall time and 204.2 CPU minutes.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
