@@ -87,7 +87,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, then the open items
-test: all unit logic-check model-check build/extracted/ts_array_merged.spice
+test: all unit model-check build/extracted/ts_array_merged.spice
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

@@ -71,7 +71,7 @@ XLOGIC CLK RST_N DIN_0 DIN_1 DIN_2 DIN_3 DIN_4 DIN_5 DIN_6 DIN_7 DIN_8 DIN_9 RAN
 + CODE_37 CODE_38 CODE_39 CODE_40 CODE_41 CODE_42 CODE_43 CODE_44 CODE_45 CODE_46 CODE_47 CODE_48
 + CODE_49 CODE_50 CODE_51 CODE_52 CODE_53 CODE_54 CODE_55 CODE_56 CODE_57 CODE_58 CODE_59 CODE_60
 + CODE_61 CODE_62 CODE_63 CODE_64 CODE_65 CODE_66 CODE_67 CMPCLK TRIM PD REG_RDATA_0 REG_RDATA_1
-+ REG_RDATA_2 REG_RDATA_3 TRIM_BUSY TRIM_DONE REG_FLAGS_0 REG_FLAGS_1 DVDD 0 ts_logic_cells
++ REG_RDATA_2 REG_RDATA_3 TRIM_BUSY TRIM_DONE REG_FLAGS_0 REG_FLAGS_1 RANGE_SEL DVDD 0 ts_logic_cells
 
 * every output loaded as one ts_driver control input
 CL_P_0 P_0 0 12f
@@ -214,6 +214,7 @@ CL_CODE_67 CODE_67 0 12f
 CL_CMPCLK CMPCLK 0 12f
 CL_TRIM TRIM 0 12f
 CL_PD PD 0 12f
+CL_RANGE_SEL RANGE_SEL 0 12f
 CL_REG_RDATA_0 REG_RDATA_0 0 12f
 CL_REG_RDATA_1 REG_RDATA_1 0 12f
 CL_REG_RDATA_2 REG_RDATA_2 0 12f

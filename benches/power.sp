@@ -1,7 +1,6 @@
 * tick-steer power: one period of a full-scale 1 MHz sine at 20 MS/s, 1 mA range, codes at 8
 * The logic runs in d_cosim here. Its own power comes from the Liberty run of the post script,
 * and the bench's kit buffers, which stand in for its output drive, are left out of the sum.
-.param rng=0
 .model ts_stimulus d_source(input_file="$ROOT/build/stimulus/power.vec")
 .include $ROOT/benches/ts_system.inc
 .csparam avdd_volts={vdd}

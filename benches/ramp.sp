@@ -1,5 +1,4 @@
 * tick-steer ramp: RST_N released and the bias woken, then 64 codes in steps of 16 at 20 MS/s and codes 0, 1, 2, 4, 8; 1 mA range, codes at 8
-.param rng=0
 .model ts_stimulus d_source(input_file="$ROOT/build/stimulus/ramp.vec")
 .include $ROOT/benches/ts_system.inc
 

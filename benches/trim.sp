@@ -1,5 +1,5 @@
 * tick-steer trim: the trim state machine in d_cosim on the whole DAC, then read-back and carry codes
-* scripts/trim.py sets rng and tstop, and copies the stimulus of the range into the run folder
+* scripts/trim.py sets tstop and copies the stimulus of the range into the run folder
 .model ts_stimulus d_source(input_file="trim.vec")
 .include $ROOT/benches/ts_system.inc
 

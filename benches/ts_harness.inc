@@ -5,7 +5,7 @@
 .subckt ts_harness CLK RST_N DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 RANGE REG_WE REG_BANK
 + REG_ADDR0 REG_ADDR1 REG_ADDR2 REG_ADDR3 REG_ADDR4 REG_WDATA0 REG_WDATA1 REG_WDATA2 REG_WDATA3
 + REG_WAIT0 REG_WAIT1 REG_WAIT2 REG_WAIT3 TRIM_START RDATA0 RDATA1 RDATA2 RDATA3 TRIM_BUSY TRIM_DONE
-+ FLAG0 FLAG1 AVDD DVDD VSS IREF IOUTP IOUTN ARANGE
++ FLAG0 FLAG1 AVDD DVDD VSS IREF IOUTP IOUTN
 
 * logic, built by make into build/
 .model ts_logic_model d_cosim simulation="$ROOT/build/ts_logic_cosim.so" delay=0.2n
@@ -22,7 +22,7 @@ Alogic [ CLK RST_N DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 RANGE REG_W
 + dout105 dout106 dout107 dout108 dout109 dout110 dout111 dout112 dout113 dout114 dout115 dout116
 + dout117 dout118 dout119 dout120 dout121 dout122 dout123 dout124 dout125 dout126 dout127 dout128
 + dout129 dout130 dout131 dout132 dout133 dout134 dout135 dout136 dout137 dout138 dout139 dout140
-+ dout141 dout142 dout143 dout144 dout145 dout146 dout147 ] ts_logic_model
++ dout141 dout142 dout143 dout144 dout145 dout146 dout147 dout148 ] ts_logic_model
 
 * bridges with set edges, one kit buffer per control
 .model ts_to_analog dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd/2}
@@ -50,6 +50,7 @@ Acontrols [ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 d
 + a_C58 a_C59 a_C60 a_C61 a_C62 a_C63 a_C64 a_C65 a_C66 a_C67 a_CMPCLK a_TRIM a_PD ] ts_to_analog
 Astatus [ dout140 dout141 dout142 dout143 dout144 dout145 dout146 dout147 ] [ RDATA0 RDATA1 RDATA2
 + RDATA3 TRIM_BUSY TRIM_DONE FLAG0 FLAG1 ] ts_to_analog
+Arange [ dout148 ] [ a_RANGE ] ts_to_analog
 Acmp [ b_CMP ] [ cmp_d ] ts_to_digital
 Xbuf_P0 b_P0 a_P0 DVDD VSS sg13g2_buf_1
 Xbuf_P1 b_P1 a_P1 DVDD VSS sg13g2_buf_1
@@ -191,8 +192,7 @@ Xbuf_C67 b_C67 a_C67 DVDD VSS sg13g2_buf_1
 Xbuf_CMPCLK b_CMPCLK a_CMPCLK DVDD VSS sg13g2_buf_1
 Xbuf_TRIM b_TRIM a_TRIM DVDD VSS sg13g2_buf_1
 Xbuf_PD b_PD a_PD DVDD VSS sg13g2_buf_1
-* the bench sets the analog range select, so one run can hold both ranges
-Xbuf_RANGE b_RANGE ARANGE DVDD VSS sg13g2_buf_1
+Xbuf_RANGE b_RANGE a_RANGE DVDD VSS sg13g2_buf_1
 
 * analog top, its logic supply read apart from the bench buffers
 Vdac_dvdd DVDD DVDD_DAC 0

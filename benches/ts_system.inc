@@ -1,8 +1,6 @@
-* ts_logic in d_cosim on ts_dac, fed by the bench's ts_stimulus vector file; rng sets the analog range
+* ts_logic in d_cosim on ts_dac, fed by the bench's ts_stimulus vector file
 .include $ROOT/benches/ts_harness.inc
 .include $ROOT/benches/ts_loads.inc
-
-VARANGE ARANGE 0 {dvdd*rng}
 
 ASTIM [ CLK RST_N DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 RANGE REG_WE REG_BANK
 + REG_ADDR0 REG_ADDR1 REG_ADDR2 REG_ADDR3 REG_ADDR4 REG_WDATA0 REG_WDATA1 REG_WDATA2 REG_WDATA3
@@ -11,4 +9,4 @@ ASTIM [ CLK RST_N DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 RANGE REG_WE
 XSYS CLK RST_N DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 RANGE REG_WE REG_BANK
 + REG_ADDR0 REG_ADDR1 REG_ADDR2 REG_ADDR3 REG_ADDR4 REG_WDATA0 REG_WDATA1 REG_WDATA2 REG_WDATA3
 + REG_WAIT0 REG_WAIT1 REG_WAIT2 REG_WAIT3 TRIM_START RDATA0 RDATA1 RDATA2 RDATA3
-+ TRIM_BUSY TRIM_DONE FLAG0 FLAG1 AVDD DVDD 0 IREF IOUTP IOUTN ARANGE ts_harness
++ TRIM_BUSY TRIM_DONE FLAG0 FLAG1 AVDD DVDD 0 IREF IOUTP IOUTN ts_harness

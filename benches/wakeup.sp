@@ -7,15 +7,10 @@ ASTIM [ CLK RST_N DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 RANGE REG_WE
 + REG_ADDR0 REG_ADDR1 REG_ADDR2 REG_ADDR3 REG_ADDR4 REG_WDATA0 REG_WDATA1 REG_WDATA2 REG_WDATA3
 + REG_WAIT0 REG_WAIT1 REG_WAIT2 REG_WAIT3 TRIM_START ] ts_stimulus
 
-* analog range select from the same RANGE input as the logic, through the harness's kit buffer
-.model range_to_analog dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd/2}
-+ t_rise=100p t_fall=100p input_load=1e-15)
-ARANGE [ RANGE ] [ ARANGE ] range_to_analog
-
 XSYS CLK RST_N DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 RANGE REG_WE REG_BANK
 + REG_ADDR0 REG_ADDR1 REG_ADDR2 REG_ADDR3 REG_ADDR4 REG_WDATA0 REG_WDATA1 REG_WDATA2 REG_WDATA3
 + REG_WAIT0 REG_WAIT1 REG_WAIT2 REG_WAIT3 TRIM_START RDATA0 RDATA1 RDATA2 RDATA3
-+ TRIM_BUSY TRIM_DONE FLAG0 FLAG1 AVDD DVDD 0 IREF IOUTP IOUTN ARANGE ts_harness
++ TRIM_BUSY TRIM_DONE FLAG0 FLAG1 AVDD DVDD 0 IREF IOUTP IOUTN ts_harness
 
 .control
 * ngspice lowers trtol to 1 when XSPICE devices are present, and with that the transient stopped

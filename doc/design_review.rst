@@ -23,8 +23,11 @@ not built yet (those parts stand in ``signoff/pending``).
      - A half-step source (a stack of 8 U with its own ts_cell) joins the side of the source
        under test, each search has a fifth bit, and the stored code is
        floor((g_A + g_B + 3) / 4). The residual is at most 0.19 LSB.
-     - ``make logic-check`` (``tb/ts_logic_tb.sv``) checks the stored code against the nearest
-       code over balances and offsets. The model's ``dnl_*`` rows at three corners on 16 samples.
+     - The ``logic`` bench (``tb/ts_logic_tb.sv`` around the real-number model) places the MSB
+       balances on a grid with no offset and checks the stored code against the nearest code, a
+       balance of 7.95 steps included. It then checks every code against a scan of the half steps
+       over offsets of -0.6 to 0.59 LSB with load mismatch. The model's ``dnl_*`` rows at three
+       corners on 16 samples.
    * - 2
      - Each search sees the raw sense offset. An MSB 1.5 LSB high with a raw offset of 4 steps
        clips at 0 in orientation A, and the mean stores a code 0.375 LSB off.
@@ -32,8 +35,9 @@ not built yet (those parts stand in ``signoff/pending``).
      - The trim range carries the raw offset at 4 sigma, which sizes the preamp input pair,
        the loads and the preamp gain (sigma at most 0.9 mV). A search that ends at either end
        sets its source's flag for that orientation.
-     - The ``sense`` bench prints ``offset_mv`` beside ``err_mv``. ``make logic-check`` forces a
-       clipped search and checks the flag.
+     - The ``sense`` bench prints ``offset_mv`` beside ``err_mv``. The ``logic`` bench forces
+       searches clipped at 0 and at 31 and checks the flags, and a comparator stuck at either level
+       flags every source.
    * - 3
      - An MSB is trimmed against 4 G + 2 r4 + r5 and inherits four times the error of the 16 LSB
        units below it. With 4 um2 units the trim range needed 2.08 LSB against 1.875.
@@ -88,7 +92,7 @@ A second reading of the plan added three cases.
      - floor((g_A + g_B + 3) / 4) reaches 16 when both searches end at 31, or at 31 and 30,
        and a 4-bit register stores 0, leaving the source 3.8 LSB low.
      - The sum is computed at full width and the stored code is limited to 15.
-     - ``make logic-check`` runs searches of 31/30 and 31/31.
+     - The ``logic`` bench runs searches of 31/30 and 31/31.
 
 The first cut was read and run as a whole, and a review of the revised budgets recomputed the CI
 time from the locked rows. Their findings continue the numbering.
@@ -253,5 +257,8 @@ the numbering.
        RANGE from the pin, so a RANGE change during a trim trims later sources on the other
        range's currents and stores them with no flag.
      - moderate
-     - ts_logic drives the analog's range select, the trim's range while it is busy.
-     - Not done yet: the logic's sign-off (``signoff/pending``, ``range_select_from_logic``).
+     - ts_logic drives the analog's range select (``RANGE_SEL``), the trim's range while it is
+       busy and RANGE otherwise, from a register that loads on the same edge as CODE.
+     - The ``logic`` bench changes RANGE three times during a trim on each range and checks the
+       stored codes against the trim bank's currents. On every clock edge it also checks that
+       the range select and the bank in CODE stay together.

@@ -6,7 +6,7 @@ LOGIC_CELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 PYTHON ?= python3
 LOGIC_OUTPUTS := dout_v0 dout_v1 dout_v2 dout_v3 dout_v4
 
-.PHONY: logic-check
+.PHONY: logic-check logic-bench reset-test
 
 # d_cosim model
 # vlnggen names its library after the first .v source, so from .sv sources it writes ".so";
@@ -22,13 +22,31 @@ build/ts_logic_cosim.so: rtl/ts_logic_cosim.sv $(LOGIC_RTL)
 	cp $(LOGIC_COSIM_DIR)/ts_logic_cosim.so $@.new
 	mv $@.new $@
 
-# Self-check
-build/ts_logic_tb.vvp: tb/ts_logic_tb.sv $(LOGIC_RTL)
-	mkdir -p build
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+# Self-checking bench around the real-number model
+# It is always rebuilt, so a patched copy of the RTL can never run on an older build. The sign-off
+# reads its last line, failures = N.
+LOGIC_BENCH_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/logic,build/logic_bench)
+LOGIC_BENCH_SOURCES := tb/ts_logic_tb.sv $(LOGIC_RTL) rtl/ts_dac_model.sv
 
-logic-check: build/ts_logic_tb.vvp
-	vvp -n $<
+logic-bench:
+	rm -rf $(LOGIC_BENCH_DIR)
+	mkdir -p $(LOGIC_BENCH_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -I tb -o $(LOGIC_BENCH_DIR)/ts_logic_tb.vvp $(LOGIC_BENCH_SOURCES)
+	vvp -n $(LOGIC_BENCH_DIR)/ts_logic_tb.vvp +folder=$(LOGIC_BENCH_DIR) | tee $(LOGIC_BENCH_DIR)/run.log
+	grep -q '^failures = [0-9][0-9]*$$' $(LOGIC_BENCH_DIR)/run.log
+
+logic-check: logic-bench
+	grep -q '^failures = 0$$' $(LOGIC_BENCH_DIR)/run.log
+
+# Reset test, also always rebuilt; the sign-off reads unknown_outputs = N
+RESET_TEST_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/reset,build/reset_test)
+
+reset-test:
+	rm -rf $(RESET_TEST_DIR)
+	mkdir -p $(RESET_TEST_DIR)
+	iverilog -g2012 -Wall -Wno-timescale -o $(RESET_TEST_DIR)/ts_logic_reset_tb.vvp tb/ts_logic_reset_tb.sv $(LOGIC_RTL)
+	vvp -n $(RESET_TEST_DIR)/ts_logic_reset_tb.vvp | tee $(RESET_TEST_DIR)/run.log
+	grep -q '^unknown_outputs = [0-9][0-9]*$$' $(RESET_TEST_DIR)/run.log
 
 # Kit-cell netlist
 build/ts_logic_cells.spice: synth/ts_logic.tcl synth/cells_to_spice.py $(LOGIC_RTL)

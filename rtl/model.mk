@@ -6,9 +6,9 @@ MODEL_CHECK_DIR := build/model_check
 
 .PHONY: model-check
 
-build/ts_dac_model_check.vvp: tb/ts_dac_model_check.sv $(MODEL_RTL)
+build/ts_dac_model_check.vvp: tb/ts_dac_model_check.sv tb/check.svh $(MODEL_RTL)
 	mkdir -p build
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -I tb -o $@ tb/ts_dac_model_check.sv $(MODEL_RTL)
 
 # ts_logic.sv carries no timescale, as in logic.mk
 build/ts_dac_model_tb.vvp: rtl/ts_logic.sv $(MODEL_RTL) tb/ts_dac_model_tb.sv

@@ -26,7 +26,8 @@ module ts_logic (
     output logic [67:0] CODE,
     output logic        CMPCLK,
     output logic        TRIM,
-    output logic        PD
+    output logic        PD,
+    output logic        RANGE_SEL
 );
 
     // Source numbering
@@ -198,10 +199,17 @@ module ts_logic (
     assign trim_p = orient ? reference_side : own_side;
     assign trim_n = orient ? own_side : reference_side;
 
+    // Range in use
+    // The analog range and the bank of codes follow one select, the trim's range while busy, so a
+    // RANGE change during a trim cannot move the currents away from the bank being trimmed.
+    logic range_in_use;
+
+    assign range_in_use = busy ? bank_sel : RANGE;
+
     // Trim codes in use
     logic [4*TRIMMED-1:0] bank_codes, trial_slot, code_in_use;
 
-    assign bank_codes = (busy ? bank_sel : RANGE) ? code_bank1 : code_bank0;
+    assign bank_codes = range_in_use ? code_bank1 : code_bank0;
     assign trial_slot = {{4*TRIMMED-4{1'b0}}, 4'hf} << {source, 2'b00};
     assign code_in_use = busy ? bank_codes & ~trial_slot | {TRIMMED{trial[4:1]}} & trial_slot : bank_codes;
 
@@ -222,6 +230,13 @@ module ts_logic (
             CMPCLK <= busy && count == {1'b0, wait_cycles} - 5'd1;
             TRIM <= busy;
         end
+
+    // Analog range select
+    // This register has no reset and CLK runs through reset, so the bias comes out of PD already in
+    // the range on the pin. A reset to the 1 mA range would cost a 250 uA user the range-change
+    // wake-up after every release.
+    always_ff @(posedge CLK)
+        RANGE_SEL <= range_in_use;
 
     // Register port
     assign TRIM_BUSY = busy;

@@ -2,7 +2,7 @@
 //
 // The d_cosim shim takes the first node of a port as the vector's top stored bit and cannot
 // pass a port wider than 32 bits. So the vectors are ascending, which puts bit k on node k, and
-// the 148 output bits go out as five ports of 30 or fewer, in declaration order.
+// the 149 output bits go out as five ports of 30 or fewer, in declaration order.
 
 /* verilator lint_off ASCRANGE */
 module ts_logic_cosim (
@@ -11,12 +11,12 @@ module ts_logic_cosim (
     output logic [0:29] dout_v1,
     output logic [0:29] dout_v2,
     output logic [0:29] dout_v3,
-    output logic [0:27] dout_v4
+    output logic [0:28] dout_v4
 );
 /* verilator lint_on ASCRANGE */
 
     logic [29:0]  din;
-    logic [147:0] dout;
+    logic [148:0] dout;
 
     // Bit order
     for (genvar k = 0; k < 30; k++) begin : bit_map
@@ -27,7 +27,7 @@ module ts_logic_cosim (
         assign dout_v3[k] = dout[90 + k];
     end
 
-    for (genvar k = 0; k < 28; k++) begin : last_bits
+    for (genvar k = 0; k < 29; k++) begin : last_bits
         assign dout_v4[k] = dout[120 + k];
     end
 
@@ -53,7 +53,8 @@ module ts_logic_cosim (
         .REG_RDATA  (dout[143:140]),
         .TRIM_BUSY  (dout[144]),
         .TRIM_DONE  (dout[145]),
-        .REG_FLAGS  (dout[147:146])
+        .REG_FLAGS  (dout[147:146]),
+        .RANGE_SEL  (dout[148])
     );
 
 endmodule

@@ -67,11 +67,11 @@ def main(path):
     out = ["* written by scripts/harness.py; ts_dac driven by ts_logic (d_cosim) or by static sources",
            "* ts_dac is included here, not listed for sign-off, so that its drawn ts_array is simulated",
            ".include $ROOT/spice/ts_dac.spice", ""]
-    out += wrap([".subckt ts_harness"] + INPUTS + STATUS + ANALOG + ["ARANGE"])
+    out += wrap([".subckt ts_harness"] + INPUTS + STATUS + ANALOG)
     out.append("")
     out.append("* logic, built by make into build/")
     out.append('.model ts_logic_model d_cosim simulation="$ROOT/build/ts_logic_cosim.so" delay=0.2n')
-    dout = [f"dout{i}" for i in range(148)]
+    dout = [f"dout{i}" for i in range(149)]
     out += wrap(["Alogic", "["] + INPUTS + ["cmp_d", "]", "["] + dout + ["]", "ts_logic_model"])
     out.append("")
     out.append("* bridges with set edges, one kit buffer per control")
@@ -82,11 +82,11 @@ def main(path):
     bridged = [f"a_{name}" for name in CONTROLS]
     out += wrap(["Acontrols", "["] + dout[:len(CONTROLS)] + ["]", "["] + bridged + ["]", "ts_to_analog"])
     out += wrap(["Astatus", "["] + dout[140:148] + ["]", "["] + STATUS + ["]", "ts_to_analog"])
+    out.append("Arange [ dout148 ] [ a_RANGE ] ts_to_analog")
     out.append("Acmp [ b_CMP ] [ cmp_d ] ts_to_digital")
     for name in CONTROLS:
         out.append(f"Xbuf_{name} b_{name} a_{name} DVDD VSS sg13g2_buf_1")
-    out.append("* the bench sets the analog range select, so one run can hold both ranges")
-    out.append("Xbuf_RANGE b_RANGE ARANGE DVDD VSS sg13g2_buf_1")
+    out.append("Xbuf_RANGE b_RANGE a_RANGE DVDD VSS sg13g2_buf_1")
     out.append("")
     out.append("* analog top, its logic supply read apart from the bench buffers")
     out.append("Vdac_dvdd DVDD DVDD_DAC 0")

@@ -105,8 +105,8 @@ WAKE_AFTER = 180        # cycles on the 250 uA range
 
 
 def wakeup():
-    """Code 0 on the 1 mA range, then RANGE into 250 uA. The bench drives the analog range select
-    from the same RANGE input, so the logic and the bias see one change. RST_N is low for the first
+    """Code 0 on the 1 mA range, then RANGE into 250 uA. The logic passes the pin to the analog
+    range select on the next CLK edge, and the wake-up counts from the pin. RST_N is low for the first
     cycle only: the logic then loads its reset state at once, since the trim codes jumping from 0 to
     8 on the first clock edge stopped the transient with 'timestep too small'. The bias recovers
     from that short power-down well before the change."""

@@ -71,8 +71,7 @@ def main():
     with open(os.path.join(ROOT, "benches", "trim.sp")) as handle:
         bench = local(handle.read()).splitlines()[1:]
     with open(os.path.join(folder, "trim.sp"), "w") as handle:
-        handle.write("\n".join(header(args.seed) + [f".param rng={1 if args.range == 'lo' else 0}",
-                                                      f".csparam tstop={duration:.4e}"] + bench) + "\n")
+        handle.write("\n".join(header(args.seed) + [f".csparam tstop={duration:.4e}"] + bench) + "\n")
 
     print(f"make trim SEED={args.seed} RANGE={args.range}: ngspice in {os.path.relpath(folder, ROOT)}")
     with open(os.path.join(folder, "run.log"), "w") as log:

@@ -9,7 +9,7 @@ PORT_ORDER = [
     ("CLK", 1), ("RST_N", 1), ("DIN", 10), ("RANGE", 1), ("REG_WE", 1), ("REG_BANK", 1),
     ("REG_ADDR", 5), ("REG_WDATA", 4), ("REG_WAIT", 4), ("TRIM_START", 1), ("CMP", 1),
     ("P", 23), ("N", 23), ("D", 23), ("CODE", 68), ("CMPCLK", 1), ("TRIM", 1), ("PD", 1),
-    ("REG_RDATA", 4), ("TRIM_BUSY", 1), ("TRIM_DONE", 1), ("REG_FLAGS", 2),
+    ("REG_RDATA", 4), ("TRIM_BUSY", 1), ("TRIM_DONE", 1), ("REG_FLAGS", 2), ("RANGE_SEL", 1),
 ]
 POWER = {"VDD": "DVDD", "VSS": "VSS"}
 

@@ -22,17 +22,7 @@ module ts_dac_model_check;
 
     ts_dac_model model (.*);
 
-    // Check bookkeeping
-    int passed = 0;
-    int failed = 0;
-
-    task automatic check(input bit condition, input string message);
-        if (condition) passed++;
-        else begin
-            failed++;
-            if (failed <= 40) $display("FAIL at %0t ns: %s", $time, message);
-        end
-    endtask
+    `include "check.svh"
 
     function automatic bit near(input real value, input real expected);
         return value - expected <= TOLERANCE && expected - value <= TOLERANCE;

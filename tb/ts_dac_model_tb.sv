@@ -23,12 +23,12 @@ module ts_dac_model_tb;
     logic [1:0]  REG_FLAGS;
     logic [22:0] P, N, D;
     logic [67:0] CODE;
-    logic        CMPCLK, TRIM, PD;
+    logic        CMPCLK, TRIM, PD, RANGE_SEL;
     real         IOUTP, IOUTN;
 
     ts_logic dut (.*);
 
-    ts_dac_model model (.*);
+    ts_dac_model model (.*, .RANGE(RANGE_SEL));
 
     always #(PERIOD / 2) CLK = ~CLK;
 

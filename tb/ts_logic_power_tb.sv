@@ -10,7 +10,7 @@ module ts_logic_power_tb;
     logic [1:0]  REG_FLAGS;
     logic [22:0] P, N, D;
     logic [67:0] CODE;
-    logic        CMPCLK, TRIM, PD;
+    logic        CMPCLK, TRIM, PD, RANGE_SEL;
 
     // RST_N is held low for the first 10 ns, so every flip-flop starts from its reset value as in
     // the d_cosim model, whose synchroniser powers up cleared. The comparator is not clocked in
@@ -30,7 +30,7 @@ module ts_logic_power_tb;
         .TRIM_START (inputs[28]),
         .CMP        (1'b0),
         .REG_RDATA, .TRIM_BUSY, .TRIM_DONE, .REG_FLAGS,
-        .P, .N, .D, .CODE, .CMPCLK, .TRIM, .PD
+        .P, .N, .D, .CODE, .CMPCLK, .TRIM, .PD, .RANGE_SEL
     );
 
     string  stimulus, vcd;

@@ -406,6 +406,14 @@ xtrtol 7, reltol 1e-3, a 2.5 ns step and a 10 ns maximum step in the ramp, a 2 n
 | REG_WAIT[3:0] | in | settling cycles before each trim decision |
 | TRIM_START, TRIM_BUSY, TRIM_DONE | in, out | trim of the bank that RANGE selects |
 
+Inside the IP, ts_logic drives ts_dac's range select (RANGE of ts_bias and ts_sense) from its output
+RANGE_SEL. That is the range of the trim in progress while TRIM_BUSY is high and RANGE otherwise,
+loaded on the same clock edge as the trim codes, so the analog range and the bank in use always move
+together and a RANGE change during a trim cannot trim later sources on the other range's currents.
+The RANGE_SEL register has no reset: with CLK running it takes RANGE on the first edge of a reset, so
+the bias leaves power-down already in the range on the pin. RST_N should therefore be held low for at
+least two CLK edges, which the reset synchroniser needs anyway.
+
 A trim takes 170 decisions of REG_WAIT + 2 cycles each: 34 us with REG_WAIT = 2 at 20 MHz on the
 1 mA range and 51 us with REG_WAIT = 4 on the 250 uA range. The sense node settles with a time
 constant of 7.5 ns on the 8 kohm loads and 30 ns on the 32 kohm loads (typ), to 0.1 % of a 2 LSB trial
@@ -420,7 +428,7 @@ IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff`. `.ci/run` ins
 Python packages and checks that the tools are there. On a fresh machine the two commands are:
 
     make typ        # whole DAC, 64-code ramp at the typical corner, figures and build/ramp_typ.png
-    make test       # builds everything, unit tests, logic self-check, signoff run on each configuration
+    make test       # builds everything, unit tests, model self-check, signoff run on each configuration
 
 Further targets:
 
@@ -429,7 +437,8 @@ Further targets:
     make nodesets                # operating-point guesses of the static benches, sense and model
     make logic-power             # the logic's power from the kit's Liberty over the power bench's codes
     make logic-power-check       # the same 200 ns of the logic as kit-cell transistors
-    make logic-check             # self-checking bench of ts_logic around a behavioural source model
+    make logic-check             # self-checking testbench of ts_logic around the real-number model
+    make reset-test              # Icarus reset test of ts_logic, prints unknown_outputs
     make model-test              # the model bench over 16 samples at three corners, doc/model_dnl_inl.png
     make agree-check             # the model's agreement against a true DC sweep of the codes, one run
     make model-check             # short test of rtl/ts_dac_model.sv and its parameter file
