@@ -12,6 +12,7 @@ all: build/ts_logic_cosim.so build/ts_logic_cells.spice build/ts_dac_model_tb.vv
 
 include rtl/logic.mk
 include rtl/model.mk
+include doc/datasheet.mk
 
 stimulus: build/stimulus/ramp.vec
 
@@ -86,12 +87,19 @@ agree-check:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, then the open items
+# every configuration in signoff/, then the open items; build/signoff/run.txt names the run for the
+# datasheet, with the tree's state taken before the runs
 test: all unit model-check build/extracted/ts_array_merged.spice
-	@status=0; for config in signoff/*.toml; do \
+	@rm -f build/signoff/run.txt; \
+	commit=$$(git rev-parse HEAD 2>/dev/null); \
+	if [ -z "$$(git status --porcelain 2>/dev/null)" ]; then tree=clean; else tree=modified; fi; \
+	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; \
+	if [ -n "$$commit" ]; then \
+	  printf 'commit %s\ndate %s\ntree %s\n' "$$commit" "$$(date -u -Iseconds)" "$$tree" > build/signoff/run.txt; \
+	fi; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
