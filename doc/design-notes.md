@@ -430,3 +430,35 @@ still stopped, at 15.14 us on the first decision on the 1 mA range. There the la
 about 100 ps, and its SR output flipped 0.57 ns after the rise, after the pulse had ended. A pulse
 twice as long ran that decision through in a run up to 15.16 us, but costs about 16 % more iterations
 and is not checked on the CI seed, so it is not in the deck (signoff/pending).
+
+## The analog range came from the pin
+ts_logic stored a trim in the bank that RANGE selected at TRIM_START, but ts_bias and ts_sense took
+RANGE from the pin. A RANGE change during a 1 mA trim would have trimmed the later sources on the
+250 uA currents and 32 kohm loads and stored them in bank 0 with no flag. ts_logic now drives the
+analog range select from a register, RANGE_SEL, that loads the trim's range while TRIM_BUSY is high
+and RANGE otherwise, on the same edge as CODE. We gave that register no reset. With a reset to the
+1 mA range, a 250 uA user would have paid the 2.5 to 3.5 us range-change wake-up after every release of
+RST_N, since the bias comes out of power-down the moment RST_N rises. With CLK running through
+reset the register takes RANGE on the first edge, so the bias always wakes in the right range. The
+benches with the logic in d_cosim now take the range from RANGE_SEL through a kit buffer, where the
+bench used to drive it. At typ, wake_range moved from 2.8711 to 2.8963 us (the change now waits for
+the next clock edge, against a tenth of the margin of 0.71 us), and ramp (0.1654 LSB) and the model's
+rows at typ samples 1 and 2 were unchanged; power read 3.9594 against 3.9584 mW, from the logic's
+Liberty figure on a netlist five cells smaller (runs in a scratch folder with `signoff sim ... --corner
+typ`).
+
+## The logic testbench around the model
+The logic testbench (`make logic-check`, the sign-off's bench `logic`) now runs ts_logic with the
+real-number model in place of its own source model. The testbench writes a parameter file for each
+trim and loads it through the model's own reader, with currents in LSB times 1 uA or 0.25 uA, loads
+of 8 and 32 kohm, and every hold condition equal to the trim condition. Each range has its own
+errors, so a trim on the wrong range's currents stores other codes. The expected codes come from a
+scan of all 31 half steps on the same comparator equation, not from a successive approximation. It
+takes about 10 s of CPU.
+
+The first run flagged the range select as unknown at the first clock edge. Icarus sees no edge when a
+variable starts at 0, so RST_N held low from time 0 never reset the synchroniser, and the first edge
+loaded RANGE_SEL from an unknown TRIM_BUSY. The testbench now lowers RST_N 1 ns after the start. In
+the same run `$isunknown({P, N})` returned 1 while `$isunknown(P)` and `$isunknown(N)` each returned
+0 and the printed bits were all known, so both the testbench and the reset test check bit by bit or
+by a reduction that turns unknown.
