@@ -437,12 +437,17 @@ def swap_error(terms, reference_amps, sense_error):
     return ((flip_a + flip_b) / 2 - reference_amps) * (load_p + load_n) / 2
 
 
+def measured_lsb(unit, r):
+    """The LSB of a range as b0 to b3 and the spare measure it at the trim condition."""
+    return unit[r, TRIM_CONDITION, [0, 1, 2, 3, SPARE]].sum() / 16
+
+
 def trim_step_error(unit, element):
     """Largest error of a trim element against its weight at the trim condition, in LSB of the
     measured b0 to b3 and spare."""
     worst = 0.0
     for r in (0, 1):
-        lsb = unit[r, TRIM_CONDITION, [0, 1, 2, 3, SPARE]].sum() / 16
+        lsb = measured_lsb(unit, r)
         for b, weight in enumerate(ELEMENT_WEIGHTS):
             worst = max(worst, float(np.max(np.abs(element[r, TRIM_CONDITION, :, b] / lsb - weight))))
     return worst
@@ -528,11 +533,12 @@ def run_model(folder, sign):
     return read_model_results(out)
 
 
-def worse_trims(results):
-    """For each range, the sign of sense error whose held codes give the worse DNL."""
+def worse_trims(linearities):
+    """For each range, the sign of sense error whose held codes give the worse DNL, from the
+    linearity of each sign, range and hold condition."""
     chosen = []
     for r in (0, 1):
-        worst = [max(linearity(results[sign][3][r, condition])[0] for condition in range(9)) for sign in (0, 1)]
+        worst = [max(linearities[sign, r, condition][0] for condition in range(9)) for sign in (0, 1)]
         chosen.append(0 if worst[0] >= worst[1] else 1)
     return chosen
 
@@ -559,13 +565,15 @@ def figures(folder, vdd, temperature):
     unit, element = source_currents(currents, vdd)
     write_parameters(os.path.join(folder, "params.txt"), unit, element, terms)
     results = [run_model(folder, sign) for sign in (+1, -1)]
-    chosen = worse_trims(results)
+    linearities = {(sign, r, c): linearity(results[sign][3][r, c])
+                   for sign in (0, 1) for r in (0, 1) for c in range(9)}
+    chosen = worse_trims(linearities)
     with open(os.path.join(folder, "chosen.txt"), "w") as handle:
         handle.write(" ".join(str(sign) for sign in chosen) + "\n")
 
     out = {}
     for r, name in ((0, "hi"), (1, "lo")):
-        figures_of = [linearity(results[sign][3][r, c]) for sign in (0, 1) for c in range(9)]
+        figures_of = [linearities[sign, r, c] for sign in (0, 1) for c in range(9)]
         out[f"dnl_{name}_lsb"] = max(f[0] for f in figures_of)
         out[f"inl_{name}_lsb"] = max(f[1] for f in figures_of)
     out["sfdr_dbc"] = min(sfdr(results[sign][3][0, c]) for sign in (0, 1) for c in range(9))
@@ -585,7 +593,7 @@ def figures(folder, vdd, temperature):
     out["flagged_searches"] = int(sum(np.count_nonzero(results[sign][1]) for sign in (0, 1)))
     out["trim_step_err_lsb"] = trim_step_error(unit, element)
     # at the sense bench's two steps, b4 on the 250 uA range and an MSB on the 1 mA range
-    lsb = [unit[r, TRIM_CONDITION, [0, 1, 2, 3, SPARE]].sum() / 16 for r in (0, 1)]
+    lsb = [measured_lsb(unit, r) for r in (0, 1)]
     out["model_err_mv"] = max(abs(swap_error(terms[r], weight * lsb[r], sign * SENSE_ERROR_V)) * 1e3
                               for r, weight in ((1, 16), (0, 64)) for sign in (1, -1))
     for r in (0, 1):

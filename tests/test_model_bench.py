@@ -227,10 +227,12 @@ def test_worse_trim_is_chosen_in_both_orders():
     wide = flat.copy()
     wide[0, 3, 600:] += 0.4
     wide[1, 5, 300:] += 0.2
-    plus = (None, None, None, wide)
-    minus = (None, None, None, flat)
-    assert bench.worse_trims([plus, minus]) == [0, 0]
-    assert bench.worse_trims([minus, plus]) == [1, 1]
+    def linearities(curves):
+        return {(sign, r, c): bench.linearity(curves[sign][r, c])
+                for sign in (0, 1) for r in (0, 1) for c in range(9)}
+
+    assert bench.worse_trims(linearities([wide, flat])) == [0, 0]
+    assert bench.worse_trims(linearities([flat, wide])) == [1, 1]
 
 
 def test_noise_file_is_read_and_refused_when_garbled(tmp_path):
