@@ -234,8 +234,12 @@ the numbering.
        the same window, for reasons not known.
      - moderate
      - Find which cells carry the difference and give the datasheet's figure with its grounds.
-     - Not done yet: the logic's sign-off and the datasheet (``signoff/pending``,
-       ``power_liberty_gap``).
+       The flip-flops' clock pins carried it: OpenSTA adds the Liberty group with no ``when``
+       condition on top of the conditional ones. The power script now conditions that group
+       on a copy of the Liberty, and the logic reads 0.181 mW against 0.166 mW as transistors
+       over the same 200 ns.
+     - The design notes' runs (one flop at five edge rates, the whole logic with the flip-flops
+       on their own supply), ``tests/test_logic_power.py``, and the datasheet's power section.
    * - 23
      - The sense deck stops with 'timestep too small' at a CMPCLK rise on about one sample in
        sixteen of draws it has not seen, so a change that redraws the 24 sense runs of CI turns CI

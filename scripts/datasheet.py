@@ -22,9 +22,6 @@ STAMP_KEYS = ("commit", "date", "tree")
 STAMP_SLACK_S = 5
 SOURCE_TAGS = ("extracted array", "transistors", "model")
 
-# Placeholders that stay in the output until their text is written into the template
-HAND_WRITTEN = {"logic_power_grounds"}
-
 
 class DatasheetError(Exception):
     pass
@@ -499,7 +496,7 @@ def power_table(run, results):
              f"{analog['avdd_mw']:.3f} mW | transistors |",
              f"| DVDD | analog blocks (shifter inputs, latch, driver inputs) | "
              f"{abs(analog['idvdd_analog']) * 1e6:.2f} uA | {analog['dvdd_analog_mw']:.4f} mW | transistors |",
-             f"| DVDD | ts_logic | | {logic['logic_mw']:.3f} mW | the kit's Liberty power tables |",
+             f"| DVDD | ts_logic | | {logic['logic_mw']:.3f} mW | the kit's Liberty, default clock-pin groups conditioned |",
              f"| both | total, held to {limit_text(power['row'])} by the row power | | {logic['total_mw']:.3f} mW | |"]
     return corner, "\n".join(lines)
 
@@ -511,9 +508,6 @@ def fill(template, fields):
         name = match.group(1)
         if name in fields:
             return fields[name]
-        if name in HAND_WRITTEN:
-            print(f"datasheet: {{{{{name}}}}} is left for its hand-written sentence", file=sys.stderr)
-            return match.group(0)
         raise DatasheetError(f"the template has the placeholder {{{{{name}}}}}, which nothing fills")
 
     text = re.sub(r"\{\{(\w+)\}\}", replace, template)

@@ -154,6 +154,85 @@ def gate_level_vcd(folder, from_s, to_s):
 
 # Liberty power
 
+def group_end(text, start):
+    """Index just past the brace that closes the first group opened at or after start."""
+    depth = 0
+    index = text.find("{", start)
+    if index < 0:
+        raise PowerError("the Liberty has a group with no body")
+    while index < len(text):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return index + 1
+        index += 1
+    raise PowerError("the Liberty ends inside a group")
+
+
+CELL_GROUP = re.compile(r"^\s*cell \(\"?(\w+)\"?\) \{", re.MULTILINE)
+PIN_GROUP = re.compile(r"^\s*pin \(\"?(\w+)\"?\) \{", re.MULTILINE)
+INPUT_DIRECTION = re.compile(r"^\s*direction : \"?input\"?;", re.MULTILINE)
+POWER_GROUP = re.compile(r"^([ \t]*)internal_power \(\) \{[ \t]*\n", re.MULTILINE)
+WHEN = re.compile(r"^\s*when : \"([^\"]+)\";", re.MULTILINE)
+
+
+def condition_default_input_power(text):
+    """The Liberty with every unconditional internal_power group of an input pin that also has
+    conditional ones given the condition that none of the others holds, and the cell/pin names
+    of those groups."""
+    inserts, changed = [], []
+    for cell in CELL_GROUP.finditer(text):
+        cell_end = group_end(text, cell.start())
+        for pin in PIN_GROUP.finditer(text, cell.start(), cell_end):
+            pin_end = group_end(text, pin.start())
+            if not INPUT_DIRECTION.search(text, pin.start(), pin_end):
+                continue
+            conditions, defaults = [], []
+            for power in POWER_GROUP.finditer(text, pin.start(), pin_end):
+                when = WHEN.search(text, power.start(), group_end(text, power.start()))
+                if when:
+                    conditions.append(when.group(1))
+                else:
+                    defaults.append(power)
+            if conditions and defaults:
+                otherwise = " * ".join(f"!({condition})" for condition in conditions)
+                for power in defaults:
+                    inserts.append((power.end(), f'{power.group(1)}  when : "{otherwise}";\n'))
+                    changed.append(f"{cell.group(1)}/{pin.group(1)}")
+    pieces, last = [], 0
+    for position, line in sorted(inserts):
+        pieces += [text[last:position], line]
+        last = position
+    pieces.append(text[last:])
+    return "".join(pieces), changed
+
+
+def conditional_liberty(folder):
+    """A copy of the kit's Liberty for report_power, written to folder.
+
+    OpenSTA adds an input pin's unconditional internal_power group at full weight on top of its
+    conditional ones, where Liberty means it for the states that no condition covers. On the
+    kit's flip-flops that charges the clock pin about 2.5 times what the transistors draw, so the
+    copy gives such a group the condition that none of the others holds."""
+    try:
+        with open(LIBERTY) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise PowerError(f"cannot read {LIBERTY}: {error}")
+    text, changed = condition_default_input_power(text)
+    if "sg13g2_dfrbpq_1/CLK" not in changed:
+        raise PowerError("the kit's Liberty no longer has a default clock-pin group on "
+                         "sg13g2_dfrbpq_1, so the copy would not be what was checked")
+    path = os.path.join(folder, "sg13g2_stdcell_typ_conditional.lib")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, "liberty_conditioned.txt"), "w") as handle:
+        handle.writelines(f"{name}\n" for name in changed)
+    return path
+
+
 def parse_power_report(text):
     """Total power in W from OpenSTA's report_power, checked against its three parts."""
     warnings = re.findall(r"^Warning.*$", text, re.MULTILINE)
@@ -175,7 +254,8 @@ def parse_power_report(text):
 
 
 def liberty_power(folder, vcd, netlist=NETLIST, design="ts_logic", scope="ts_logic_power_tb/dut"):
-    environment = dict(os.environ, LIBERTY=LIBERTY, NETLIST=netlist, DESIGN=design, VCD=vcd,
+    liberty = conditional_liberty(folder)
+    environment = dict(os.environ, LIBERTY=liberty, NETLIST=netlist, DESIGN=design, VCD=vcd,
                        SCOPE=scope, CLOCK_PERIOD=str(CLOCK_PERIOD_NS),
                        OUTPUT_LOAD=str(OUTPUT_LOAD_PF))
     log_path = os.path.join(folder, "sta.log")

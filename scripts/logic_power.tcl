@@ -21,6 +21,18 @@ set_load $::env(OUTPUT_LOAD) [all_outputs]
 # so the clock is propagated from its buffer.
 set_propagated_clock [all_clocks]
 
+# The flip-flops' clock-pin power tables end at 2.5 ns, and a slower edge costs the transistors far
+# more than the tables extrapolate to (0.90 against 0.42 mW for the logic on a buf_1 clock), so
+# it stops the run.
+foreach pin [get_pins -quiet */CLK] {
+    foreach slew [list [get_property $pin slew_max_rise] [get_property $pin slew_max_fall]] {
+        if {$slew > 2.5074} {
+            puts "Error: the clock reaches [get_full_name $pin] with a slew of $slew ns"
+            exit 1
+        }
+    }
+}
+
 read_vcd -scope $::env(SCOPE) $::env(VCD)
 report_activity_annotation
 report_power -digits 6

@@ -211,9 +211,9 @@ def test_a_figure_must_be_printed_once(tmp_path):
 
 # template
 
-def test_template_fills_and_keeps_the_hand_written_placeholder():
-    text = datasheet.fill("A {{run}}.\n\n{{logic_power_grounds}}\n", {"run": "run"})
-    assert text == "A run.\n\n{{logic_power_grounds}}\n"
+def test_template_fills_its_placeholders():
+    text = datasheet.fill("A {{run}}.\n\n{{results}}\n", {"run": "run", "results": "table"})
+    assert text == "A run.\n\ntable\n"
 
 
 def test_an_unknown_or_unused_placeholder_fails():

@@ -206,3 +206,47 @@ def test_liberty_switching_power_of_one_inverter(tmp_path):
     expected = 0.5 * load * 1.2 ** 2 * 19 / 1e-6
     assert expected <= switching < 1.2 * expected
     assert total > switching
+
+
+# Conditions for the default input-pin power groups
+
+LIBERTY_TEXT = """library (kit) {
+  cell (flop) {
+    pin (Q) {
+      direction : "output";
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (scalar) { values ("1"); }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      internal_power () {
+        when : "(D * Q)";
+        rise_power (scalar) { values ("2"); }
+      }
+      internal_power () {
+        when : "(!D * !Q)";
+        rise_power (scalar) { values ("3"); }
+      }
+      internal_power () {
+        rise_power (scalar) { values ("4"); }
+      }
+    }
+    pin (D) {
+      direction : input;
+      internal_power () {
+        rise_power (scalar) { values ("5"); }
+      }
+    }
+  }
+}
+"""
+
+
+def test_default_input_power_gets_the_remaining_states():
+    text, changed = logic_power.condition_default_input_power(LIBERTY_TEXT)
+    assert changed == ["flop/CLK"]
+    assert text.count("when :") == 3
+    assert '        when : "!((D * Q)) * !((!D * !Q))";\n        rise_power (scalar) { values ("4"); }' in text
+    assert text.replace('        when : "!((D * Q)) * !((!D * !Q))";\n', "") == LIBERTY_TEXT

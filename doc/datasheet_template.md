@@ -143,7 +143,14 @@ full-scale sine, over one period of the sine.
 
 {{power}}
 
-{{logic_power_grounds}}
+The logic's figure comes from OpenSTA with the kit's typical Liberty and the toggle counts of a
+gate-level run of the same codes. OpenSTA adds an input pin's internal-power group that has no `when`
+condition on top of the pin's conditional groups, which charges every flip-flop's clock pin about
+2.5 times what it draws. The figure is therefore taken on a copy of the Liberty in which such a group
+applies only to the states that the conditional groups leave out. Over 200 ns of the same codes the
+netlist as kit-cell transistors drew 0.166 mW against 0.181 mW from the corrected tables, so the
+figure is about 9 % high. It leaves out the clock tree that place and route adds, about 0.03 mW for
+the 1.1 pF of flip-flop clock pins at 20 MHz and 1.2 V (C V^2 f, not simulated).
 
 ## Results
 

@@ -176,8 +176,32 @@ to 0.0010124 mW against a tenth of the margin of 0.40 mW, and the run went from 
 Checked against the logic as transistors over 200 ns of the same codes, the Liberty figure agrees
 within 0.1 % with a slow buf_1 clock edge but is 2.6 times the transistor figure with the buf_16 edge.
 A flip-flop whose output holds is charged 52.6 fJ a cycle by OpenSTA, where the kit's own clock-pin
-table gives about 21 fJ and an 8-flop transistor run 19 fJ. The cause is open, and the higher figure
-is counted.
+table gives about 21 fJ and an 8-flop transistor run 19 fJ.
+
+The gap sat in the flip-flops' clock pins. In the kit's Liberty the clock pin of sg13g2_dfrbpq_1 has
+six conditional internal_power groups, which cover every state the flop can reach with its clear
+released, and one group with no condition whose rise table is that of D RESET_B Q and whose fall
+table is that of D RESET_B !Q. OpenSTA adds the group with no condition at full weight on top of the
+others: with its power debug on, one flop with a 19 ps edge was charged 21.5 fJ a cycle from its own
+state's table and 31.7 fJ more from the unconditional one. As transistors one flop drew 19.4 fJ a
+cycle with D held low or high, and with linear edges from 19 ps to 2.5 ns it stayed within 2.7 fJ of
+the conditional table for D low. With the flip-flops and the other 1,557 cells on separate DVDD
+sources, the logic as transistors drew 0.1635 and 0.0022 mW over the 200 ns with the buf_16 clock,
+where OpenSTA gave 0.4212 and 0.0026 mW, and 0.243 mW of the flip-flops' figure came from the
+unconditional clock-pin group alone. scripts/logic_power.py now gives OpenSTA a copy of the Liberty
+in which every such group on an input pin carries the condition that none of the pin's other groups
+holds (57 groups), which is how we read a default group. Over the same 200 ns that copy gave
+0.1806 mW, 9 % above the transistors, about 6 uW of it from the conditional tables for D high (32 fJ a
+cycle against 20 fJ as transistors) and about 7 uW from the tables for D low, which sit 5 % above.
+
+The agreement with the buf_1 clock was a coincidence. As one instance of 387 on a buf_1, the
+flip-flops saw edges of 6.75 and 5.07 ns (20 to 80 %) and drew 114 fJ each a cycle, while OpenSTA took
+the edges as 5.0 and 3.6 ns from the buf_1 table at 3.6 times its largest load and extrapolated the
+clock-pin tables past their 2.5 ns end, and the double count made up the rest (0.9006 against
+0.9005 mW, and 0.416 mW with the corrected copy). scripts/logic_power.tcl therefore stops when a
+clock pin sees more than 2.5 ns. The logic's figure over the power window went from 0.427 to
+0.184 mW (`make logic-power`). Each whole-logic transistor run took 62 to 67 CPU minutes; the decks
+were scratch runs and are not in the project.
 
 ## The extracted array slowed the benches with the logic
 Magic extracts ts_array as 1,112 transistors, one per unit finger and dummy, against 22 instances in
