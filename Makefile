@@ -13,6 +13,7 @@ all: build/ts_logic_cosim.so build/ts_logic_cells.spice build/ts_dac_model_tb.vv
 include rtl/logic.mk
 include rtl/model.mk
 include doc/datasheet.mk
+include flow/flow.mk
 
 stimulus: build/stimulus/ramp.vec
 

@@ -51,7 +51,7 @@ reset-test:
 # Kit-cell netlist
 build/ts_logic_cells.spice: synth/ts_logic.tcl synth/cells_to_spice.py $(LOGIC_RTL)
 	mkdir -p build
-	TMPDIR=/tmp LIBERTY=$(LOGIC_CELL_LIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	TMPDIR=/tmp XDG_STATE_HOME=$(abspath build)/state LIBERTY=$(LOGIC_CELL_LIB)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
 		yosys -q -c synth/ts_logic.tcl
 	$(PYTHON) synth/cells_to_spice.py build/ts_logic_cells.json \
 		$(LOGIC_CELL_LIB)/spice/sg13g2_stdcell.spice $@

@@ -1,0 +1,6 @@
+# Trim logic through the stock OpenROAD flow
+
+.PHONY: flow
+
+flow:
+	flow/run.sh

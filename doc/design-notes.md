@@ -486,3 +486,34 @@ loaded RANGE_SEL from an unknown TRIM_BUSY. The testbench now lowers RST_N 1 ns 
 the same run `$isunknown({P, N})` returned 1 while `$isunknown(P)` and `$isunknown(N)` each returned
 0 and the printed bits were all known, so both the testbench and the reset test check bit by bit or
 by a reduction that turns unknown.
+
+## The logic through the stock OpenROAD flow
+`make flow` (flow/run.sh) runs ts_logic from its RTL through OpenROAD-flow-scripts to a routed
+database and then times it with one Liberty corner loaded per session, slow and then fast, on the
+flow's OpenRCX parasitics with a 5 % derate. The first cuts ran far too long, for three reasons.
+
+- Pin access on the sg13g2 cells took about 100 CPU s a call with its default search for several
+  access points a pin, and the flow calls it twice. With `-min_access_points 1` it took 11 s and the
+  routing still ended clean. The flow has no setting for the global router's call, so
+  flow/pin_access.tcl wraps the command; the detailed router gets the option through
+  DETAILED_ROUTE_ARGS, which replaces the flow's own arguments, so its intermediate DRC reports are
+  no longer written.
+- After the first detailed-routing pass about 1,000 violations were left, nearly all Metal2 shorts
+  and spacings between vertical wires and the access vias of neighbouring pins, since Metal2's
+  minimum area turns each access via into a stub about 0.7 um long. A layer adjustment of 0.85 on
+  Metal2 (flow/fastroute.tcl) moved the vertical global routes to Metal4, halved the first pass's
+  violations (1,016 to 502) and its time (3:53 to 1:57). Utilisation of 60 % or 30 % and one site of
+  cell padding did not help. The flow reads the adjustments only at the floorplan and keeps them in
+  the database, so a change to them needs a run from the floorplan; run.sh always starts clean.
+- The platform's tracks put Metal1, 3 and 5 on a 0.48 um pitch in y, off the 0.42 um row grid, and
+  pin access had not finished after 4 minutes with them. flow/make_tracks.tcl lays 0.48 by 0.42 on
+  Metal1 to Metal5 from the first row.
+
+The platform's copies of the cell Liberty are an older revision than the kit's, with slightly
+different tables and renamed footprints, so the flow repairs and reports on the kit's files at all
+three corners. Inputs carry a 0 ns minimum delay against the ideal clock at the port while the
+registers see the propagated tree (about 0.25 ns at fast and 0.65 ns at slow), and repair after the
+clock tree added 50 hold buffers for 96 endpoints. OpenRCX writes a file into the current folder and
+yosys writes its history under HOME, so run.sh runs the flow's make from build/flow and points
+XDG_STATE_HOME there. A clean run took 283 CPU s (191 s wall), 156 of them in detailed routing, and
+gave the same figures in four runs.
