@@ -423,7 +423,8 @@ RANGE changes, a trim should wait for the bias (see Wake-up below).
 ## Set-up and use
 
 The project needs the machine's ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus Verilog,
-Yosys, OpenSTA (`sta`), KLayout, Magic and Netgen, Python 3 with NumPy, pytest and matplotlib, the
+Yosys (with its slang front end), OpenSTA (`sta`), OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, KLayout, Magic and Netgen, Python 3 with NumPy, pytest and matplotlib, the
 IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off tool `signoff`. `.ci/run` installs the Debian and
 Python packages and checks that the tools are there. On a fresh machine the two commands are:
 
@@ -440,6 +441,8 @@ Further targets:
     make logic-check             # self-checking testbench of ts_logic around the real-number model
     make reset-test              # Icarus reset test of ts_logic, prints unknown_outputs
     make model-test              # the model bench over 16 samples at three corners, doc/model_dnl_inl.png
+    make datasheet               # doc/datasheet.md and its plots from the last make test
+    make flow                    # ts_logic through the kit's stock OpenROAD flow, slack and route violations
     make agree-check             # the model's agreement against a true DC sweep of the codes, one run
     make model-check             # short test of rtl/ts_dac_model.sv and its parameter file
     make unit                    # known-answer tests of the bench measurements
