@@ -53,20 +53,22 @@ about 0.8 % sigma on the 250 uA range). Larger weights are more fingers of U on 
 
 ## Results
 
-Every figure below is from run M unless its row says otherwise: `.ci/run` (`make test`) in a clean
-clone of commit c74c8b1 with an empty HOME on this 8-core machine, with nothing else running, 30.8
-minutes of wall time and 201.7 CPU minutes by `/usr/bin/time`. Its tick_steer configuration ended
-SIGNOFF OPEN, with every transistor and model row met and only the rows of the logic's sign-off,
-which is not built yet, failing, each listed in `signoff/pending`. ts_array ended SIGNOFF PASS. The
-transistor rows simulate the whole DAC as transistors, every block as its schematic except ts_array,
-which is its extraction with the parallel fingers merged and the coupling between drain nets lumped
-to ground (see the design notes). Trim codes are at 8 unless the row says otherwise. Run L, a clean
-clone of commit e17c4bd with the seed 101 sense runs beside it, gave every figure equal. Against run I
-(commit 05265a6), only the sense figures moved, since only the sense deck changed (the pacing of its
-time step; figures before and after in the design notes); every other transistor figure is equal. The
-model rows of runs L and M are equal to those of run K (below). Run N, a clean clone of commit 9caa883
-(the model bench without two pieces of unused code), gave every figure of run M again, in 31.1 minutes
-of wall time and 204.2 CPU minutes.
+Every figure below is from run O unless its row says otherwise: `.ci/run` (`make test`) in a clean
+clone of commit 199b488 with an empty HOME on this 8-core machine, 31.8 minutes of wall time and
+212.5 CPU minutes by `/usr/bin/time`, with a `make trim` run on one core beside it for its first 27
+minutes. Both configurations ended SIGNOFF PASS. Every row of the specification is met, the four
+faults of tick_steer and the layout fault of ts_array are caught, and the stretch row dnl_lo_fine,
+which gates nothing, is missed (it stays in `signoff/pending`). The transistor rows simulate the
+whole DAC as transistors, every block as its schematic except ts_array, which is its extraction with
+the parallel fingers merged and the coupling between drain nets lumped to ground (see the design
+notes). Trim codes are at 8 unless the row says otherwise. The model rows judge the real-number model
+with parameters from transistor runs at the same corner and sample, worst of 16 samples (see
+Post-trim linearity). The logic's rows run once, since no analog corner bears on them. Against run N
+(a clean clone of commit 9caa883, 31.1 minutes and 204.2 CPU minutes), where the bench still set the
+analog range, wake_range moved by 0.025 us at every corner, since a RANGE change now waits for the
+next clock edge, and power by -0.24 mW, from the logic's corrected Liberty figure (see Power). Every
+other figure is equal. `make datasheet` writes every figure of run O at every corner into
+doc/datasheet.md.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -79,8 +81,21 @@ of wall time and 204.2 CPU minutes.
 | settling_lo | 150 ns | 10.4 ns | 10.0 ns | 11.8 ns |
 | sense_error, after the swap, worst of 8 samples | 1 mV | 0.026 mV | 0.040 mV | 0.017 mV |
 | sense_noise (stretch), .noise estimate, worst of 8 | 0.3 mV | 0.164 mV | 0.178 mV | 0.141 mV |
-| power, 1 mA, 20 MS/s, 1 MHz full-scale sine | 8 mW | 3.96 mW | | |
-| wake_range (project row), RANGE into 250 uA | 10 us | 2.87 us | 2.49 us | 3.47 us |
+| dnl_hi, post-trim, 1 mA, worst of 16 (model) | 0.5 LSB | 0.274 LSB | 0.257 LSB | 0.377 LSB |
+| dnl_lo, 250 uA (model) | 0.5 LSB | 0.331 LSB | 0.318 LSB | 0.329 LSB |
+| inl_hi (model) | 1.0 LSB | 0.268 LSB | 0.312 LSB | 0.356 LSB |
+| inl_lo (model) | 1.0 LSB | 0.454 LSB | 0.477 LSB | 0.441 LSB |
+| dnl_lo_fine (stretch, model) | 0.25 LSB | 0.331 LSB, missed | 0.318 LSB, missed | 0.329 LSB, missed |
+| sfdr (stretch, model), static, 1 MHz at 20 MS/s | 60 dBc | 76.0 dBc | 74.5 dBc | 73.2 dBc |
+| model_agreement, 15 MSB steps, worst of 16 | 0.25 LSB | 0.0009 LSB | 0.0012 LSB | 0.00004 LSB |
+| trim_step (project row), worst of 2 | 0.0625 LSB | 0.022 LSB | 0.022 LSB | 0.023 LSB |
+| power, 1 mA, 20 MS/s, 1 MHz full-scale sine | 8 mW | 3.72 mW | | |
+| wake_range (project row), RANGE into 250 uA | 10 us | 2.90 us | 2.52 us | 3.50 us |
+| logic_bench, failed checks of the logic testbench, run once | 0 | 0 of 6,519 | | |
+| logic_reset, output bits unknown after reset, run once | 0 | 0 | | |
+| flow_setup_slack, worst of slow and fast, 5 % derate | 0 ns | 24.725 ns | | |
+| flow_hold_slack, worst of slow and fast, 5 % derate | 0 ns | 0.113 ns | | |
+| flow_route, violations after detailed routing | 0 | 0 | | |
 | msb_settle_hi (ts_array's own row, full extraction) | 10 ns | 3.45 ns | 2.98 ns | 4.22 ns |
 
 Every one of the 24 sense runs gave a figure in runs L and M. The sense bench finds each flip point to
@@ -214,9 +229,9 @@ loads and the offset, and eight broken parameter files, each of which must stop 
 
 The bias is powered down while RST_N is low, and VBP carries the gates of every unit (about 50 pF).
 After the release, full scale is within 0.5 LSB in 6.4 us at typ (5.6 slow, 7.7 fast), as
-the ramp bench prints it (`t_wake_release_us`, run I). After RANGE changes into 250 uA it takes
-2.87 us at typ. On the 250 uA range the bias keeps 40 uA in its reference and switches 123 more units
-into the reference diode, so the diode has four times the gm and VBP settles about three times
+the ramp bench prints it (`t_wake_release_us`, runs I and O). After RANGE changes into 250 uA it
+takes 2.90 us at typ, counted from the change on the pin (run O). On the 250 uA range the bias keeps
+40 uA in its reference and switches 123 more units into the reference diode, so the diode has four times the gm and VBP settles about three times
 faster than with a 10 uA reference (time constant 0.40 us against 1.14 us at typ). Codes applied
 earlier convert with a full-scale error that decays with a time constant of about 0.65 us (1 mA) and
 0.4 us (250 uA), and a trim should start only after the wake-up.
@@ -227,13 +242,17 @@ earlier convert with a full-scale error that decays with a time constant of abou
 |---|---|---|
 | AVDD, array, bias, drivers, sense | 3.53 | power bench, transistors, one sine period |
 | DVDD of the analog blocks (shifter inputs, latch, driver logic) | 0.001 | the same run |
-| DVDD of ts_logic | 0.43 | kit Liberty power tables with the toggle counts of the same codes (OpenSTA) |
-| Total | 3.96 mW | |
+| DVDD of ts_logic | 0.18 | kit Liberty with the flip-flops' default clock-pin groups conditioned, toggle counts of the same codes (OpenSTA) |
+| Total | 3.72 mW | |
 
-The logic alone as kit-cell transistors over 200 ns of the same codes (`make logic-power-check`,
-outside CI, 64 CPU minutes) read 0.165 mW against 0.423 mW from the Liberty tables over the same
-window. The Liberty figure is the one counted. The cause of the gap lies in how the flip-flops'
-power tables are applied and is listed in `signoff/pending`.
+The logic's figure comes from OpenSTA on a copy of the kit's Liberty. OpenSTA adds an input pin's
+internal-power group that has no `when` condition on top of the pin's conditional groups, which
+charged every flip-flop's clock pin about 2.5 times what it draws, so in the copy such a group applies
+only to the states that the conditional ones leave out (design notes). Over 200 ns of the same codes
+the logic as kit-cell transistors (`make logic-power-check`, outside CI, about 64 CPU minutes) drew
+0.166 mW against 0.181 mW from the corrected tables, and 0.423 mW from the kit's own. The clock tree
+that place and route adds is not in the figure: about 0.03 mW for the 1.1 pF of flip-flop clock pins
+at 20 MHz and 1.2 V, by C V^2 f, not simulated.
 
 ## Trim on the transistors
 
@@ -267,11 +286,14 @@ source against every lower source and the spare, which is what the trim aimed at
     CPU time of the simulation: 70.0 min
 
 Every residual is within the 0.19 LSB that half-step rounding allows, and no search ended at either
-end. Both printouts here come from runs on the netlist of commit e0ddee4, whose drain nets no longer
-carry the estimated wire loads of the first printouts (commit 412c62c). Every code, flag and DNL came
-out as before, but for m12 on the 250 uA range (0.034 LSB against 0.033). The 1 mA run took 70.0 CPU
-minutes and the 250 uA run 86.3, against the plan's 60 and 90, with every core of the machine busy
-(59.9 and 72.2 minutes before, on a quieter machine). The deck runs at reltol 1e-3. The same trim with
+end. Both printouts were made on the netlist of commit e0ddee4, whose drain nets no longer carry the
+estimated wire loads of the first printouts (commit 412c62c). Every code, flag and DNL came out as
+before, but for m12 on the 250 uA range (0.034 LSB against 0.033). The 1 mA run took 70.0 CPU minutes
+and the 250 uA run 86.3, against the plan's 60 and 90, with every core of the machine busy (59.9 and
+72.2 minutes before, on a quieter machine). Both ranges were run again in a clean clone of commit
+dfbbf5d, where the analog range select comes from ts_logic's RANGE_SEL and no longer from the bench,
+and every code, flag and DNL came out equal to the printouts, in 66.4 and 80.5 CPU minutes with
+about half the machine busy. The deck runs at reltol 1e-3. The same trim with
 reltol 1e-4 had taken 109 CPU minutes and stored the same codes, flags and DNL to three decimals.
 
 `make trim SEED=3 RANGE=lo` trims the 250 uA bank with REG_WAIT = 4, chosen from the 30 ns time
@@ -329,6 +351,47 @@ The carry DNL that each set of codes gives on its own draw is within 0.138 (1 mA
 model without noise, with means of -0.03 and +0.03 LSB (0.169 LSB with the noise).
 
 
+## Trim logic
+
+ts_logic is signed off by three benches of its own, each run once since no analog corner bears on
+it.
+
+- `logic` (`make logic-check`, tb/ts_logic_tb.sv) runs the RTL around the real-number model in
+  Icarus and prints its failed checks. The testbench writes a parameter file for each trim, with
+  different errors on the two ranges, and checks every stored code and flag against a scan of all
+  31 half steps on the model's comparator equation. It covers a grid of MSB balances with no offset
+  (the nearest code, a balance of 7.95 steps included), offsets of -0.6 to 0.59 LSB with load
+  mismatch, trim elements 2 % off their weights with a sense error of either sign, searches forced
+  to clip at 0 and at 31 (the 31/30 and 31/31 cases), the register port on both banks, writes,
+  RANGE changes and TRIM_START pulses while busy, RANGE changes after a trim, and a comparator stuck
+  at 0 or 1, which must end the trim on time with every source flagged. On every clock edge it
+  checks that RANGE_SEL and the bank in CODE stay together.
+- `reset` (`make reset-test`, tb/ts_logic_reset_tb.sv) holds RST_N low with CLK running from time
+  zero, when every register is unknown, releases it, asserts it again between clock edges, and
+  counts the output bits that are ever unknown.
+- `flow` (`make flow`, flow/run.sh) runs the RTL through the kit's stock OpenROAD flow to a routed
+  database and times it with the slow and the fast Liberty, one corner at a time, on the flow's
+  extracted parasitics with a 5 % derate. The constraints (flow/constraint.sdc) take CLK at 50 ns,
+  10 ns of input and output delay against it, a buf_4 driving every input and 12 fF on every output.
+
+In run O the testbench passed all 6,519 of its checks, the reset test found no unknown output bit,
+and the routed logic had no violation left and positive slack at both corners:
+
+| Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|
+| setup slack | 24.725 ns | 27.710 ns |
+| hold slack | 0.344 ns | 0.113 ns |
+
+The routed block is 104,348 um2 (about 323 um square) with a core of 81,512 um2 and holds 2,587
+standard cells and 10,473 fill cells. The flow adds to the 1,944 cells of synthesis its port buffers,
+50 hold buffers, 393 buffers that split the fanout of 385 on the internal reset, and 124 clock
+buffers and inverters. The worst setup path runs from REG_ADDR to REG_RDATA through the read mux, and
+the worst hold path is a register-to-register path from the input register to the P and N
+registers at fast.
+
+The logic fault `tests/faults/orientation_b_not_inverted.patch` keeps a trial bit on a low CMP in
+both orientations, and the logic bench catches it (378 failed checks when it was made).
+
 ## Layout
 
 ts_array is drawn by `layout/ts_array.py` (`make layout`) from the kit's pmosHV PCell: 956 unit fingers
@@ -359,10 +422,13 @@ beside it, on the netlists of the run named. A busy machine costs about a fifth 
 | make trim | the trim FSM in d_cosim on the whole DAC, seed 3, outside CI | | | 70.0 min (1 mA) and 86.3 min (250 uA), every core busy | 60 and 90 min |
 | make agree-check | the 32 codes around the MSB steps as a DC sweep of the whole DAC, outside CI | 20.2 min (typ sample 1) | | | |
 | msb_settle (ts_array) | m8 step through its own cell on the full extraction | | | 53 to 85 s (run B) | 10 min with DRC, LVS and extraction |
+| logic | ts_logic around the model in Icarus, 27 trims | | | 9.4 s | 8 min for the three |
+| reset | ts_logic alone in Icarus | | | 0.05 s | |
+| flow | ts_logic from RTL to a routed database, then timing at two corners | | | 283 s (191 s wall on two threads) | |
 
-`/usr/bin/time` read 201.7 CPU minutes for the whole of run M and 30.8 minutes of wall time, against
-the plan's 240 for `make test` (run I: 180 and 26, without the model; run L: 203.5 and 36.7 with two
-more runs beside it). The faults took 160 s of run M, the trim_step fault's six model runs most of it.
+`/usr/bin/time` read 212.5 CPU minutes for the whole of run O and 31.8 minutes of wall time, against
+the plan's 240 for `make test` (run M: 201.7 and 30.8, without the logic's benches; run I: 180 and 26,
+without the model). The faults took 147 s of run O, the trim_step fault's six model runs most of it.
 The sense bench is still over its line (listed in `signoff/pending`): a
 sample is about 9,000 to 10,400 Newton iterations, about 3 % more with the pacing, at some 20 ms of
 device evaluation each, and its decision periods need about 58 time points each at trtol 10 (trtol 30
