@@ -497,6 +497,13 @@ Python packages and checks that the tools are there. On a fresh machine the two 
     make typ        # whole DAC, 64-code ramp at the typical corner, figures and build/ramp_typ.png
     make test       # builds everything, unit tests, model self-check, signoff run on each configuration
 
+In the clean clone of run O, after `.ci/run`, `make datasheet` took 14 CPU s, `make typ` 6.7 CPU
+minutes (step error 0.1654 LSB, as in run O), `make layout extract` 4.6 CPU minutes (ts_array
+SIGNOFF PASS) and `make model-test` 40.2 CPU minutes in 10.4 minutes of wall time, with the worst DNL
+and INL of every corner and range equal to run O's and a picture equal to the committed one. `make
+trim` ran on both ranges in a clean clone of commit dfbbf5d, whose trim deck, harness, logic and
+netlists are those of run O (see Trim on the transistors).
+
 Further targets:
 
     make trim SEED=3 RANGE=hi    # trim FSM in d_cosim on the whole ts_dac, one mismatch sample
