@@ -426,6 +426,9 @@ beside it, on the netlists of the run named. A busy machine costs about a fifth 
 | reset | ts_logic alone in Icarus | | | 0.05 s | |
 | flow | ts_logic from RTL to a routed database, then timing at two corners | | | 283 s (191 s wall on two threads) | |
 
+In run O, with the analog range select coming from the logic, the ramp, wakeup and power decks took
+6.6, 2.4 and 3.8 CPU minutes at typ (ngspice's analysis time) and the ramp and wakeup 6.6 and 2.5 at
+slow, as in run N.
 `/usr/bin/time` read 212.5 CPU minutes for the whole of run O and 31.8 minutes of wall time, against
 the plan's 240 for `make test` (run M: 201.7 and 30.8, without the logic's benches; run I: 180 and 26,
 without the model). The faults took 147 s of run O, the trim_step fault's six model runs most of it.

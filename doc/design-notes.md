@@ -199,8 +199,10 @@ flip-flops saw edges of 6.75 and 5.07 ns (20 to 80 %) and drew 114 fJ each a cyc
 the edges as 5.0 and 3.6 ns from the buf_1 table at 3.6 times its largest load and extrapolated the
 clock-pin tables past their 2.5 ns end, and the double count made up the rest (0.9006 against
 0.9005 mW, and 0.416 mW with the corrected copy). scripts/logic_power.tcl therefore stops when a
-clock pin sees more than 2.5 ns. The logic's figure over the power window went from 0.427 to
-0.184 mW (`make logic-power`). Each whole-logic transistor run took 62 to 67 CPU minutes; the decks
+clock pin sees more than 2.5 ns. Its first form, `get_pins */CLK`, made OpenSTA warn on the
+one-inverter netlist of tests/test_logic_power.py, which has no clock pin, and the script fails on
+any warning from sta, so that test failed; the check now asks with `-quiet`. The logic's figure over
+the power window went from 0.427 to 0.184 mW (`make logic-power`). Each whole-logic transistor run took 62 to 67 CPU minutes; the decks
 were scratch runs and are not in the project.
 
 ## The extracted array slowed the benches with the logic
