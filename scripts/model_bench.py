@@ -510,11 +510,16 @@ def msb_dnl(current):
     return np.array([(current[64 * k] - current[64 * k - 1]) / lsb - 1 for k in range(1, 16)])
 
 
-def sfdr(curve, samples=SFDR_SAMPLES, cycles=SFDR_CYCLES):
-    """Static SFDR in dBc of a full-scale coherent sine through the transfer curve."""
+def tone_power(curve, samples=SFDR_SAMPLES, cycles=SFDR_CYCLES):
+    """Power in each bin of a full-scale coherent sine through the transfer curve."""
     phase = 2 * math.pi * cycles * np.arange(samples) / samples
     codes = np.clip(np.round(511.5 + 511.5 * np.sin(phase)), 0, 1023).astype(int)
-    spectrum = np.abs(np.fft.rfft(curve[codes] - np.mean(curve[codes]))) ** 2
+    return np.abs(np.fft.rfft(curve[codes] - np.mean(curve[codes]))) ** 2
+
+
+def sfdr(curve, samples=SFDR_SAMPLES, cycles=SFDR_CYCLES):
+    """Static SFDR in dBc of a full-scale coherent sine through the transfer curve."""
+    spectrum = tone_power(curve, samples, cycles)
     carrier = spectrum[cycles]
     spurs = np.delete(spectrum[1:], cycles - 1)
     return float(10 * math.log10(carrier / np.max(spurs)))

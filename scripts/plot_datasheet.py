@@ -1,6 +1,5 @@
 """Plots of the datasheet from the run folders of a sign-off run."""
 
-import math
 import os
 import subprocess
 import sys
@@ -114,13 +113,11 @@ def linearity(run, output):
 
 # Spectrum
 
-def tone_spectrum(curve, samples=bench.SFDR_SAMPLES, cycles=bench.SFDR_CYCLES):
-    """Power of each bin in dBc, the same tone and window as model_bench.sfdr."""
-    phase = 2 * math.pi * cycles * np.arange(samples) / samples
-    codes = np.clip(np.round(511.5 + 511.5 * np.sin(phase)), 0, 1023).astype(int)
-    spectrum = np.abs(np.fft.rfft(curve[codes] - np.mean(curve[codes]))) ** 2
+def tone_spectrum(curve):
+    """Power of each bin in dBc, from the tone of model_bench.sfdr."""
+    spectrum = bench.tone_power(curve)
     with np.errstate(divide="ignore"):
-        return 10 * np.log10(spectrum / spectrum[cycles])
+        return 10 * np.log10(spectrum / spectrum[bench.SFDR_CYCLES])
 
 
 def worst_tone(folder):
