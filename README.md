@@ -68,7 +68,9 @@ Post-trim linearity). The logic's rows run once, since no analog corner bears on
 analog range, wake_range moved by 0.025 us at every corner, since a RANGE change now waits for the
 next clock edge, and power by -0.24 mW, from the logic's corrected Liberty figure (see Power). Every
 other figure is equal. `make datasheet` writes every figure of run O at every corner into
-doc/datasheet.md.
+doc/datasheet.md. Run P, `.ci/run` in a clean clone of commit 89ead2e (the datasheet's spectrum drawn
+from the model bench's own tone) with an empty HOME, ended SIGNOFF PASS on both configurations with
+every figure of run O, in 30.3 minutes of wall time and 197.0 CPU minutes.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
