@@ -115,7 +115,7 @@ layout: build/layout/ts_array.gds
 build/layout/ts_array.gds: layout/ts_array.py
 	$(KLAYOUT_ENV) klayout -zz -r layout/ts_array.py
 
-# the extraction with its parallel fingers merged, for the whole-DAC benches (not in use yet, see the design notes)
+# the extraction with its parallel fingers merged and its drain coupling lumped to ground, which every whole-DAC bench simulates
 build/extracted/ts_array_merged.spice: build/layout/ts_array.gds scripts/merge_extracted.py
 	signoff extract signoff/ts_array.toml ts_array
 	$(PYTHON) scripts/merge_extracted.py build/extracted/ts_array.spice $@

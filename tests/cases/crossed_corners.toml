@@ -51,3 +51,61 @@ res = "bcs"
 cap = "bcs"
 hbt = "bcs"
 params = { dvdd = 1.08 }
+
+# skewed MOS corners, typical passives: slow nFET with fast pFET weakens every level shifter's
+# pull-down against its pull-up, and fs is its mirror
+[[corner]]
+name = "sf_cold_high"
+process = "sf"
+vdd = 3.6
+temp = -40
+params = { dvdd = 1.08 }
+
+[[corner]]
+name = "sf_hot_high"
+process = "sf"
+vdd = 3.6
+temp = 125
+params = { dvdd = 1.08 }
+
+[[corner]]
+name = "sf_cold_low"
+process = "sf"
+vdd = 2.7
+temp = -40
+params = { dvdd = 1.08 }
+
+[[corner]]
+name = "sf_hot_low"
+process = "sf"
+vdd = 2.7
+temp = 125
+params = { dvdd = 1.08 }
+
+[[corner]]
+name = "fs_cold_high"
+process = "fs"
+vdd = 3.6
+temp = -40
+params = { dvdd = 1.08 }
+
+[[corner]]
+name = "fs_hot_high"
+process = "fs"
+vdd = 3.6
+temp = 125
+params = { dvdd = 1.08 }
+
+[[corner]]
+name = "fs_cold_low"
+process = "fs"
+vdd = 2.7
+temp = -40
+params = { dvdd = 1.08 }
+
+[[corner]]
+name = "fs_hot_low"
+process = "fs"
+vdd = 2.7
+temp = 125
+params = { dvdd = 1.08 }

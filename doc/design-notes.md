@@ -519,3 +519,21 @@ clock tree added 50 hold buffers for 96 endpoints. OpenRCX writes a file into th
 yosys writes its history under HOME, so run.sh runs the flow's make from build/flow and points
 XDG_STATE_HOME there. A clean run took 283 CPU s (191 s wall), 156 of them in detailed routing, and
 gave the same figures in four runs.
+
+## The dip at the start of the wake-up bench
+The wake-up bench's IOUTP + IOUTN dips to -42.7 uA at 25.9 ns, about 21 mV below ground on the
+500 ohm loads. We reran its deck at typ with a 0.05 ns step over the first 60 ns and saved the
+controls and gates of m15 (a scratch copy of the run folder, 110 s of analysis). The operating point
+has every d_cosim output at 0, so PD is low, the bias is on and every source sits on DUMP. PD rises
+at 0.2 ns, because it follows RST_N through logic only, and VBP and VBC start towards AVDD. The
+reset of the registers acts only at the first CLK edge (25.2 ns), since Verilator sees no falling
+edge of RST_N at time 0. That edge moves every source from DUMP to IOUTN (code 0). The 23 N switch
+gates fall from 3.3 V to ground within 0.7 ns and their gate-to-drain charge pulls IOUTN to
+-30.8 uA and, through the cells' common nodes, IOUTP to -12.2 uA. With the bias already powering
+down there is no source current to cover it. The dip carries about -56 fC on IOUTN over 10 ns
+(about 57 LSB ns on the 1 mA range) and is gone by 35 ns.
+
+This is the switches' ordinary gate feedthrough, on a step that every source makes at once. It
+happens in reset, before any output is valid, and on silicon the asynchronous reset acts as soon as
+RST_N falls, so the step comes with the reset, not at the first clock edge. We left the circuit as
+it is. The wake-up figure is taken microseconds later and does not see it.
