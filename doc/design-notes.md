@@ -528,9 +528,10 @@ has every d_cosim output at 0, so PD is low, the bias is on and every source sit
 at 0.2 ns, because it follows RST_N through logic only, and VBP and VBC start towards AVDD. The
 reset of the registers acts only at the first CLK edge (25.2 ns), since Verilator sees no falling
 edge of RST_N at time 0. That edge moves every source from DUMP to IOUTN (code 0). The 23 N switch
-gates fall from 3.3 V to ground within 0.7 ns and their gate-to-drain charge pulls IOUTN to
--30.8 uA and, through the cells' common nodes, IOUTP to -12.2 uA. With the bias already powering
-down there is no source current to cover it. The dip carries about -56 fC on IOUTN over 10 ns
+gates fall from 3.3 V to near ground in about 1 ns and their gate-to-drain charge pulls IOUTN to
+-30.8 uA. IOUTP dips with it to -12.2 uA, and the P gates of m15 dip by 0.5 V at the same time; that
+path was not traced further. With the bias already powering down there is no source current to
+cover it. The dip carries about -56 fC on IOUTN over 10 ns
 (about 57 LSB ns on the 1 mA range) and is gone by 35 ns.
 
 This is the switches' ordinary gate feedthrough, on a step that every source makes at once. It
