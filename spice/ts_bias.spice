@@ -7,15 +7,19 @@ XLR RANGE RANGEH RANGEL DVDD AVDD VSS ts_lshift
 XLP PD PDH ENABLE DVDD AVDD VSS ts_lshift
 
 * input stack, cascode diode on top of the mirror diode
-* nMOS unit finger 8u/2u at 5 uA, Vgs about 0.75 V typ and 0.83 V slow
+* cascode fingers 8u/2u, mirror fingers 32u/8u, 5 uA a finger
 XNIC IREF IREF NB VSS sg13_hv_nmos l=2u w=16u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-XNI NB NB VSS VSS sg13_hv_nmos l=2u w=16u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+* The mirror fingers have 16 times the gate area of an 8u/2u finger at the same W/L, so their
+* mismatch sets a full-scale sigma of about 0.37 % at tt instead of 1.5 %. Vgs is about 0.72 V typ
+* and 0.82 V slow.
+XNI NB NB VSS VSS sg13_hv_nmos l=8u w=64u ng=2 ad=12.16p as=21.76p pd=64.76u ps=129.36u
 
 * reference current, branches of 10 uA and 30 uA, 40 uA in both ranges
 * the cascodes hold the mirror Vds while AVDD moves VBP by 0.9 V
-XNA NA NB VSS VSS sg13_hv_nmos l=2u w=16u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+* outputs in fingers of XNI, so the ratio is by count
+XNA NA NB VSS VSS sg13_hv_nmos l=8u w=64u ng=2 ad=12.16p as=21.76p pd=64.76u ps=129.36u
 XNAC NAD IREF NA VSS sg13_hv_nmos l=2u w=16u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-XNB NBS NB VSS VSS sg13_hv_nmos l=2u w=48u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u
+XNB NBS NB VSS VSS sg13_hv_nmos l=8u w=192u ng=6 ad=36.48p as=46.08p pd=194.28u ps=258.88u
 XNBC NAD IREF NBS VSS sg13_hv_nmos l=2u w=48u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u
 * the switch sits above the cascodes, so its drop does not reach the ratio
 * 4u keeps the drop under 50 mV at 40 uA
@@ -36,17 +40,19 @@ XPRL PRXL VBP AVDD AVDD sg13_hv_pmos l=10u w=147.6u ng=123 ad=28.224p as=28.224p
 XPRCL VBPL VBC PRXL AVDD sg13_hv_pmos l=0.5u w=60u ng=15 ad=12p as=12p pd=70u ps=70u
 * on at 250 uA, above the cascode like XSA
 XSL VBP RANGEL VBPL AVDD sg13_hv_pmos l=0.45u w=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* wire from the range shifter, estimated
+XWRL RANGEL VSS cparasitic c=5f
 
-* cascode gate, 10 uA in both ranges
+* cascode gate, 10 uA in both ranges from two fingers of XNI
 * 64k rppd drop sets the unit Vsd near 0.64 V, the replica tracks the MSB cascode Vsg
-XNG NGD NB VSS VSS sg13_hv_nmos l=2u w=16u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XNG NGD NB VSS VSS sg13_hv_nmos l=8u w=64u ng=2 ad=12.16p as=21.76p pd=64.76u ps=129.36u
 XSG VBC ENABLE NGD VSS sg13_hv_nmos l=0.45u w=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRG AVDD VBCR VSS rppd w=0.5u l=125u b=0
 * 5u at 10 uA, close to the MSB cascode density on the 1 mA range
 XPG VBC VBC VBCR AVDD sg13_hv_pmos l=0.5u w=5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
-* preamp tail reference, 5 uA in both ranges
-XNP NPD NB VSS VSS sg13_hv_nmos l=2u w=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* preamp tail reference, 5 uA in both ranges from one finger of XNI
+XNP NPD NB VSS VSS sg13_hv_nmos l=8u w=32u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
 XSP VBPRE ENABLE NPD VSS sg13_hv_nmos l=0.45u w=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPP VBPRE VBPRE AVDD AVDD sg13_hv_pmos l=2u w=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

@@ -519,3 +519,50 @@ clock tree added 50 hold buffers for 96 endpoints. OpenRCX writes a file into th
 yosys writes its history under HOME, so run.sh runs the flow's make from build/flow and points
 XDG_STATE_HOME there. A clean run took 283 CPU s (191 s wall), 156 of them in detailed routing, and
 gave the same figures in four runs.
+
+## Full scale moved with the reference mirror's mismatch
+Full scale is IREF times the ratio of the nFET reference mirror (XNI against XNA and XNB of ts_bias)
+times the ratio of the 41 U diode to the array. The full-scale rows run without mismatch, and with
+fingers of 8u/2u (32 um2 for XNI) the mirror alone gave full scale a sigma of 1.5 %, so about 2 to
+5 % of parts would have fallen outside 3 %. `python3 scripts/mirror_mismatch.py FOLDER --scale S`
+simulates 100 copies of the chain from the 10 uA reference through the cascoded mirror and the
+cascoded 41 U diode to one 1023 U output, each copy its own instances and so its own draw on
+mos_tt_mismatch (27 C, 3.3 V, seed 1, VBC held at its typical 1.515 V). The scale multiplies the
+width and the length of the mirror fingers, so W/L and the operating point stay.
+
+| Mirror fingers | nFET mirror sigma | 41 U diode sigma | Full scale sigma | Worst of 100 |
+|---|---|---|---|---|
+| 8u/2u, as before | 1.50 % | 0.083 % | 1.50 % | +3.73 % |
+| 24u/6u, 9 times the area | 0.49 % | 0.083 % | 0.50 % | -1.29 % |
+| 32u/8u, 16 times the area | 0.37 % | 0.083 % | 0.38 % | -1.00 % |
+
+Nine times the area only just reaches 0.5 %, so the mirror fingers are now 32u/8u, and XNG (VBC)
+and XNP (VBPRE) take the same fingers, so they keep their 10 uA and 5 uA. The 41 U diode adds
+0.08 % in quadrature and needs no change. The cascodes keep their 8u/2u fingers, since their mismatch
+reaches the ratio only through the mirror's output conductance.
+
+The longer fingers sit a little deeper in inversion at the same W/L. Two fingers at 10 uA read a Vgs
+of 0.723 V at tt and 27 C (0.743 V before), 0.817 V at ss and -40 C (0.831 V) and 0.595 V at ff and
+125 C (0.622 V), with a saturation voltage of 0.16 to 0.21 V. At the slow corner (fs bench, 2.7 V)
+NB sits at 0.817 V, NA at 0.813 V and the cascodes' drain at 1.206 V, so XNAC and XNBC keep 0.39 V
+across them. The gate area on NB grew from 208 to 3,328 um2. NB does not move on a range change,
+since the reference keeps 40 uA on both ranges, so the wake-up moved by under 0.01 us.
+
+The same fast wake-up run then stopped with 'timestep too small' at 3.03 us, the edge of the range
+shifter (RANGEL), where the deck had stopped once before (see Long steps with the logic in d_cosim).
+RANGEL had no wire load at all. With an estimated 5 fF on it the run went through.
+
+| Row (runs A, below) | typ | slow | fast | run O |
+|---|---|---|---|---|
+| full_scale_hi | 1.0035 mA | 1.0030 mA | 1.0051 mA | 1.0035, 1.0028, 1.0048 mA |
+| full_scale_lo | 0.25088 mA | 0.25076 mA | 0.25104 mA | 0.25088, 0.25073, 0.25106 mA |
+| supply_shift_hi, worst of three temperatures | 0.334 LSB | 0.201 LSB | 0.694 LSB | 0.38, 0.35, 0.52 LSB |
+| supply_shift_lo | 0.076 LSB | 0.117 LSB | 0.085 LSB | 0.25, 0.24, 0.26 LSB |
+| wake_range | 2.897 us | 2.516 us | 3.498 us | 2.90, 2.52, 3.50 us |
+
+Runs A are `signoff sim signoff/tick_steer.toml fs psr wakeup --corner typ,slow,fast -j 2` on the
+new mirror, and wakeup again at each corner with the wire load on RANGEL. The longer mirror and XNG
+lower the output conductance of the reference, which took supply_shift_lo down by about 0.17 LSB. On
+the 1 mA range the shift at fast and 125 C grew from 0.52 to 0.69 LSB (0.520 LSB on the earlier
+netlist in the same session), still within its 1 LSB. We have not traced which term of the 1 mA
+range the old mirror's output conductance used to cancel.
