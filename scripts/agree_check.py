@@ -87,7 +87,7 @@ def main():
     transistors = bench.msb_dnl(dict(zip(CODES, swept)))
     condition = bench.corner_condition(vdd, temperature)
     model = bench.msb_dnl({code: results[3][0, condition, code] for code in CODES})
-    currents = bench.read_currents(folder, 0)
+    currents = bench.read_currents(folder, 0, vdd, temperature)
     curves = bench.output_curves(currents, 0, vdd, temperature)
     rebuilt = bench.msb_dnl(bench.transistor_currents(curves, CODES, trim_codes))
     print("step  model    code sweep  superposition  (DNL, LSB)")

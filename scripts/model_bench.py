@@ -37,7 +37,8 @@ AGREE_FRACTIONS = [0.0, 0.25, 0.5, 0.75, 1.05]
 
 
 def output_states(r, corner_vdd):
-    """(supply, output voltage) of each point of the currents sweep, inner to temperature."""
+    """(supply, output voltage) of each point of the currents sweep at the corner's temperature;
+    the other two temperatures take the first three, the supplies at half scale."""
     half = LOAD_OHMS * FULL_SCALE_AMPS[r] / 2
     states = [(supply, half) for supply in SUPPLIES]
     states += [(corner_vdd, 2 * half * fraction) for fraction in AGREE_FRACTIONS]
@@ -51,6 +52,17 @@ LSB_AMPS = [0.976e-6, 0.244e-6]
 
 # columns of each file of the currents sweep
 CURRENT_COLUMNS = 10
+
+# A bench resistor with a temperature coefficient, 1 V across it, reports the temperature that each
+# analysis ran at (ngspice's default TNOM of 27 C).
+PROBE_OHMS = 1e3
+PROBE_TC = 1e-3
+TNOM = 27.0
+PROBE_LINES = ["* temperature probe",
+               "VTEMP tprobe 0 1",
+               f"RTEMP tprobe 0 {PROBE_OHMS:g} tc1={PROBE_TC:g}"]
+SENSE_TEMPERATURE = 27.0
+SENSE_SUPPLY = 3.3
 
 # Decision noise of the model's trims and the sense error that the sense row allows
 SENSE_ERROR_V = 1e-3
@@ -128,7 +140,16 @@ def finish(path, out):
         handle.write("\n".join(out) + "\n")
 
 
-def write_currents_deck(path, header, netlist, r, corner_vdd, dvdd, write_operating_point=False):
+def other_temperatures(corner_temperature):
+    """The two hold temperatures besides the corner's own, in rising order."""
+    others = [t for t in TEMPERATURES if t != corner_temperature]
+    if len(others) != 2:
+        raise MeasureError(f"the corner's {corner_temperature:g} C is not one of the hold temperatures")
+    return others
+
+
+def write_currents_deck(path, header, netlist, r, corner_vdd, corner_temperature, dvdd,
+                        write_operating_point=False):
     """ts_dac in conversion at code 511 with every trim bit set, on one range: every source's and
     trim element's current at the nine hold conditions and over the output swing."""
     out = deck_head(header, netlist, f"currents on range {r}", "model.ns")
@@ -146,8 +167,8 @@ def write_currents_deck(path, header, netlist, r, corner_vdd, dvdd, write_operat
             "VDVDD DVDD 0 {dvdd}",
             "VREFRAIL REFRAIL 0 3.3",
             "IREF REFRAIL IREF 10u",
-            "RREF REFRAIL IREF 50meg",
-            ""]
+            "RREF REFRAIL IREF 50meg"]
+    out += PROBE_LINES + [""]
 
     out.append(f"* controls through kit buffers: code {CONVERSION_CODE}, every trim bit set")
     controls = []
@@ -181,19 +202,27 @@ def write_currents_deck(path, header, netlist, r, corner_vdd, dvdd, write_operat
 
     probes = probe_names()
     # control lines take no continuation, so long lists go in pieces
-    saved = list(probes.values())
+    saved = list(probes.values()) + ["vtemp#branch"]
     out += [f"save {' '.join(saved[k:k + 8])}" for k in range(0, len(saved), 8)]
-    out.append(f"dc VSWEEP 0 {len(states) - 1} 1 temp {TEMPERATURES[0]:g} {TEMPERATURES[-1]:g} "
-               f"{(TEMPERATURES[-1] - TEMPERATURES[0]) / 2:g}")
-    names = []
-    for entry, probe in probes.items():
-        name = column(entry)
-        out.append(f"let {name} = {probe}")
-        names.append(name)
-    for piece in range(0, len(names), CURRENT_COLUMNS):
-        out.append(f"wrdata currents{r}_{piece // CURRENT_COLUMNS}.txt "
-                   f"{' '.join(names[piece:piece + CURRENT_COLUMNS])}")
-    out += ["rusage time totiter", ".endc", ".end"]
+
+    # -40, 27 and 125 C are not evenly spaced, so a temperature sweep over all three would miss
+    # 27 C, and each further analysis costs some 5 s of nodeset handling. The two temperatures
+    # besides the corner's own are one sweep at their own step, over the supplies alone, and the
+    # corner's own temperature a second sweep over every state.
+    low, high = other_temperatures(corner_temperature)
+    analyses = [(f"dc VSWEEP 0 {len(SUPPLIES) - 1} 1 temp {low:g} {high:g} {high - low:g}", None),
+                (f"dc VSWEEP 0 {len(states) - 1} 1", corner_temperature)]
+    names = [column(entry) for entry in probes]
+    for a, (analysis, temperature) in enumerate(analyses):
+        out.append("")
+        if temperature is not None:
+            out.append(f"option temp = {temperature:g}")
+        out += [analysis, "let itemp = -i(vtemp)", f"wrdata temperature{r}_{a}.txt itemp"]
+        out += [f"let {column(entry)} = {probe}" for entry, probe in probes.items()]
+        for piece in range(0, len(names), CURRENT_COLUMNS):
+            out.append(f"wrdata currents{r}_{piece // CURRENT_COLUMNS}_{a}.txt "
+                       f"{' '.join(names[piece:piece + CURRENT_COLUMNS])}")
+    out += ["", "rusage time totiter", ".endc", ".end"]
     finish(path, out)
 
 
@@ -209,14 +238,14 @@ def write_sense_deck(path, header, netlist, r, dvdd, write_operating_point=False
     step = SENSE_STEPS[1] - SENSE_STEPS[0]
     x = "v(sweep)"
     out += ["* supplies, reference from its own rail, 500 ohm a side",
-            "VAVDD AVDD 0 3.3",
+            f"VAVDD AVDD 0 {SENSE_SUPPLY:g}",
             "VDVDD DVDD 0 {dvdd}",
             "VREFRAIL REFRAIL 0 3.3",
             "IREF REFRAIL IREF 10u",
             "RREF REFRAIL IREF 50meg",
             "RLP IOUTP 0 500",
-            "RLN IOUTN 0 500",
-            ""]
+            "RLN IOUTN 0 500"]
+    out += PROBE_LINES + [""]
     levels = {"RANGE": r, "TRIM": 1, "PD": 0, "CMPCLK": 0}
     for i in (SENSE_P, SENSE_N):
         levels[f"P{i}"] = int(i == SENSE_P)
@@ -260,6 +289,8 @@ def write_sense_deck(path, header, netlist, r, dvdd, write_operating_point=False
             "GINJ 0 OUTP_I injin 0 1u",
             "",
             ".control",
+            "* the trim condition, whatever the corner's temperature",
+            f"option temp = {SENSE_TEMPERATURE:g}",
             "option sparse",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -282,7 +313,7 @@ def write_sense_deck(path, header, netlist, r, dvdd, write_operating_point=False
             f"echo \"$&output $&gain\" >> noise{r}.txt",
             "",
             "* the noise vectors are written, so only now is the list of saved vectors cut down",
-            f"save v(outp_i) v(outn_i) v(sensep) v(sensen) v(prep) v(pren) v(injin) {ip} {in_}",
+            f"save v(outp_i) v(outn_i) v(sensep) v(sensen) v(prep) v(pren) v(injin) {ip} {in_} vtemp#branch",
             "save @n.xlatch.xm1.nsg13_lv_nmos[vth] @n.xlatch.xm2.nsg13_lv_nmos[vth]",
             f"dc VSWEEP 0 {len(SENSE_STEPS) - 1} 1",
             "let vsp = v(outp_i)",
@@ -295,6 +326,8 @@ def write_sense_deck(path, header, netlist, r, dvdd, write_operating_point=False
             "let vth1 = @n.xlatch.xm1.nsg13_lv_nmos[vth]",
             "let vth2 = @n.xlatch.xm2.nsg13_lv_nmos[vth]",
             f"wrdata sense{r}.txt vsp vsn vin vout ip in iinj vth1 vth2",
+            "let itemp = -i(vtemp)",
+            f"wrdata temperature_sense{r}.txt itemp",
             "rusage time totiter", ".endc", ".end"]
     finish(path, out)
 
@@ -351,13 +384,56 @@ def sense_terms(sweeps, noise):
     return terms
 
 
-def read_currents(folder, r):
+def sweep_rows(r, corner_vdd, corner_temperature):
+    """The temperature of each row of the two currents sweeps, and the rows of each temperature."""
+    low, high = other_temperatures(corner_temperature)
+    count = len(SUPPLIES)
+    return [[low] * count + [high] * count, [corner_temperature] * len(output_states(r, corner_vdd))]
+
+
+def read_currents(folder, r, corner_vdd, corner_temperature):
+    """Every probe's current on one range, a table a temperature in the order of TEMPERATURES: the
+    corner's own over every state of output_states, the others over the supplies."""
     names = [column(entry) for entry in probe_names()]
-    table = {}
-    for piece in range(0, len(names), CURRENT_COLUMNS):
-        path = os.path.join(folder, f"currents{r}_{piece // CURRENT_COLUMNS}.txt")
-        table.update(read_table(path, names[piece:piece + CURRENT_COLUMNS]))
-    return table
+    rows = sweep_rows(r, corner_vdd, corner_temperature)
+    tables = {temperature: {} for temperature in TEMPERATURES}
+    for a, temperatures in enumerate(rows):
+        for piece in range(0, len(names), CURRENT_COLUMNS):
+            path = os.path.join(folder, f"currents{r}_{piece // CURRENT_COLUMNS}_{a}.txt")
+            for name, values in read_table(path, names[piece:piece + CURRENT_COLUMNS]).items():
+                if len(values) != len(temperatures):
+                    raise MeasureError(f"{path}: {len(values)} rows, expected {len(temperatures)}")
+                for temperature in set(temperatures):
+                    tables[temperature][name] = values[np.array(temperatures) == temperature]
+    return [tables[temperature] for temperature in TEMPERATURES]
+
+
+def deck_temperature(path, expected):
+    """The temperature of each row of an analysis, from the probe resistor's current; each must be
+    the one that the bench names."""
+    amps = read_table(path, ["itemp"])["itemp"]
+    expected = np.broadcast_to(np.asarray(expected, dtype=float), amps.shape)
+    temperatures = TNOM + (1.0 / (amps * PROBE_OHMS) - 1.0) / PROBE_TC
+    wrong = np.abs(temperatures - expected) > 0.01
+    if np.any(wrong):
+        k = int(np.argmax(wrong))
+        raise MeasureError(f"{path}: row {k + 1} ran at {temperatures[k]:.3f} C, not {expected[k]:g} C")
+    return temperatures
+
+
+def deck_temperatures(folder, corner_vdd, corner_temperature):
+    """The temperatures that the analyses ran at, in order: the rows of each range's sweeps, each
+    temperature once, then the sense slices."""
+    found = []
+    for r in (0, 1):
+        seen = []
+        for a, temperatures in enumerate(sweep_rows(r, corner_vdd, corner_temperature)):
+            read = deck_temperature(os.path.join(folder, f"temperature{r}_{a}.txt"), temperatures)
+            seen += [float(t) for k, t in enumerate(read) if k == 0 or temperatures[k] != temperatures[k - 1]]
+        found.append(seen)
+    found.append([float(deck_temperature(os.path.join(folder, f"temperature_sense{r}.txt"),
+                                         SENSE_TEMPERATURE)[0]) for r in (0, 1)])
+    return found
 
 
 def split_sources(currents, row):
@@ -368,20 +444,19 @@ def split_sources(currents, row):
     return unit, element
 
 
-def source_currents(ranges, corner_vdd):
+def source_currents(ranges, corner_vdd, corner_temperature):
     """unit[range][condition][source] and element[range][condition][trim][bit] at the half-scale
-    output, in amperes, from each range's currents sweep."""
+    output, in amperes, from each range's tables of each temperature."""
     unit = np.zeros((2, 9, 23))
     element = np.zeros((2, 9, TRIMMED, 4))
     for r, currents in enumerate(ranges):
-        per_temperature = len(output_states(r, corner_vdd))
-        rows = per_temperature * len(TEMPERATURES)
-        length = len(currents[column(("cascode", 0))])
-        if length != rows:
-            raise MeasureError(f"currents sweep of range {r} has {length} rows, expected {rows}")
-        for t in range(len(TEMPERATURES)):
+        for t, temperature in enumerate(TEMPERATURES):
+            rows = len(output_states(r, corner_vdd)) if temperature == corner_temperature else len(SUPPLIES)
+            length = len(currents[t][column(("cascode", 0))])
+            if length != rows:
+                raise MeasureError(f"currents of range {r} at {temperature:g} C have {length} rows, expected {rows}")
             for s in range(len(SUPPLIES)):
-                unit[r, 3 * t + s], element[r, 3 * t + s] = split_sources(currents, t * per_temperature + s)
+                unit[r, 3 * t + s], element[r, 3 * t + s] = split_sources(currents[t], s)
     if np.any(unit <= 0) or np.any(element <= 0):
         raise MeasureError("a source or trim element current is not positive")
     return unit, element
@@ -391,8 +466,8 @@ def output_curves(currents, r, corner_vdd, corner_temperature):
     """Each source's and element's current against the output voltage, at the corner's supply
     and temperature: voltages, unit[point][source], element[point][trim][bit]."""
     states = output_states(r, corner_vdd)
-    first = TEMPERATURES.index(corner_temperature) * len(states) + len(SUPPLIES)
-    points = [split_sources(currents, first + k) for k in range(len(AGREE_FRACTIONS))]
+    table = currents[TEMPERATURES.index(corner_temperature)]
+    points = [split_sources(table, len(SUPPLIES) + k) for k in range(len(AGREE_FRACTIONS))]
     volts = np.array([v for _, v in states[len(SUPPLIES):]])
     return volts, np.array([u for u, _ in points]), np.array([e for _, e in points])
 
@@ -413,6 +488,11 @@ def transistor_currents(curves, codes, trim_codes):
             level = LOAD_OHMS * float(np.interp(level, volts, current))
         result[code] = float(np.interp(level, volts, current))
     return result
+
+
+def full_scale(curves, trim_code=8):
+    """IOUTP at code 1023 into 500 ohm with every trim code the same, in amperes."""
+    return transistor_currents(curves, [1023], [trim_code] * TRIMMED)[1023]
 
 
 def write_parameters(path, unit, element, terms):
@@ -566,8 +646,8 @@ def figures(folder, vdd, temperature):
     condition = corner_condition(vdd, temperature)
     sweeps = [read_table(os.path.join(folder, f"sense{r}.txt"), SENSE_COLUMNS) for r in (0, 1)]
     terms = sense_terms(sweeps, [read_noise(os.path.join(folder, f"noise{r}.txt")) for r in (0, 1)])
-    currents = [read_currents(folder, r) for r in (0, 1)]
-    unit, element = source_currents(currents, vdd)
+    currents = [read_currents(folder, r, vdd, temperature) for r in (0, 1)]
+    unit, element = source_currents(currents, vdd, temperature)
     write_parameters(os.path.join(folder, "params.txt"), unit, element, terms)
     results = [run_model(folder, sign) for sign in (+1, -1)]
     linearities = {(sign, r, c): linearity(results[sign][3][r, c])
@@ -585,12 +665,13 @@ def figures(folder, vdd, temperature):
 
     codes = [0, 1023] + [64 * k + d for k in range(1, 16) for d in (-1, 0)]
     agree = 0.0
-    for r in (0, 1):
+    for r, name in ((0, "hi"), (1, "lo")):
         held = results[chosen[r]]
         model = msb_dnl({code: held[3][r, condition, code] for code in codes})
         curves = output_curves(currents[r], r, vdd, temperature)
         transistors = msb_dnl(transistor_currents(curves, codes, held[0][r]))
         agree = max(agree, float(np.max(np.abs(model - transistors))))
+        out[f"fs_{name}_ma"] = full_scale(curves) * 1e3
     out["agree_lsb"] = agree
 
     flips = np.concatenate([results[sign][2].ravel() for sign in (0, 1)])
@@ -638,10 +719,14 @@ def run(write_operating_point):
     # Each range has a run of its own, since a range change flips level shifters and took about
     # 1,500 Newton iterations through gmin stepping on the whole DAC.
     decks = ["sense0", "sense1", "currents0", "currents1"]
-    for r in (0, 1):
-        write_sense_deck(os.path.join(folder, f"sense{r}.sp"), header, netlist, r, dvdd, write_operating_point)
-        write_currents_deck(os.path.join(folder, f"currents{r}.sp"), header, netlist, r, vdd, dvdd,
-                            write_operating_point)
+    try:
+        for r in (0, 1):
+            write_sense_deck(os.path.join(folder, f"sense{r}.sp"), header, netlist, r, dvdd, write_operating_point)
+            write_currents_deck(os.path.join(folder, f"currents{r}.sp"), header, netlist, r, vdd, temperature,
+                                dvdd, write_operating_point)
+    except MeasureError as error:
+        print(f"model bench: {error}")
+        return 1
     spiceinit(folder)
     for deck in decks:
         with open(os.path.join(folder, f"{deck}.log"), "w") as log:
@@ -657,6 +742,12 @@ def run(write_operating_point):
         print(f"operating points for make nodesets: {' '.join(written)}")
         return 0 if len(written) == len(names) else 1
     try:
+        found = deck_temperatures(folder, vdd, temperature)
+        for r in (0, 1):
+            print(f"model bench: currents of range {r} at {', '.join(f'{t:.3f}' for t in found[r])} C "
+                  f"(probe resistor)")
+        print(f"model bench: sense slices at {', '.join(f'{t:.3f}' for t in found[2])} C and "
+              f"{SENSE_SUPPLY:g} V (probe resistor)")
         values = figures(folder, vdd, temperature)
     except MeasureError as error:
         print(f"model bench: {error}")

@@ -68,30 +68,33 @@ def test_sense_terms_refuse_a_short_sweep():
 
 # currents
 
-def current_table(r, scale=1e-6, conductance=0.0):
-    """A currents sweep of range r: every source at its weight plus its 3.75 LSB of trim elements,
-    each element at its weight, less an output conductance times the output voltage."""
-    states = bench.output_states(r, 3.3)
-    rows = len(states) * len(bench.TEMPERATURES)
-    volts = np.array([states[row % len(states)][1] for row in range(rows)])
-    table = {}
-    for entry in bench.probe_names():
-        if entry[0] == "cascode":
-            value = bench.WEIGHTS[entry[1]] * scale
-            if bench.FIRST_TRIMMED <= entry[1] < bench.HALF:
-                value += 3.75 * scale
-            table[bench.column(entry)] = value - conductance * bench.WEIGHTS[entry[1]] * volts
-        else:
-            table[bench.column(entry)] = np.full(rows, bench.ELEMENT_WEIGHTS[entry[2]] * scale)
-    return table
+def current_table(r, scale=1e-6, conductance=0.0, vdd=3.3, temperature=27.0):
+    """The currents of range r, a table a temperature: every source at its weight plus its 3.75 LSB
+    of trim elements, each element at its weight, less an output conductance times the output
+    voltage. The corner's temperature has every state, the others the supplies."""
+    states = bench.output_states(r, vdd)
+    tables = []
+    for hold in bench.TEMPERATURES:
+        rows = len(states) if hold == temperature else len(bench.SUPPLIES)
+        volts = np.array([states[row][1] for row in range(rows)])
+        table = {}
+        for entry in bench.probe_names():
+            if entry[0] == "cascode":
+                value = bench.WEIGHTS[entry[1]] * scale
+                if bench.FIRST_TRIMMED <= entry[1] < bench.HALF:
+                    value += 3.75 * scale
+                table[bench.column(entry)] = value - conductance * bench.WEIGHTS[entry[1]] * volts
+            else:
+                table[bench.column(entry)] = np.full(rows, bench.ELEMENT_WEIGHTS[entry[2]] * scale)
+        tables.append(table)
+    return tables
 
 
 def test_source_currents_take_the_elements_off_their_source():
     tables = [current_table(0), current_table(1, scale=0.25e-6)]
     # m3 at the hottest 2.7 V point of the 250 uA range reads 1 % high
-    row = 2 * len(bench.output_states(1, 3.3)) + 0
-    tables[1]["cascode_9"][row] *= 1.01
-    unit, element = bench.source_currents(tables, 3.3)
+    tables[1][2]["cascode_9"][0] *= 1.01
+    unit, element = bench.source_currents(tables, 3.3, 27.0)
     assert unit[0, 4, 9] == pytest.approx(64e-6)
     assert unit[1, 3 * 2 + 0, 9] == pytest.approx(16e-6 + 0.01 * 16.9375e-6)
     assert unit[1, 3 * 2 + 1, 9] == pytest.approx(16e-6)
@@ -101,19 +104,23 @@ def test_source_currents_take_the_elements_off_their_source():
 
 def test_trim_step_error_finds_a_doubled_element_on_either_range():
     for r in (0, 1):
-        unit, element = bench.source_currents([current_table(0), current_table(1)], 3.3)
+        unit, element = bench.source_currents([current_table(0), current_table(1)], 3.3, 27.0)
         element[r, bench.TRIM_CONDITION, 11, 2] *= 2
         assert bench.trim_step_error(unit, element) == pytest.approx(1.0)
 
 
 def test_source_currents_refuse_a_negative_current_or_a_short_sweep():
     tables = [current_table(0), current_table(1)]
-    tables[1]["element_3_1"][0] = -1e-7
+    tables[1][0]["element_3_1"][0] = -1e-7
     with pytest.raises(MeasureError):
-        bench.source_currents(tables, 3.3)
-    short = {name: values[:-1] for name, values in current_table(0).items()}
+        bench.source_currents(tables, 3.3, 27.0)
+    short = current_table(0)
+    short[1] = {name: values[:-1] for name, values in short[1].items()}
     with pytest.raises(MeasureError):
-        bench.source_currents([short, current_table(1)], 3.3)
+        bench.source_currents([short, current_table(1)], 3.3, 27.0)
+    # the tables of a cold corner read as if the corner were typical
+    with pytest.raises(MeasureError):
+        bench.source_currents([current_table(0, temperature=-40.0), current_table(1)], 3.3, 27.0)
 
 
 def test_transistor_currents_follow_the_output_voltage():
@@ -257,3 +264,118 @@ def test_swap_error_is_the_sense_error_and_a_second_order_rest():
     skewed = {"load_p": 8040.0, "load_n": 7960.0, "offset": 2e-3}
     assert bench.swap_error(skewed, 64e-6, 0.0) == pytest.approx(2e-3 * 0.005 + 2 * 0.005 ** 2 * 0.512, rel=0.02)
     assert bench.swap_error(dict(skewed, offset=-2e-3), 64e-6, 0.0) == pytest.approx(-1e-5 + 2.56e-5, rel=0.05)
+
+
+# full scale at trim codes 8
+
+def test_full_scale_adds_the_code_8_element_of_every_trimmed_source():
+    # 1023 LSB of sources and 17 elements of 2 LSB each, both ranges
+    hi = bench.full_scale(bench.output_curves(current_table(0), 0, 3.3, 27.0))
+    lo = bench.full_scale(bench.output_curves(current_table(1, scale=0.244e-6), 1, 3.3, 27.0))
+    assert hi == pytest.approx(1057e-6, rel=1e-9)
+    assert lo == pytest.approx(1057 * 0.244e-6, rel=1e-9)
+    # code 0 leaves the elements out, code 1 takes the 0.25 LSB elements in their place
+    curves = bench.output_curves(current_table(0), 0, 3.3, 27.0)
+    assert bench.full_scale(curves, trim_code=0) == pytest.approx(1023e-6, rel=1e-9)
+    assert bench.full_scale(curves, trim_code=1) == pytest.approx(1027.25e-6, rel=1e-9)
+
+
+def test_full_scale_is_read_at_the_corner_and_its_output_voltage():
+    # an LSB of 0.95 uA keeps full scale (about 0.5 V) inside the swept output range
+    tables = current_table(0, scale=0.95e-6, conductance=2e-9, vdd=2.7, temperature=-40.0)
+    # 1 % more current at 27 C, which the cold corner must not read
+    for name in tables[1]:
+        tables[1][name] = tables[1][name] * 1.01
+    cold = bench.full_scale(bench.output_curves(tables, 0, 2.7, -40.0))
+    # 2 nS an LSB of weight against the output voltage that full scale sets in 500 ohm
+    assert cold == pytest.approx(1057 * 0.95e-6 / (1 + 1023 * 2e-9 * 500), rel=1e-9)
+    for name in tables[0]:
+        tables[0][name] = tables[0][name] * 1.01
+    hotter = bench.full_scale(bench.output_curves(tables, 0, 2.7, -40.0))
+    assert hotter == pytest.approx(1.01 * 1057 * 0.95e-6 / (1 + 1.01 * 1023 * 2e-9 * 500), rel=1e-9)
+
+
+# the sweeps' files and their temperatures
+
+def write_currents(folder, r, tables, vdd=3.3, temperature=27.0):
+    """The files of both sweeps: the other two temperatures over the supplies, then the corner's."""
+    names = [bench.column(entry) for entry in bench.probe_names()]
+    low, high = bench.other_temperatures(temperature)
+    sweeps = [[tables[bench.TEMPERATURES.index(low)], tables[bench.TEMPERATURES.index(high)]],
+              [tables[bench.TEMPERATURES.index(temperature)]]]
+    for a, parts in enumerate(sweeps):
+        for piece in range(0, len(names), bench.CURRENT_COLUMNS):
+            columns = names[piece:piece + bench.CURRENT_COLUMNS]
+            lines = [" ".join(["v-sweep"] + columns)]
+            for part in parts:
+                for row in range(len(part[columns[0]])):
+                    lines.append(" ".join([f"{row:g}"] + [f"{part[name][row]:.9e}" for name in columns]))
+            (folder / f"currents{r}_{piece // bench.CURRENT_COLUMNS}_{a}.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("temperature", [-40.0, 27.0, 125.0])
+def test_currents_files_are_read_back_by_temperature(tmp_path, temperature):
+    tables = current_table(0, vdd=3.6, temperature=temperature)
+    for t, scale in enumerate([1.0, 1.01, 1.02]):
+        tables[t]["cascode_9"] = tables[t]["cascode_9"] * scale
+    write_currents(tmp_path, 0, tables, 3.6, temperature)
+    read = bench.read_currents(str(tmp_path), 0, 3.6, temperature)
+    for t in range(3):
+        assert read[t]["cascode_9"] == pytest.approx(tables[t]["cascode_9"], rel=1e-9)
+        assert read[t]["element_16_3"] == pytest.approx(2e-6, rel=1e-9)
+    unit, _ = bench.source_currents([read, read], 3.6, temperature)
+    # m3 of the 1 mA range at 125 C and 3.6 V, 2 % high with its 3.75 LSB of elements
+    assert unit[0, 8, 9] == pytest.approx(1.02 * 67.75e-6 - 3.75e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "short"])
+def test_currents_files_refused_when_missing_garbled_or_short(tmp_path, case):
+    write_currents(tmp_path, 1, current_table(1))
+    path = tmp_path / "currents1_3_1.txt"
+    if case == "missing":
+        path.unlink()
+    elif case == "garbled":
+        path.write_text(path.read_text().replace("e-", "x-", 1))
+    else:
+        path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
+    with pytest.raises(MeasureError):
+        bench.read_currents(str(tmp_path), 1, 3.3, 27.0)
+
+
+def probe_file(path, temperature, rows=3):
+    amps = 1.0 / (bench.PROBE_OHMS * (1 + bench.PROBE_TC * (temperature - bench.TNOM)))
+    path.write_text("v-sweep itemp\n" + "".join(f"{row} {amps:.12e}\n" for row in range(rows)))
+
+
+def test_deck_temperature_from_the_probe_resistor(tmp_path):
+    for temperature in (-40.0, 27.0, 125.0):
+        probe_file(tmp_path / "probe.txt", temperature)
+        assert bench.deck_temperature(str(tmp_path / "probe.txt"), temperature) == pytest.approx(temperature,
+                                                                                                  abs=1e-6)
+
+
+def test_deck_temperatures_of_a_whole_run(tmp_path):
+    # the slow corner: 27 and 125 C over the supplies, then -40 C over every state
+    for r in (0, 1):
+        lines = ["v-sweep itemp"]
+        for row, temperature in enumerate([27.0] * 3 + [125.0] * 3):
+            amps = 1.0 / (bench.PROBE_OHMS * (1 + bench.PROBE_TC * (temperature - bench.TNOM)))
+            lines.append(f"{row} {amps:.12e}")
+        (tmp_path / f"temperature{r}_0.txt").write_text("\n".join(lines) + "\n")
+        probe_file(tmp_path / f"temperature{r}_1.txt", -40.0, rows=8)
+        probe_file(tmp_path / f"temperature_sense{r}.txt", 27.0, rows=9)
+    found = bench.deck_temperatures(str(tmp_path), 2.7, -40.0)
+    assert found == [pytest.approx([27.0, 125.0, -40.0], abs=1e-6)] * 2 + [pytest.approx([27.0, 27.0], abs=1e-6)]
+    # a sense slice left at the corner's temperature
+    probe_file(tmp_path / "temperature_sense1.txt", -40.0, rows=9)
+    with pytest.raises(MeasureError):
+        bench.deck_temperatures(str(tmp_path), 2.7, -40.0)
+
+
+def test_deck_temperature_refuses_a_swept_point_or_a_missing_file(tmp_path):
+    # the midpoint of a sweep from -40 to 125 C is 42.5 C, not 27 C
+    probe_file(tmp_path / "probe.txt", 42.5)
+    with pytest.raises(MeasureError):
+        bench.deck_temperature(str(tmp_path / "probe.txt"), 27.0)
+    with pytest.raises(MeasureError):
+        bench.deck_temperature(str(tmp_path / "none.txt"), 27.0)
