@@ -77,6 +77,8 @@ every figure of run O, in 30.3 minutes of wall time and 197.0 CPU minutes.
 | ramp_typ and ramp, step error, 1 mA, 20 MS/s | 0.5 LSB (typ), 1.0 LSB | 0.165 LSB | 0.163 LSB | 0.159 LSB |
 | full_scale_hi | 0.97 to 1.03 mA | 1.0035 mA | 1.0028 mA | 1.0048 mA |
 | full_scale_lo | 0.2425 to 0.2575 mA | 0.25088 mA | 0.25073 mA | 0.25106 mA |
+| full_scale_hi_samples (project row), worst of 16 (model bench, commit d7a5cc3, not run O) | 0.97 to 1.03 mA | 1.0120 mA | 1.0124 mA | 1.0118 mA |
+| full_scale_lo_samples (project row), worst of 16 (as above) | 0.2425 to 0.2575 mA | 0.25294 mA | 0.25302 mA | 0.25277 mA |
 | supply_shift_hi, AVDD 2.7 to 3.6 V, worst of -40, 27, 125 C | 1 LSB | 0.38 LSB | 0.35 LSB | 0.52 LSB |
 | supply_shift_lo | 1 LSB | 0.25 LSB | 0.24 LSB | 0.26 LSB |
 | settling_hi, 511 to 512, 500 ohm and 5 pF | 40 ns | 7.1 ns | 6.6 ns | 8.1 ns |
@@ -132,22 +134,31 @@ The swap cancels the comparator's offset and load mismatch, so we add the 1 mV t
 allows at the comparator input, on the side of the source under test in both orientations, where
 it survives the swap. The bench trims once with +1 mV and once with -1 mV and keeps the worse of each
 figure. An MSB inherits the errors of b4 and b5 through its reference, so the two signs move the MSB
-codes about four codes (1 LSB) apart, and the DNL still stays within 0.38 LSB.
+codes about four codes (1 LSB) apart, and the DNL still stays within 0.34 LSB.
 
-Run K is `signoff sim signoff/tick_steer.toml model --corner typ,slow,fast --samples 16` on the model
-and decks of commit 66c50c1 (what `make model-test` runs), worst of 16 samples.
+The table is `signoff sim signoff/tick_steer.toml model --corner typ,slow,fast --samples 16 -j 2` on
+commit d7a5cc3, where the bench runs the trim and hold conditions at exactly -40, 27 and 125 C, worst
+of 16 samples. The last column is run O, on the bench that swept -40, 42.5 and 125 C (see the design
+notes) and the earlier bias mirror.
 
-| Row | Limit | typ | slow | fast |
-|---|---|---|---|---|
-| dnl_hi, 1 mA | 0.5 LSB | 0.274 | 0.257 | 0.377 |
-| dnl_lo, 250 uA | 0.5 LSB | 0.331 | 0.318 | 0.329 |
-| inl_hi | 1.0 LSB | 0.268 | 0.312 | 0.356 |
-| inl_lo | 1.0 LSB | 0.454 | 0.477 | 0.441 |
-| dnl_lo_fine (stretch) | 0.25 LSB | 0.331, missed | 0.318, missed | 0.329, missed |
-| sfdr (stretch), static, 1 MHz at 20 MS/s | 60 dBc | 76.0 | 74.5 | 73.2 |
-| model_agreement, MSB steps | 0.25 LSB | 0.0009 | 0.0012 | 0.00004 |
-| trim_step (project row), worst of 16 | 0.0625 LSB | 0.031 | 0.031 | 0.032 |
-| search_margin_lsb (printed), least of 16 | | 0.75 | 0.875 | 0.75 |
+| Row | Limit | typ | slow | fast | run O, typ, slow, fast |
+|---|---|---|---|---|---|
+| dnl_hi, 1 mA | 0.5 LSB | 0.274 | 0.258 | 0.288 | 0.274, 0.257, 0.377 |
+| dnl_lo, 250 uA | 0.5 LSB | 0.331 | 0.314 | 0.328 | 0.331, 0.318, 0.329 |
+| inl_hi | 1.0 LSB | 0.268 | 0.333 | 0.301 | 0.268, 0.312, 0.356 |
+| inl_lo | 1.0 LSB | 0.453 | 0.530 | 0.529 | 0.454, 0.477, 0.441 |
+| dnl_lo_fine (stretch) | 0.25 LSB | 0.331, missed | 0.314, missed | 0.328, missed | 0.331, 0.318, 0.329, missed |
+| sfdr (stretch), static, 1 MHz at 20 MS/s | 60 dBc | 76.0 | 75.5 | 76.2 | 76.0, 74.5, 73.2 |
+| model_agreement, MSB steps | 0.25 LSB | 0.0000016 | 0.0000004 | 0.000053 | 0.0009, 0.0012, 0.00004 |
+| trim_step (project row), worst of 16 | 0.0625 LSB | 0.032 | 0.031 | 0.033 | 0.031, 0.031, 0.032 (run K) |
+| full_scale_hi_samples (project row), worst of 16 | 0.97 to 1.03 mA | 1.0120 | 1.0124 | 1.0118 | |
+| full_scale_lo_samples (project row), worst of 16 | 0.2425 to 0.2575 mA | 0.25294 | 0.25302 | 0.25277 | |
+| search_margin_lsb (printed), least of 16 | | 0.75 | 0.875 | 0.75 | 0.75, 0.875, 0.75 (run K) |
+
+Full scale over the 16 samples has a sigma of 0.37 % (typ), 0.41 % (slow) and 0.32 % (fast) of
+1 mA, and 0.38, 0.41 and 0.32 % of 250 uA. Its worst sample, the same draw at every corner, is
+1.2 % high on both ranges, of which about 0.4 % is the corners' systematic error. The model bench
+reads it from the same transistor currents as the model (see The model bench below).
 
 No search of any run ended at either end of its range, and no source was flagged. The SFDR is
 static: a coherent full-scale tone (205 cycles in 4,096 samples) through the held transfer curve at
@@ -190,14 +201,18 @@ limit, not the measured error after the swap, which lies under the sense bench's
 sign-off header and netlist at its corner and sample. It runs no transient.
 
 1. A run a range of the whole ts_dac at code 511 with every trim bit set reads the current of every
-   source (at its cascode) and of every trim element (at its switch) in one DC sweep of supply and
-   temperature, the nine hold conditions, with the outputs held at half scale (0.25 V and 62.5 mV).
-   The same sweep reads every current over the output swing at the corner's own supply and
-   temperature.
+   source (at its cascode) and of every trim element (at its switch) at the nine hold conditions,
+   with the outputs held at half scale (0.25 V and 62.5 mV). An evenly spaced temperature sweep from
+   -40 to 125 C visits 42.5 C and not 27 C, so the run has two DC analyses: the two temperatures
+   besides the corner's own as one sweep at their own step (at typ, `temp -40 125 165`) over the
+   three supplies, and then, after `option temp`, the corner's own temperature over the three
+   supplies and the output swing at the corner's own supply. The second reads every current over the
+   output swing for the agreement and full scale.
 2. A slice of the sense chain (ts_bias, ts_array, the cells, drivers and trim DACs of m1 and m2,
-   ts_sense, ts_preamp and ts_latch), a run a range, gives the loads and the preamp's gain and offset
-   from a DC sweep of a bench current at the P sense node, the latch pair's threshold difference
-   over that gain, and the noise from .noise (10 kHz to 10 GHz, referred to the sense nodes).
+   ts_sense, ts_preamp and ts_latch), a run a range at the trim condition (27 C and 3.3 V at every
+   corner), gives the loads and the preamp's gain and offset from a DC sweep of a bench current at
+   the P sense node, the latch pair's threshold difference over that gain, and the noise from .noise
+   (10 kHz to 10 GHz, referred to the sense nodes).
 3. Icarus runs ts_logic around the model twice (+1 and -1 mV) and writes the codes, flags, flip
    points and the transfer curve of each range at each hold condition.
 
@@ -206,6 +221,27 @@ sense state flips level shifters, and a DC solution after a flip took some 1,500
 of gmin stepping on the whole DAC, while .noise needs the sparse solver, which takes about a second a
 Newton iteration there (design notes). The slice has its own mismatch draw. Its terms cancel in the
 swap, so they reach the figures only through the search margin and the noise.
+
+Each deck carries a 1 kohm resistor with a temperature coefficient of 1e-3 per kelvin and 1 V across
+it. The bench reads its current after every analysis, prints the temperature that it implies, and
+stops if that is more than 0.01 K from the one the analysis names. A typical run prints:
+
+```
+model bench: currents of range 0 at -40.000, 27.000, 125.000 C (probe resistor)
+model bench: currents of range 1 at -40.000, 27.000, 125.000 C (probe resistor)
+model bench: sense slices at 27.000, 27.000 C and 3.3 V (probe resistor)
+```
+
+ngspice's own line `Doing analysis at TEMP = ...` in currents0.log, currents1.log, sense0.log and
+sense1.log of the run folder says the same.
+
+The bench also prints full scale with every trim code at 8 (`fs_hi_ma` and `fs_lo_ma`), from the
+currents of step 1 at the corner's own supply and temperature: each trimmed source is its current
+with every element off plus its 2 LSB element (code 8), and code 1023 is the sum of its sources,
+taken at the output voltage that the sum sets into 500 ohm. The project rows full_scale_hi_samples
+and full_scale_lo_samples judge it on 16 samples at each corner against the limits of full_scale_hi
+and full_scale_lo, which the fs bench judges without mismatch. Without mismatch the two agree: at typ
+the model bench reads 1.0035 mA and 0.25087 mA, the fs bench 1.0035 mA and 0.25088 mA.
 
 The transistor side of model_agreement is built from step 1: the current of a code is the sum of its
 sources, with the elements of the held trim codes, each taken at the output voltage that the sum
@@ -218,10 +254,11 @@ the model differs from the true sweep by at most 0.0061 LSB over the 15 MSB step
 by 0.0054 LSB, against the 0.25 LSB of the row. The true sweep reads every MSB step 0.003 to 0.006 LSB
 lower than both, so the superposition leaves out something of that size, which we have not traced.
 
-A run takes 50.5 to 57.3 CPU seconds in run K (four runs beside each other and other work), against
-the plan's 40 s: two whole-DAC runs of about 25 s, most of it reading the netlist (about 10 s) and the
-setup of each analysis and temperature (about 4 s each), the slice, and the two Icarus runs (about
-1 s each). It is listed in `signoff/pending`.
+A run takes 46.6 to 65.9 CPU seconds in the run of the table above (two runs beside each other and
+the other work on the machine), against the plan's 40 s: two whole-DAC runs of about 25 s, most of
+it reading the netlist (about 10 s) and the two analyses with their nodeset phases (about 5 s each),
+the slice, and the two Icarus runs (about 1 s each). The run's 48 samples took 2,850 CPU seconds of
+`signoff sim` by `/usr/bin/time`. It is listed in `signoff/pending`.
 
 `make model-check` is a short test of the model alone: hand-computed currents of every trim bit,
 PD, the comparator's sign with the source under test on either side, the sense error's side, the

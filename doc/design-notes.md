@@ -561,8 +561,71 @@ RANGEL had no wire load at all. With an estimated 5 fF on it the run went throug
 | wake_range | 2.897 us | 2.516 us | 3.498 us | 2.90, 2.52, 3.50 us |
 
 Runs A are `signoff sim signoff/tick_steer.toml fs psr wakeup --corner typ,slow,fast -j 2` on the
-new mirror, and wakeup again at each corner with the wire load on RANGEL. The longer mirror and XNG
+new mirror without the wire load, and wakeup again at each corner with it (commit 6694446). The
+earlier netlist's 0.520 LSB and 3.496 us at fast are `signoff sim ... psr wakeup --corner fast --at
+temp=125` on commit a6772d4 in the same session. The longer mirror and XNG
 lower the output conductance of the reference, which took supply_shift_lo down by about 0.17 LSB. On
 the 1 mA range the shift at fast and 125 C grew from 0.52 to 0.69 LSB (0.520 LSB on the earlier
 netlist in the same session), still within its 1 LSB. We have not traced which term of the 1 mA
 range the old mirror's output conductance used to cancel.
+
+## The model bench trimmed at 42.5 C
+The currents deck swept temperature as the outer sweep of one DC analysis, `temp -40 125 82.5`.
+ngspice spaces a sweep's points evenly, so it visited -40, 42.5 and 125 C, and the trim condition
+and the 27 C hold conditions ran 15.5 K hot. The sense slice ran at the corner's own temperature
+instead of the trim condition's 27 C. Each deck now carries a probe resistor (1 kohm, tc1 of 1e-3,
+1 V across it), whose current the bench turns back into the temperature of every row and checks
+against the one the row stands for.
+
+One sweep a temperature, each after `option temp`, cost 60 to 76 CPU seconds a run against 46 to
+50 s for the single sweep on the same netlist (typ and slow, samples 1 and 2, the two benches side
+by side). Each currents deck went from about 13 s of analysis to 25 s. The cost is not the
+temperature. Three sweeps at one temperature took as long. A profile of ngspice showed 41 % of the
+time in one loop over the node list for each of the 1,344 nodesets, which runs on every iteration
+of the nodeset phase that starts every DC analysis. So the deck now runs two analyses a range:
+the two temperatures besides the corner's own as one sweep at their own step (for example
+`temp -40 125 165` at typ), over the three supplies at half scale alone, and then the corner's own
+temperature over the supplies and the five output levels of the agreement.
+
+| Run on the new mirror | CPU a run | dnl_hi, slow sample 1 | trim_step, typ sample 2 | agree_lsb, typ sample 2 |
+|---|---|---|---|---|
+| one sweep over -40, 42.5, 125 C | 46.4 to 50.4 s | 0.2091 LSB | 0.0222 LSB | 0.00057 LSB |
+| one sweep a temperature | 60.1 to 75.8 s | 0.2368 LSB | 0.0230 LSB | 6.1e-7 LSB |
+| two sweeps, -40, 27 and 125 C exactly | 60.0 to 61.5 s | 0.2368 LSB | 0.0230 LSB | 6.1e-7 LSB |
+
+These are `signoff sim signoff/tick_steer.toml model --corner typ,slow --samples 2` on commit
+6694446's netlist, the first row with the bench of commit a6772d4. The two new benches gave the
+same figures to the last printed digit. Against the single sweep, the exact temperatures changed
+the held codes of slow sample 1 on the 1 mA range, which moved its dnl_hi by 0.028 LSB, and moved
+trim_step by up to 0.0008 LSB. Every other DNL, INL and SFDR figure of the four samples was equal.
+model_agreement at typ fell from 0.0004 to 0.0006 LSB to under 1e-6 LSB, as small as at slow, where
+the corner's temperature was the first point of the old sweep. We take the old figure to be the
+Newton tolerance of points reached by stepping the temperature, but have not checked it. Two analyses still cost about 11 to 13 CPU seconds a run more than one (typ and slow, the same
+session), within a few seconds of the plan's bound.
+
+## Full scale over mismatch from the model bench
+The full-scale rows run the fs bench without mismatch, so nothing judged full scale over the
+mirror's draws. The model bench already reads every source's current at the corner's supply and
+temperature, so it now prints full scale with every trim code at 8 (`fs_hi_ma`, `fs_lo_ma`): each
+trimmed source is its current with the elements off plus its 2 LSB element, code 1023 is the sum,
+and the sum is taken at the output voltage that it sets into 500 ohm, as in the fs bench. Without
+mismatch the two benches agree at typ (model bench 1.0035 and 0.25087 mA, fs bench 1.0035 and
+0.25088 mA, commit 6694446's netlist). On samples they do not read the same draw. The fs deck
+instantiates the devices in another order, so the same seed gives them other values. At typ samples
+1 and 2 the fs bench read 1.0028 and 1.0069 mA, the model bench 1.0016 and 0.9991 mA, both within
+the spread of the draws (`signoff sim signoff/tick_steer.toml fs --corner typ --samples 2` and the
+model run below, commit d7a5cc3).
+
+The rows full_scale_hi_samples and full_scale_lo_samples hold it on 16 samples at every corner
+within the limits of full_scale_hi and full_scale_lo. In `signoff sim signoff/tick_steer.toml model
+--corner typ,slow,fast --samples 16 -j 2` on commit d7a5cc3:
+
+| Corner | 1 mA range, sigma | worst of 16 | 250 uA range, sigma | worst of 16 |
+|---|---|---|---|---|
+| typ | 0.37 % | +1.20 % | 0.38 % | +1.18 % |
+| slow | 0.41 % | +1.24 % | 0.41 % | +1.21 % |
+| fast | 0.32 % | +1.18 % | 0.32 % | +1.11 % |
+
+Both are in % of 1 mA and 250 uA. The worst is sample 5 at every corner, which sits 0.8 % above the
+mean, so about two sigma. With the earlier mirror, 16 samples on another seed had given a sigma of
+1.2 % and a worst of +2.85 %.
