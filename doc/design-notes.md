@@ -536,7 +536,8 @@ width and the length of the mirror fingers, so W/L and the operating point stay.
 | 24u/6u, 9 times the area | 0.49 % | 0.083 % | 0.50 % | -1.29 % |
 | 32u/8u, 16 times the area | 0.37 % | 0.083 % | 0.38 % | -1.00 % |
 
-Nine times the area only just reaches 0.5 %, so the mirror fingers are now 32u/8u, and XNG (VBC)
+Seeds 2 and 3 of the 32u/8u chain gave 0.36 and 0.41 %, so about 0.38 % over 300 copies. Nine times
+the area only just reaches 0.5 %, so the mirror fingers are now 32u/8u, and XNG (VBC)
 and XNP (VBPRE) take the same fingers, so they keep their 10 uA and 5 uA. The 41 U diode adds
 0.08 % in quadrature and needs no change. The cascodes keep their 8u/2u fingers, since their mismatch
 reaches the ratio only through the mirror's output conductance.
@@ -566,8 +567,11 @@ earlier netlist's 0.520 LSB and 3.496 us at fast are `signoff sim ... psr wakeup
 temp=125` on commit a6772d4 in the same session. The longer mirror and XNG
 lower the output conductance of the reference, which took supply_shift_lo down by about 0.17 LSB. On
 the 1 mA range the shift at fast and 125 C grew from 0.52 to 0.69 LSB (0.520 LSB on the earlier
-netlist in the same session), still within its 1 LSB. We have not traced which term of the 1 mA
-range the old mirror's output conductance used to cancel.
+netlist in the same session), still within its 1 LSB. There VBC now follows AVDD more closely, by
+0.893 V over the 0.9 V of the sweep against 0.871 V, since XNG's current no longer rises with its
+drain voltage, and full scale rises by 0.68 uA over the sweep against 0.51 uA. We have not traced how
+the one leads to the other. XNG must keep the fingers of XNI: with its old 8u/2u fingers on the new
+NB, the same sweep read 3.03 LSB.
 
 ## The model bench trimmed at 42.5 C
 The currents deck swept temperature as the outer sweep of one DC analysis, `temp -40 125 82.5`.
