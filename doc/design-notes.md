@@ -564,10 +564,9 @@ RANGEL had no wire load at all. With an estimated 5 fF on it the run went throug
 Runs A are `signoff sim signoff/tick_steer.toml fs psr wakeup --corner typ,slow,fast -j 2` on the
 new mirror without the wire load, and wakeup again at each corner with it (commit 6694446). The
 earlier netlist's 0.520 LSB and 3.496 us at fast are `signoff sim ... psr wakeup --corner fast --at
-temp=125` on commit a6772d4 in the same session. The longer mirror and XNG
-lower the output conductance of the reference, which took supply_shift_lo down by about 0.17 LSB. On
-the 1 mA range the shift at fast and 125 C grew from 0.52 to 0.69 LSB (0.520 LSB on the earlier
-netlist in the same session), still within its 1 LSB. There VBC now follows AVDD more closely, by
+temp=125` on commit a6772d4 in the same session. The longer mirror and XNG lower the output
+conductance of the reference, which took supply_shift_lo down by about 0.17 LSB. On the 1 mA range
+the shift at fast and 125 C grew from 0.52 to 0.69 LSB, still within its 1 LSB. There VBC now follows AVDD more closely, by
 0.893 V over the 0.9 V of the sweep against 0.871 V, since XNG's current no longer rises with its
 drain voltage, and full scale rises by 0.68 uA over the sweep against 0.51 uA. We have not traced how
 the one leads to the other. XNG must keep the fingers of XNI: with its old 8u/2u fingers on the new
@@ -604,8 +603,11 @@ the held codes of slow sample 1 on the 1 mA range, which moved its dnl_hi by 0.0
 trim_step by up to 0.0008 LSB. Every other DNL, INL and SFDR figure of the four samples was equal.
 model_agreement at typ fell from 0.0004 to 0.0006 LSB to under 1e-6 LSB, as small as at slow, where
 the corner's temperature was the first point of the old sweep. We take the old figure to be the
-Newton tolerance of points reached by stepping the temperature, but have not checked it. Two analyses still cost about 11 to 13 CPU seconds a run more than one (typ and slow, the same
-session), within a few seconds of the plan's bound.
+Newton tolerance of points reached by stepping the temperature, but have not checked it.
+
+In the table the two-sweep runs did not run beside the single-sweep ones. With the two benches side
+by side on the same four samples, the single sweep took 45.6 to 50.3 CPU seconds a run and the two
+sweeps 53.1 to 58.7 s, 5 to 9 s more a run, of which about 4 s is in each currents deck.
 
 ## Full scale over mismatch from the model bench
 The full-scale rows run the fs bench without mismatch, so nothing judged full scale over the
@@ -614,10 +616,10 @@ temperature, so it now prints full scale with every trim code at 8 (`fs_hi_ma`, 
 trimmed source is its current with the elements off plus its 2 LSB element, code 1023 is the sum,
 and the sum is taken at the output voltage that it sets into 500 ohm, as in the fs bench. Without
 mismatch the two benches agree at typ (model bench 1.0035 and 0.25087 mA, fs bench 1.0035 and
-0.25088 mA, commit 6694446's netlist). On samples they do not read the same draw. The fs deck
-instantiates the devices in another order, so the same seed gives them other values. At typ samples
-1 and 2 the fs bench read 1.0028 and 1.0069 mA, the model bench 1.0016 and 0.9991 mA, both within
-the spread of the draws (`signoff sim signoff/tick_steer.toml fs --corner typ --samples 2` and the
+0.25088 mA, commit 6694446's netlist). On samples we take them to read different draws, since the
+fs deck instantiates the devices in another order, but we have not compared the draws device by
+device. At typ samples 1 and 2 the fs bench read 1.0028 and 1.0069 mA, the model bench 1.0016 and
+0.9991 mA, both within the spread of the draws (`signoff sim signoff/tick_steer.toml fs --corner typ --samples 2` and the
 model run below, commit d7a5cc3).
 
 The rows full_scale_hi_samples and full_scale_lo_samples hold it on 16 samples at every corner
