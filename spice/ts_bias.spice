@@ -10,7 +10,7 @@ XLP PD PDH ENABLE DVDD AVDD VSS ts_lshift
 * cascode fingers 8u/2u, mirror fingers 32u/8u, 5 uA a finger
 XNIC IREF IREF NB VSS sg13_hv_nmos l=2u w=16u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 * The mirror fingers have 16 times the gate area of an 8u/2u finger at the same W/L, so their
-* mismatch sets a full-scale sigma of about 0.37 % at tt instead of 1.5 %. Vgs is about 0.72 V typ
+* mismatch sets a full-scale sigma of about 0.38 % at tt instead of 1.5 %. Vgs is about 0.72 V typ
 * and 0.82 V slow.
 XNI NB NB VSS VSS sg13_hv_nmos l=8u w=64u ng=2 ad=12.16p as=21.76p pd=64.76u ps=129.36u
 

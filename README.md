@@ -485,7 +485,7 @@ xtrtol 7, reltol 1e-3, a 2.5 ns step and a 10 ns maximum step in the ramp, a 2 n
 
 | Block | File | Function |
 |---|---|---|
-| ts_bias | spice/ts_bias.spice | cascode mirror from IREF, 40 uA into a diode of 41 U (1 mA) or 164 U (250 uA); VBP, VBC and the preamp bias |
+| ts_bias | spice/ts_bias.spice | cascode mirror from IREF, 40 uA into a diode of 41 U (1 mA) or 164 U (250 uA), the reference mirror sized for a full-scale sigma of about 0.4 %; VBP, VBC and the preamp bias |
 | ts_array | spice/ts_array.spice, layout/ts_array.py | the current-source fingers, one instance and one drain net per source; drawn as a common centroid with a dummy ring |
 | ts_cell | spice/ts_cell.spice | cascode and the three steering switches of a source, sized by weight |
 | ts_trimdac | spice/ts_trimdac.spice | fixed 2.125 LSB element and binary 0.25 to 2 LSB trim elements |
