@@ -6,6 +6,15 @@
 XLR RANGE RANGEH RANGEL DVDD AVDD VSS ts_lshift
 XLP PD PDH ENABLE DVDD AVDD VSS ts_lshift
 
+* power-down defaults without DVDD
+* With DVDD gone both pull-downs of XLP are off and it would keep ENABLE high, so PDH is pulled
+* weakly up and ENABLE follows it down. The pull-up has its gate on DVDD, so it is strongest
+* when DVDD is absent.
+* 0.3u/40u, 0.25 uA typ and 0.5 uA at sf -40 C 3.6 V, under 1/50 of XP2, so XN2 still flips XLP
+XDPH PDH DVDD AVDD AVDD sg13_hv_pmos w=0.3u l=40u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+* gated by PDH, so it draws nothing while enabled, and 0.3u/40u lets XP1 win a slow flip
+XDEN ENABLE PDH VSS VSS sg13_hv_nmos w=0.3u l=40u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+
 * input stack, cascode diode on top of the mirror diode
 * nMOS unit finger 8u/2u at 5 uA, Vgs about 0.75 V typ and 0.83 V slow
 XNIC IREF IREF NB VSS sg13_hv_nmos l=2u w=16u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
