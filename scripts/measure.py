@@ -344,7 +344,67 @@ def trim_bench(folder, stimulus):
     print(f"LSB {lsb * 1e6:.4f} uA; worst DNL at a carry {max(abs(row[3]) for row in rows):.3f} LSB")
 
 
-BENCHES = {"ramp": ramp_bench, "wakeup": wakeup_bench, "settle": settle_bench, "sense": sense_bench, "trim": trim_bench}
+# state without DVDD
+
+NODVDD_SCENARIOS = ("rise", "fall", "trim")
+NODVDD_LOADS = ("load8p", "load8n", "load32p", "load32n")
+# the last fifth of each 100 us run
+NODVDD_WINDOW = 20e-6
+
+
+def settled_current(time, current, window, signed=False, floor=1e-9):
+    """Largest current over the last window seconds of a run, signed or by magnitude. A current
+    that still climbs there (its last point above its first by more than a tenth and more than
+    floor) has not settled, so it fails."""
+    if window <= 0 or time[-1] - time[0] < window:
+        raise MeasureError(f"a run of {(time[-1] - time[0]) * 1e6:.3f} us is shorter than the "
+                           f"{window * 1e6:.3f} us window")
+    inside = time >= time[-1] - window
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError("fewer than 4 points in the settled window")
+    value = current[inside] if signed else np.abs(current[inside])
+    early, late = float(value[0]), float(value[-1])
+    if late - early > max(0.1 * abs(early), floor):
+        raise MeasureError(f"current still climbs at the end of the run ({early:.4g} A to {late:.4g} A)")
+    return float(value.max())
+
+
+def nodvdd_figures(runs, window):
+    """Per scenario and worst of all: the AVDD current (signed, as drawn from AVDD) and the
+    magnitudes of the pin currents and the largest sense-load current, in A."""
+    if set(runs) != set(NODVDD_SCENARIOS):
+        raise MeasureError(f"scenarios {sorted(runs)}, expected {sorted(NODVDD_SCENARIOS)}")
+    figures = {}
+    for scenario in NODVDD_SCENARIOS:
+        wave = runs[scenario]
+        time = wave["time"]
+        figures[scenario] = {
+            "iavdd": settled_current(time, wave["iavdd"], window, signed=True, floor=1e-7),
+            "ioutp": settled_current(time, wave["ioutp"], window),
+            "ioutn": settled_current(time, wave["ioutn"], window),
+            "iload": max(settled_current(time, wave[load], window) for load in NODVDD_LOADS),
+        }
+    figures["worst"] = {name: max(figures[scenario][name] for scenario in NODVDD_SCENARIOS)
+                        for name in ("iavdd", "ioutp", "ioutn", "iload")}
+    return figures
+
+
+def nodvdd_bench(folder, stimulus):
+    """The deck writes nodvdd_0.txt to nodvdd_2.txt, one a scenario, in NODVDD_SCENARIOS order."""
+    runs = {}
+    for number, scenario in enumerate(NODVDD_SCENARIOS):
+        runs[scenario] = read_table(os.path.join(folder, f"nodvdd_{number}.txt"),
+                                    ["time", "iavdd", "ioutp", "ioutn"] + list(NODVDD_LOADS))
+    figures = nodvdd_figures(runs, NODVDD_WINDOW)
+    for scenario in NODVDD_SCENARIOS:
+        for name, value in figures[scenario].items():
+            print(f"{scenario}_{name}_ua = {value * 1e6:.4g}")
+    for name, value in figures["worst"].items():
+        print(f"{name}_ua = {value * 1e6:.4g}")
+
+
+BENCHES = {"ramp": ramp_bench, "wakeup": wakeup_bench, "settle": settle_bench, "sense": sense_bench, "trim": trim_bench,
+           "nodvdd": nodvdd_bench}
 
 
 def main(argv):

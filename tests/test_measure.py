@@ -377,3 +377,94 @@ def test_sense_bench_with_a_search_that_never_flipped_fails(tmp_path):
     result = run_bench("sense", tmp_path, tmp_path)
     assert result.returncode != 0
     assert "err_mv" not in result.stdout
+
+
+# state without DVDD
+
+def decay(time, start, final, tau=2e-6, edge=1e-6):
+    """A current that holds start until edge and then falls to final with time constant tau."""
+    return np.where(time < edge, start, final + (start - final) * np.exp(-(time - edge) / tau))
+
+
+def write_nodvdd(path, finals, stop=100e-6):
+    """One file a scenario; finals maps scenario to the settled iavdd, ioutp, ioutn and the four
+    load currents, each falling from a conducting start."""
+    time = np.linspace(0, stop, 2001)
+    for number, scenario in enumerate(measure.NODVDD_SCENARIOS):
+        columns = [decay(time, 60e-6 if abs(final) < 60e-6 else 2 * final, final) if index == 0
+                   else decay(time, 1e-3, final) for index, final in enumerate(finals[scenario])]
+        lines = ["time iavdd ioutp ioutn load8p load8n load32p load32n"]
+        lines += [" ".join(f"{value:.9e}" for value in (t, *row)) for t, *row in zip(time, *columns)]
+        (path / f"nodvdd_{number}.txt").write_text("\n".join(lines) + "\n")
+
+
+def nodvdd_run(path):
+    result = run_bench("nodvdd", path, path)
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.strip().splitlines())}
+
+
+def test_nodvdd_reads_the_settled_currents(tmp_path):
+    quiet = (1e-6, 2e-9, 1e-9, 0.0, 0.0, 0.0, 0.0)
+    write_nodvdd(tmp_path, {"rise": (2e-6, 5e-9, -3e-9, 4e-9, 1e-9, -7e-9, 0.0),
+                            "fall": quiet, "trim": quiet})
+    figures = nodvdd_run(tmp_path)
+    assert figures["rise_iavdd_ua"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["rise_ioutp_ua"] == pytest.approx(0.005, rel=1e-3)
+    # a current out of the pin counts by its size, the largest of the four loads is taken
+    assert figures["rise_ioutn_ua"] == pytest.approx(0.003, rel=1e-3)
+    assert figures["rise_iload_ua"] == pytest.approx(0.007, rel=1e-3)
+    assert figures["iavdd_ua"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_nodvdd_keeps_the_sign_of_the_avdd_current(tmp_path):
+    # a current into AVDD stays negative, so the row does not pass it as a small draw
+    quiet = (1e-6, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+    write_nodvdd(tmp_path, {"rise": (-2e-6,) + quiet[1:], "fall": (-1e-6,) + quiet[1:],
+                            "trim": (-3e-6,) + quiet[1:]})
+    figures = nodvdd_run(tmp_path)
+    assert figures["iavdd_ua"] == pytest.approx(-1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [("fall", "trim"), ("trim", "fall")])
+def test_nodvdd_takes_the_worst_scenario_in_either_order(tmp_path, order):
+    high, low = order
+    finals = {"rise": (1e-6, 1e-9, 1e-9, 1e-9, 1e-9, 1e-9, 1e-9)}
+    finals[high] = (8e-6, 40e-9, 1e-9, 1e-9, 1e-9, 1e-9, 30e-9)
+    finals[low] = (3e-6, 2e-9, 20e-9, 60e-9, 1e-9, 1e-9, 1e-9)
+    write_nodvdd(tmp_path, finals)
+    figures = nodvdd_run(tmp_path)
+    assert figures["iavdd_ua"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["ioutp_ua"] == pytest.approx(0.04, rel=1e-3)
+    assert figures["ioutn_ua"] == pytest.approx(0.02, rel=1e-3)
+    assert figures["iload_ua"] == pytest.approx(0.06, rel=1e-3)
+    assert figures[f"{high}_iload_ua"] == pytest.approx(0.03, rel=1e-3)
+
+
+def test_nodvdd_current_still_climbing_fails():
+    time = np.linspace(0, 100e-6, 2001)
+    climbing = 1e-9 + 20e-9 * time / 100e-6
+    with pytest.raises(measure.MeasureError):
+        measure.settled_current(time, climbing, 20e-6)
+
+
+def test_nodvdd_with_a_scenario_missing_fails(tmp_path):
+    quiet = (1e-6, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+    write_nodvdd(tmp_path, {"rise": quiet, "fall": quiet, "trim": quiet})
+    (tmp_path / "nodvdd_2.txt").unlink()
+    result = run_bench("nodvdd", tmp_path, tmp_path)
+    assert result.returncode != 0
+    assert "iavdd_ua" not in result.stdout
+
+
+def test_nodvdd_with_a_garbled_or_short_run_fails(tmp_path):
+    quiet = (1e-6, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+    write_nodvdd(tmp_path, {"rise": quiet, "fall": quiet, "trim": quiet})
+    path = tmp_path / "nodvdd_1.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1900] + [lines[1900].replace(lines[1900].split()[2], "nan(ind)")]
+                              + lines[1901:]) + "\n")
+    assert run_bench("nodvdd", tmp_path, tmp_path).returncode != 0
+    write_nodvdd(tmp_path, {"rise": quiet, "fall": quiet, "trim": quiet}, stop=15e-6)
+    assert run_bench("nodvdd", tmp_path, tmp_path).returncode != 0
