@@ -519,3 +519,128 @@ clock tree added 50 hold buffers for 96 endpoints. OpenRCX writes a file into th
 yosys writes its history under HOME, so run.sh runs the flow's make from build/flow and points
 XDG_STATE_HOME there. A clean run took 283 CPU s (191 s wall), 156 of them in detailed routing, and
 gave the same figures in four runs.
+
+## A defined state without DVDD
+Every level shifter holds its last state when DVDD goes, because both of its pull-downs are then off
+and its pull-ups are equal. For the power-down shifter XLP of ts_bias that meant ENABLE could stay
+high with the core off: when DVDD fell while converting, PDH stayed low on the off leakage of XN2,
+XP1 held ENABLE at AVDD with its full Vsg, and the bias kept 1 mA flowing into IOUTP. The bench
+below shows it on the netlist without the change, which the planted fault restores: 1,003 uA into
+IOUTP at typ.
+
+We gave XLP two defaults of its own in ts_bias, beside the shifter and not in ts_lshift, which has
+143 instances:
+
+| Device | Connection | Size | Role |
+|---|---|---|---|
+| XDPH | pFET from AVDD to PDH, gate on DVDD | 0.3u/40u | pulls PDH up, strongest when DVDD is absent |
+| XDEN | nFET from ENABLE to VSS, gate on PDH | 0.3u/40u | pulls ENABLE down once PDH is high |
+
+With DVDD gone, XDPH lifts PDH against nothing but the off leakage of XN2, XP1 turns off as PDH
+rises, and XDEN takes ENABLE low. ENABLE low then latches PDH high through XP2, so the state holds.
+XDEN is gated by PDH, so it draws nothing while the DAC is enabled. XDPH does draw current while
+enabled, since XN2 holds PDH low against it, but with its gate on DVDD it sees only AVDD - DVDD.
+
+Once ENABLE is low, XSA, XSG and XSP open and XUP, XUC and XUR pull VBP, VBC and VBPRE to AVDD.
+Every source, trim element and the half-step stack then has Vsg = 0 and the preamp tails are off,
+whatever the drivers, trim shifters, isolation and load selects hold. The bench checks this with
+each of them started where it would conduct.
+
+### ts_bias alone
+These checks ran on a scratch deck of ts_bias alone (IREF 10 uA from AVDD, PD stepped 1, 0, 1, 0 at
+1, 3 and 5 us, then DVDD ramped to 0 from 9 to 10 us), not kept in the project. Added current is the
+AVDD current with PD = 0, with the defaults less without them.
+
+| MOS corner, temperature, AVDD, DVDD | Added AVDD current | ENABLE rise after PD falls, without and with | ENABLE below AVDD/2 after DVDD starts to fall |
+|---|---|---|---|
+| tt, 27 C, 3.3 V, 1.2 V | 0.25 uA | 7.0, 9.3 ns | 0.78 us |
+| ss, -40 C, 2.7 V, 1.08 V | 0.12 uA | 8.0, 11.6 ns | 0.68 us |
+| ff, 125 C, 3.6 V, 1.32 V | 0.26 uA | 7.0, 9.0 ns | 0.98 us |
+| sf, -40 C, 3.6 V, 1.08 V | 0.52 uA | 6.7, 11.4 ns | 0.57 us |
+| sf, 125 C, 3.6 V, 1.08 V | 0.31 uA | 7.2, 13.9 ns | 0.83 us |
+| sf, -40 C, 2.7 V, 1.08 V | 0.15 uA | 6.9, 9.8 ns | 0.68 us |
+| fs, -40 C, 3.6 V, 1.08 V | 0.48 uA | 7.3, 10.1 ns | 0.64 us |
+| fs, 125 C, 3.6 V, 1.08 V | 0.29 uA | 7.8, 12.4 ns | 0.90 us |
+| fs, 125 C, 2.7 V, 1.08 V | 0.09 uA | 8.5, 11.9 ns | 1.04 us |
+
+XLP flipped both ways at every row, and 20 us after DVDD had gone ENABLE was under 13 uV and VBP
+within 2 uV of AVDD. The largest added current, 0.52 uA at 3.6 V, is 1.9 uW against the 8 mW of the
+power row. To see the margin of XN2 we lowered DVDD on sf at 3.6 V until PD = 0 no longer flipped
+XLP. Without the defaults it flipped down to 0.85 V at -40 C and 0.75 V at 125 C. With them it
+flipped down to 0.85 V at 125 C, and at -40 C at 0.9 V but not at 0.875 V, which leaves 0.18 V
+below the 1.08 V minimum. A first XDEN of 0.3u/10u needed 0.95 V there, since it holds ENABLE low
+while PDH is only partly down, so we made it four times weaker.
+
+The full-scale and wake-up benches at typ on the new netlist gave the same figures as on the old one:
+ifs_hi_ma 1.0034918486 and ifs_lo_ma 0.25088049801 in both, and t_wake_range_us 2.8963 before and
+2.8961 after (`signoff sim signoff/tick_steer.toml fs wakeup --corner typ -j 2`, commits a6772d4
+and 51afd3d).
+
+### The bench
+benches/nodvdd.sp runs ts_dac in three scenarios, each as its own transient of 100 us:
+
+| Scenario | Start | Event |
+|---|---|---|
+| rise | AVDD up, DVDD at 0, every shifter by .ic where it would conduct: bias enabled, both steering switches on and the dump off, every trim element on, isolation closed with both sense loads selected, preamp supply on | none |
+| fall | converting code 1023 on the 1 mA range, every trim code at 8 | DVDD falls from 100 to 200 ns |
+| trim | as fall, then at 50 ns TRIM high with m15 on the P load and m14 on the N load (62.8 uA each at typ) | DVDD falls from 1.05 to 1.15 us |
+
+The controls come through kit buffers on the DAC's DVDD and fall with it. measure.py takes, in
+each scenario, the largest AVDD current and the largest magnitude into IOUTP, IOUTN and each of the
+four sense loads from 80 to 100 us, fails a current that still climbs there, and prints the worst
+scenario for the rows. A sense load's current is its tap voltage times the conductance of a copy of
+the same rppd in the bench at 0.5 V.
+
+Results on commit 5e74a71 (`signoff sim signoff/tick_steer.toml nodvdd --corner typ,slow,fast -j 2`),
+worst scenario in each cell:
+
+| Corner | AVDD (uA) | IOUTP (uA) | IOUTN (uA) | Sense loads (uA) |
+|---|---|---|---|---|
+| typ | 0.00083 | 0.0017 | 0.00063 | 0.000056 |
+| slow | 0.00059 | 0.0011 | 0.00031 | 0.000045 |
+| fast | 0.076 | 0.016 | 0.0077 | 0.0011 |
+
+The limits are 10 uA for AVDD and 0.1 uA for each pin and load. The kit's skewed MOS corners, from a
+scratch configuration that includes signoff/tick_steer.toml and adds four corners with typical
+passives and DVDD at 1.08 V (`signoff sim build/sfs.toml nodvdd --corner
+sf_cold_high,sf_hot_high,fs_cold_low,fs_hot_high -j 2`, same commit, 902 CPU s), gave:
+
+| MOS corner, temperature, AVDD | AVDD (uA) | IOUTP (uA) | IOUTN (uA) | Sense loads (uA) |
+|---|---|---|---|---|
+| sf, -40 C, 3.6 V | 0.00062 | 0.0012 | 0.00037 | 0.000052 |
+| sf, 125 C, 3.6 V | 0.019 | 0.010 | 0.0051 | 0.00073 |
+| fs, -40 C, 2.7 V | 0.00063 | 0.0012 | 0.00034 | 0.000048 |
+| fs, 125 C, 3.6 V | 0.034 | 0.0064 | 0.0031 | 0.00043 |
+
+With tests/faults/power_down_defaults_missing.patch applied to a copy, the bench read at typ
+1,127 uA from AVDD, 1,003 uA into IOUTP, 478 uA into IOUTN and 62.8 uA into a sense load. The three corners took 489 CPU s in all (`/usr/bin/time`). The rise scenario
+is the largest part, 137 s at typ and 114 s at slow, where its operating point goes through gmin
+stepping, against 31 s at fast, where it converges from the fs bench's nodesets. The fall and trim
+scenarios took 19 to 38 s each. Nodesets of the rise scenario's own state would save most of the
+difference.
+
+### Failures met on the way
+- A first version ran 3 us after the event and read 0.14 uA into IOUTP at typ, more than the limit.
+  The bias had turned off within 0.3 us, but the charge left on the cells' common nodes drains
+  through the steering switches below threshold, so the pin current falls off as 1/t (0.14 uA at
+  3 us, 1.4 nA at 100 us). The runs now last 100 us and take steps of up to 4 us once nothing moves.
+- Starting the rise scenario with `uic` skipped its slow operating point but left every node without
+  an .ic at 0 V. The inrush flipped shifters that were meant to stay in their worst state (the
+  isolation and a load select among them) and left the preamp's ENB at 0.75 V, where XEN and XOFF
+  both conduct, so 3.7 uA flowed from AVDD. The scenario now starts from an operating point that
+  holds the .ic values.
+- At fast the trim scenario stopped with 'timestep too small' at node iref as the bias turned off. A
+  1 pF capacitance at the IREF pin, as its pad and wiring would have, lets it run through, and it is
+  kept in this bench only.
+
+### Open: the preamp's enable with DVDD absent
+The bias defaults leave one path that does not depend on ENABLE. In ts_preamp, XEN and XOFF form an
+inverter from AVDD to VSS whose input is ENB, the floating output of the enable shifter XLEN once
+DVDD is gone and ENH is high. An operating point of XLEN with XEN and XOFF alone (ENH high, DVDD at 0,
+AVDD 3.3 V, scratch deck) put ENB at 0.13 V at tt and 27 C and at 0.016 V at tt and 125 C, but at
+1.48 V at tt and -40 C and 1.59 V at ss and -40 C, where 69 and 66 uA flowed from AVDD against the
+10 uA of the row. On sf at -40 C ENB went to 3.13 V and no current flowed. At 27 C the inverter draws
+76 uA with ENB at 1.65 V and at most 116 uA (at 2.05 V). The bench does not reach that state, because
+ENB starts low and moves on leakage far too slowly at -40 C for its 100 us runs. In the same deck a
+pull-up on ENB like XDPH (0.3u/40u from AVDD, gate on DVDD) took ENB to AVDD and the current under
+1 pA at tt and ss, -40 C. It is not in ts_preamp yet, since the sense bench would have to run again.
