@@ -38,8 +38,9 @@ nodesets: all
 	for bench in $(NODESET_BENCHES); do \
 	  $(PYTHON) scripts/nodesets.py benches/nodesets/$$bench.ns $(NODESET_DIR)/spec/$$bench || exit 1; \
 	done
-	{ echo "* fs.ns with the DAC's nodes renamed for benches/nodvdd.sp, written by make nodesets"; \
-	  sed 's/v(xfix\.xdac\./v(xdac./' benches/nodesets/fs.ns | grep -v 'v(xfix\.'; } > benches/nodesets/nodvdd.ns
+	signoff sim $(CONFIG) nodvdd --corner typ,slow,fast --out $(NODESET_DIR)_nodvdd
+	$(PYTHON) scripts/nodesets.py --raw nodvdd_start_1.raw --range1 nodvdd_start_0.raw \
+		benches/nodesets/nodvdd.ns $(NODESET_DIR)_nodvdd/spec/nodvdd
 	signoff sim $(CONFIG) sense --corner typ,slow,fast --samples 2 --out $(NODESET_DIR)_sense
 	$(PYTHON) scripts/nodesets.py benches/nodesets/sense.ns $(NODESET_DIR)_sense/spec/sense
 	rm -f benches/nodesets/model.ns benches/nodesets/model_sense.ns

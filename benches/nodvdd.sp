@@ -2,8 +2,8 @@
 * ts_dac is included here, not listed for sign-off, so that its drawn ts_array is simulated
 .include $ROOT/spice/ts_dac.spice
 
-* the operating point of the conversion starts from the full-scale bench's nodesets
-.param range=0
+* every operating point starts from the nodesets that make nodesets wrote from this deck's own runs
+* nodesets.py keys a second state by range, which here picks the first scenario's start
 .include $ROOT/benches/nodesets/nodvdd.ns
 
 * scenario 0: AVDD up and DVDD at 0, every level shifter starting where it would conduct
@@ -13,6 +13,7 @@
 .param scenario=0
 .param first={scenario < 0.5 ? 1 : 0}
 .param third={scenario > 1.5 ? 1 : 0}
+.param range={first}
 .param dv={first > 0.5 ? 0 : dvdd}
 .param tfall={third > 0.5 ? 1.05u : 100n}
 .param tswitch=50n
@@ -38,10 +39,14 @@ CLP IOUTP 0 5p
 CLN IOUTN 0 5p
 
 * copies of the sense loads at 0.5 V, for their conductance at this corner
+* KLU ran out of memory with a nodeset on a node that holds only a source and an rppd, so each
+* has 1 Gohm to ground as well, 0.5 nA against the copies' 63 and 16 uA.
 VR8 R8TOP 0 0.5
 XR8 R8TOP 0 0 rppd w=4.4u l=133u b=0
+RR8 R8TOP 0 1g
 VR32 R32TOP 0 0.5
 XR32 R32TOP 0 0 rppd w=2.2u l=268u b=0
+RR32 R32TOP 0 1g
 
 * controls, one buffer a waveform, each falling with DVDD
 * PB steers to P while converting, DC dumps and trims
@@ -161,8 +166,6 @@ XDAC AVDD DVDD 0 IREF IOUTP IOUTN LO LO DC LO CMP
 + v(xdac.xtrim16.h2)={vdd*lowbits} v(xdac.xtrim16.g2)={vdd*(1-lowbits)} v(xdac.xtrim16.h3)={vdd} v(xdac.xtrim16.g3)=0
 
 .control
-save i(vavdd) i(vmp) i(vmn) i(vr8) i(vr32) v(xdac.xsense.lp8) v(xdac.xsense.ln8) v(xdac.xsense.lp32)
-+ v(xdac.xsense.ln32)
 set wr_singlescale
 set wr_vecnames
 foreach scenario 0 1 2
@@ -182,6 +185,12 @@ foreach scenario 0 1 2
   let load32n = v(xdac.xsense.ln32) * g32
   set file = nodvdd_{$scenario}.txt
   wrdata $file iavdd ioutp ioutn load8p load8n load32p load32n
+
+  * every node at the start of the first two scenarios, for make nodesets
+  if $scenario < 2
+    set file = nodvdd_start_{$scenario}.raw
+    write $file
+  end
   rusage time totiter
 end
 .endc

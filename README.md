@@ -420,6 +420,7 @@ beside it, on the netlists of the run named. A busy machine costs about a fifth 
 | wakeup | RANGE into 250 uA, 9 us after the change | 2.3 min | 2.5 min | 2.6 min typ (run C) | 5 min |
 | sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 4.1 to 4.6 min | 4.4 to 4.8 min | 4.9 min, typ sample 1, before the pacing | 3.5 min |
 | power | one period of the sine, plus the Liberty run of the logic | 3.5 min | | | 6 min |
+| nodvdd | three 100 us transients without DVDD: AVDD up from the worst shifter states, DVDD falling while converting and during a trim | | | 98 s typ, 100 s slow, 80 s fast (ngspice analysis time, with -j 2 on the shared machine) | about 7 min for the three corners |
 | model | a DC sweep of the whole DAC a range, the sense slice, two trims in Icarus | 40.9 to 50.3 s | 46.8 to 51.0 s | | 40 s |
 | make trim | the trim FSM in d_cosim on the whole DAC, seed 3, outside CI | | | 70.0 min (1 mA) and 86.3 min (250 uA), every core busy | 60 and 90 min |
 | make agree-check | the 32 codes around the MSB steps as a DC sweep of the whole DAC, outside CI | 20.2 min (typ sample 1) | | | |

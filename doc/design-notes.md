@@ -591,7 +591,7 @@ four sense loads from 80 to 100 us, fails a current that still climbs there, and
 scenario for the rows. A sense load's current is its tap voltage times the conductance of a copy of
 the same rppd in the bench at 0.5 V.
 
-Results on commit 5e74a71 (`signoff sim signoff/tick_steer.toml nodvdd --corner typ,slow,fast -j 2`),
+Results on the committed deck (`signoff sim signoff/tick_steer.toml nodvdd --corner typ,slow,fast -j 2`),
 worst scenario in each cell:
 
 | Corner | AVDD (uA) | IOUTP (uA) | IOUTN (uA) | Sense loads (uA) |
@@ -603,7 +603,8 @@ worst scenario in each cell:
 The limits are 10 uA for AVDD and 0.1 uA for each pin and load. The kit's skewed MOS corners, from a
 scratch configuration that includes signoff/tick_steer.toml and adds four corners with typical
 passives and DVDD at 1.08 V (`signoff sim build/sfs.toml nodvdd --corner
-sf_cold_high,sf_hot_high,fs_cold_low,fs_hot_high -j 2`, same commit, 902 CPU s), gave:
+sf_cold_high,sf_hot_high,fs_cold_low,fs_hot_high -j 2`, on commit 5e74a71, before the bench had
+nodesets of its own, 902 CPU s), gave:
 
 | MOS corner, temperature, AVDD | AVDD (uA) | IOUTP (uA) | IOUTN (uA) | Sense loads (uA) |
 |---|---|---|---|---|
@@ -613,11 +614,10 @@ sf_cold_high,sf_hot_high,fs_cold_low,fs_hot_high -j 2`, same commit, 902 CPU s),
 | fs, 125 C, 3.6 V | 0.034 | 0.0064 | 0.0031 | 0.00043 |
 
 With tests/faults/power_down_defaults_missing.patch applied to a copy, the bench read at typ
-1,127 uA from AVDD, 1,003 uA into IOUTP, 478 uA into IOUTN and 62.8 uA into a sense load. The three corners took 489 CPU s in all (`/usr/bin/time`). The rise scenario
-is the largest part, 137 s at typ and 114 s at slow, where its operating point goes through gmin
-stepping, against 31 s at fast, where it converges from the fs bench's nodesets. The fall and trim
-scenarios took 19 to 38 s each. Nodesets of the rise scenario's own state would save most of the
-difference.
+1,127 uA from AVDD, 1,003 uA into IOUTP, 478 uA into IOUTN and 62.8 uA into a sense load.
+
+The three corners took 359 CPU s in all (`/usr/bin/time`, 3:53 of wall time on two cores). Each
+scenario took 23 to 42 s of analysis, the trim scenario the most.
 
 ### Failures met on the way
 - A first version ran 3 us after the event and read 0.14 uA into IOUTP at typ, more than the limit.
@@ -632,6 +632,15 @@ difference.
 - At fast the trim scenario stopped with 'timestep too small' at node iref as the bias turned off. A
   1 pF capacitance at the IREF pin, as its pad and wiring would have, lets it run through, and it is
   kept in this bench only.
+- The rise scenario's operating point went through gmin stepping at typ and slow, 137 and 114 s of
+  its analysis, while at fast it converged from the fs bench's nodesets in 31 s. The deck now writes
+  every node at the start of the rise and fall scenarios (nodvdd_start_0.raw and nodvdd_start_1.raw,
+  about 18 MB each, since they hold the whole run), and `make nodesets` turns them into
+  benches/nodesets/nodvdd.ns, where the deck's range parameter picks the rise scenario's state. The
+  three corners went from 489 to 359 CPU s, and no row's figure moved (the trim scenario's own
+  figures moved in the fourth digit). KLU then stopped with 'out of memory' on the nodesets of the
+  two nodes that hold only a source and the rppd copy, like the B-source nodes of the model decks,
+  so each has 1 Gohm to ground.
 
 ### Open: the preamp's enable with DVDD absent
 The bias defaults leave one path that does not depend on ENABLE. In ts_preamp, XEN and XOFF form an
