@@ -591,7 +591,7 @@ four sense loads from 80 to 100 us, fails a current that still climbs there, and
 scenario for the rows. A sense load's current is its tap voltage times the conductance of a copy of
 the same rppd in the bench at 0.5 V.
 
-Results on the committed deck (`signoff sim signoff/tick_steer.toml nodvdd --corner typ,slow,fast -j 2`),
+Results on commit 91e7b2a (`signoff sim signoff/tick_steer.toml nodvdd --corner typ,slow,fast -j 2`),
 worst scenario in each cell:
 
 | Corner | AVDD (uA) | IOUTP (uA) | IOUTN (uA) | Sense loads (uA) |
@@ -613,8 +613,8 @@ nodesets of its own, 902 CPU s), gave:
 | fs, -40 C, 2.7 V | 0.00063 | 0.0012 | 0.00034 | 0.000048 |
 | fs, 125 C, 3.6 V | 0.034 | 0.0064 | 0.0031 | 0.00043 |
 
-With tests/faults/power_down_defaults_missing.patch applied to a copy, the bench read at typ
-1,127 uA from AVDD, 1,003 uA into IOUTP, 478 uA into IOUTN and 62.8 uA into a sense load.
+With tests/faults/power_down_defaults_missing.patch applied to a copy of the same commit, the
+bench read at typ 1,127 uA from AVDD, 1,003 uA into IOUTP, 478 uA into IOUTN and 62.8 uA into a sense load.
 
 The three corners took 359 CPU s in all (`/usr/bin/time`, 3:53 of wall time on two cores). Each
 scenario took 23 to 42 s of analysis, the trim scenario the most.
