@@ -23,8 +23,8 @@ VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 pwl(0 {dv} {tfall} {dv} {tfall + 100n} 0)
 
 * reference current from its own fixed rail, 50 Mohm beside it
-* The pin's 1 pF, as a pad and its wiring would give, is kept here: without it the trim scenario at
-* fast stopped with 'timestep too small' at node iref as the bias turned off.
+* The pin's 1 pF, as a pad and its wiring would give, is kept here, since without it the trim
+* scenario at fast stopped with 'timestep too small' at node iref as the bias turned off.
 VREFRAIL REFRAIL 0 3.3
 IREF REFRAIL IREF 10u
 RREF REFRAIL IREF 50meg
