@@ -72,8 +72,10 @@ XDAC AVDD DVDD 0 IREF IOUTP IOUTN LO LO DC LO CMP
 
 * level shifters at the start, 1 where the input is taken as high
 * The first scenario starts every shifter where it would conduct: both steering sides on and the
-* dump off, every trim element on, isolation closed with both sense loads on, preamp supply on and
-* the bias enabled. The others start converting, as their controls drive them.
+* dump off, every trim element on, isolation closed with both sense loads on and the bias enabled.
+* The preamp enable starts both of its nodes at 0.45 AVDD, where its supply switch and pull-down
+* both conduct; a DC solution of the shifter with DVDD at 0 sits there at -40 C. The others start
+* converting, as their controls drive them.
 * sources 4 and 22 are dumped while converting, the others steered to P
 .param steerp=1 steern={first} steerd=0
 .param dumpp={first} dumpn={first} dumpd={1 - first}
@@ -83,7 +85,7 @@ XDAC AVDD DVDD 0 IREF IOUTP IOUTN LO LO DC LO CMP
 .ic v(xdac.xsense.trimh)={vdd * trim} v(xdac.xsense.trimb)={vdd * (1 - trim)}
 + v(xdac.xsense.on8)={vdd * sel8} v(xdac.xsense.off8)={vdd * (1 - sel8)}
 + v(xdac.xsense.on32)={vdd * sel32} v(xdac.xsense.off32)={vdd * (1 - sel32)}
-+ v(xdac.xpreamp.enh)={vdd * enable} v(xdac.xpreamp.enb)={vdd * (1 - enable)}
++ v(xdac.xpreamp.enh)={vdd * 0.45 * first} v(xdac.xpreamp.enb)={vdd * (1 - 0.55 * first)}
 .ic v(xdac.xdrv0.ph)={vdd*steerp} v(xdac.pg0)={vdd*(1-steerp)} v(xdac.xdrv0.nh)={vdd*steern} v(xdac.ng0)={vdd*(1-steern)}
 + v(xdac.xdrv0.dh)={vdd*steerd} v(xdac.dg0)={vdd*(1-steerd)}
 .ic v(xdac.xdrv1.ph)={vdd*steerp} v(xdac.pg1)={vdd*(1-steerp)} v(xdac.xdrv1.nh)={vdd*steern} v(xdac.ng1)={vdd*(1-steern)}

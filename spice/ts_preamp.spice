@@ -7,6 +7,11 @@ XLEN EN ENH ENB DVDD AVDD VSS ts_lshift
 XEN PSUP ENB AVDD AVDD sg13_hv_pmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * supply held low when off, so the tails and wells do not float
 XOFF PSUP ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* enable default without DVDD
+* With DVDD gone ENB is held by leakage alone and can rest where XEN and XOFF both conduct (34 uA
+* at -40 C), so it is pulled weakly up, which turns the supply off. 0.3u/40u with its gate on DVDD,
+* as in ts_bias, costs about 0.25 uA against XN1 of the shifter during a trim.
+XDENB ENB DVDD AVDD AVDD sg13_hv_pmos w=0.3u l=40u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * first stage
 * four fingers of the 5 uA bias diode, about 9 uA a side

@@ -716,7 +716,7 @@ benches/nodvdd.sp runs ts_dac in three scenarios, each as its own transient of 1
 
 | Scenario | Start | Event |
 |---|---|---|
-| rise | AVDD up, DVDD at 0, every shifter by .ic where it would conduct: bias enabled, both steering switches on and the dump off, every trim element on, isolation closed with both sense loads selected, preamp supply on | none |
+| rise | AVDD up, DVDD at 0, every shifter by .ic where it would conduct: bias enabled, both steering switches on and the dump off, every trim element on, isolation closed with both sense loads selected, both nodes of the preamp's enable shifter at 0.45 AVDD | none |
 | fall | converting code 1023 on the 1 mA range, every trim code at 8 | DVDD falls from 100 to 200 ns |
 | trim | as fall, then at 50 ns TRIM high with m15 on the P load and m14 on the N load (62.8 uA each at typ) | DVDD falls from 1.05 to 1.15 us |
 
@@ -777,14 +777,28 @@ scenario took 23 to 42 s of analysis, the trim scenario the most.
   two nodes that hold only a source and the rppd copy, like the B-source nodes of the model decks,
   so each has 1 Gohm to ground.
 
-### Open: the preamp's enable with DVDD absent
+### The preamp's enable with DVDD absent
 The bias defaults leave one path that does not depend on ENABLE. In ts_preamp, XEN and XOFF form an
 inverter from AVDD to VSS whose input is ENB, the floating output of the enable shifter XLEN once
-DVDD is gone and ENH is high. An operating point of XLEN with XEN and XOFF alone (ENH high, DVDD at 0,
-AVDD 3.3 V, scratch deck) put ENB at 0.13 V at tt and 27 C and at 0.016 V at tt and 125 C, but at
-1.48 V at tt and -40 C and 1.59 V at ss and -40 C, where 69 and 66 uA flowed from AVDD against the
-10 uA of the row. On sf at -40 C ENB went to 3.13 V and no current flowed. At 27 C the inverter draws
-76 uA with ENB at 1.65 V and at most 116 uA (at 2.05 V). The bench does not reach that state, because
-ENB starts low and moves on leakage far too slowly at -40 C for its 100 us runs. In the same deck a
-pull-up on ENB like XDPH (0.3u/40u from AVDD, gate on DVDD) took ENB to AVDD and the current under
-1 pA at tt and ss, -40 C. It is not in ts_preamp yet, since the sense bench would have to run again.
+DVDD is gone. An operating point of XLEN with XEN and XOFF alone (DVDD at 0, AVDD 3.3 V, scratch
+deck) put ENB at 0.13 V at tt and 27 C and at 0.016 V at tt and 125 C, but at 1.48 V at tt and
+-40 C and 1.59 V at ss and -40 C, where 69 and 66 uA flowed from AVDD against the 10 uA of the row.
+At 27 C the inverter draws 76 uA with ENB at 1.65 V and at most 116 uA (at 2.05 V). The bench first
+started ENB low, where leakage moves it far too slowly at -40 C for its 100 us runs, so it never
+saw this.
+
+The rise scenario now starts both nodes of XLEN at 0.45 AVDD, and on the netlist without a default
+it read 34.57 uA from AVDD at slow (`signoff sim signoff/tick_steer.toml nodvdd --corner slow`).
+ts_preamp now has XDENB, a pull-up on ENB like XDPH (0.3u/40u from AVDD, gate on DVDD), which takes
+ENB to AVDD with DVDD gone and turns the preamp supply off. It costs about 0.25 uA during a trim,
+when XN1 of the shifter holds ENB low against it, and nothing otherwise. With it the same scenario
+read 0.00048 uA at slow, and the three corners gave:
+
+| Corner | AVDD (uA) | IOUTP (uA) | IOUTN (uA) | Sense loads (uA) |
+|---|---|---|---|---|
+| typ | 0.00082 | 0.0017 | 0.00064 | 0.000057 |
+| slow | 0.00059 | 0.0011 | 0.00030 | 0.000045 |
+| fast | 0.076 | 0.016 | 0.0077 | 0.0011 |
+
+(`signoff sim signoff/tick_steer.toml nodvdd --corner typ,slow,fast -j 3`, on the netlist committed
+with XDENB, 286 CPU s for the three corners.)
