@@ -10,6 +10,11 @@ combos = sys.argv[1].split(',') if len(sys.argv) > 1 else ['b4lo', 'm8hi']
 dest = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, 'benches', 'sense.sp')
 NSET, NDEC, NHOLD = 1, 9, 1
 WINDOW = 2.0
+# The second orientation's flip point lies within twice the raw offset (up to about 0.3 LSB) of the
+# mirror of the first one's, so its search starts there, 1 LSB either side, and ends on the same
+# step one decision sooner.
+WINDOW_B = 1.0
+NDEC_B = NDEC - round(math.log2(WINDOW / WINDOW_B))
 TDEC = {'lo': 500e-9, 'hi': 200e-9}
 ILSB = {'lo': 0.244e-6, 'hi': 0.976e-6}
 EDGE = 0.2e-9
@@ -18,8 +23,9 @@ EDGE = 0.2e-9
 TWIN, TWEND = 20e-9, 1e-9
 GHOLD = 5e-3
 TSTEP, TMAX = 10e-9, 100e-9
-# Period and gain set a paced step of about 45 ps, and the floor ends the pulse 0.5 ns after the rise.
-PACE_PERIOD, PACE_TAU, PACE_GAIN, PACE_FLOOR = 900e-12, 250e-12, 3e4, 0.15
+# Period and gain set a paced step of about 45 ps. The pacing lasts while the lower latch node is
+# above the floor, and then for about twice the tail.
+PACE_PERIOD, PACE_GAIN, PACE_FLOOR, PACE_TAIL = 900e-12, 3e4, 0.15, 150e-12
 OPTIONS = "method=gear reltol=1e-3 trtol=10"
 
 # The bias takes microseconds to settle after RANGE changes, so the first search on a new range
@@ -39,9 +45,10 @@ for c in combos:
         settle = NSET
         if segs and segs[-1]['rng'] != rng:
             settle = max(NSET, math.ceil(WAKE / TDEC[rng] - 1e-6))
-        periods = settle + NDEC + NHOLD
+        ndec = NDEC_B if o else NDEC
+        periods = settle + ndec + NHOLD
         segs.append(dict(combo=c, step=step, rng=rng, o=o, t0=t, T=TDEC[rng], il=ILSB[rng],
-                         settle=settle, periods=periods))
+                         settle=settle, periods=periods, ndec=ndec, half=WINDOW_B if o else WINDOW))
         t += periods * TDEC[rng]
 tend = t
 
@@ -119,7 +126,7 @@ w("* one CMPCLK pulse a decision, rising 60 ns and falling 5 ns before the end o
 clk = [(0.0, 0)]
 gate = [(0.0, 0.0)]
 for s in segs:
-    for k in range(1, NDEC + 1):
+    for k in range(1, s['ndec'] + 1):
         tr = clock_rise(s, k)
         clk += [(tr, 0), (tr + EDGE, 1), (tr + HIGH, 1), (tr + HIGH + EDGE, 0)]
         gate += [(tr + EDGE, 0.0), (tr + HIGH, 1.0), (tr + HIGH + EDGE, 0.0)]
@@ -130,17 +137,21 @@ w("XBCLK CMPCLK sCMPCLK DVDD 0 sg13g2_buf_1")
 w("")
 w("* step pacing through the latch's regeneration")
 w("* ngspice let the step grow past the latch's regeneration time constant (77 ps against about 60)")
-w("* and diverged. The truncation error of a sine and a cosine on two 1 pF capacitors of their own,")
-w("* under a pulse of about 0.5 ns after each CMPCLK rise, holds the step to 40 to 50 ps there. They")
-w("* touch no node of the circuit, and the gate's corners sit on CMPCLK's, so no breakpoint is added.")
+w("* and diverged. The truncation error of a sine and a cosine on two 1 pF capacitors of their own")
+w("* holds the step to about 45 ps while CMPCLK is high and the lower of the latch's nodes has not")
+w("* yet fallen to 15 % of DVDD, and PACEOPEN keeps it so for a tail that covers the SR flip. A")
+w("* fixed 0.5 ns after the rise was too short for a slow decision. The pacing only reads the latch,")
+w("* and the gate's corners sit on CMPCLK's, so no breakpoint is added.")
 body = " ".join(f"{fmt(a)} {v:g}" for a, v in gate)
 for l in wrap("", f"VPACEGATE PACEGATE 0 pwl({body})"):
     w(l)
-w(f"RPACEDECAY sCMPCLK PACEDECAY {PACE_TAU / 1e-18:.6g}")
-w("CPACEDECAY PACEDECAY 0 1a")
+w("RPACEGATE PACEGATE 0 1meg")
+open_latch = f"max(0, min(V(XDAC.XLATCH.VOP), V(XDAC.XLATCH.VON)) / {{dvdd}} - {PACE_FLOOR:g})"
+w(f"BPACEOPEN 0 PACEOPEN I = 1e-6 * (100 * max(0, {open_latch} - V(PACEOPEN)) + {open_latch} - V(PACEOPEN))")
+w(f"CPACEOPEN PACEOPEN 0 {PACE_TAIL * 1e-6 / 1e-15:.6g}f")
 for name, wave in (("SIN", "sin"), ("COS", "cos")):
-    w(f"BPACE{name} PACE{name} 0 V = {PACE_GAIN:g} * pwr(max(0, (V(sCMPCLK) - V(PACEDECAY)) / {{dvdd}} - {PACE_FLOOR:g})"
-      f" * V(PACEGATE), 2) * {wave}({2 * math.pi:.7g} * time / {PACE_PERIOD:.6g})")
+    w(f"BPACE{name} PACE{name} 0 V = {PACE_GAIN:g} * pwr(max(0, max(V(PACEOPEN), {open_latch})) * V(PACEGATE), 2)"
+      f" * {wave}({2 * math.pi:.7g} * time / {PACE_PERIOD:.6g})")
     w(f"CPACE{name} PACE{name} 0 1p")
 w("")
 w("* steering by segment, one source and buffer for each distinct waveform")
@@ -183,22 +194,35 @@ w("* step (VSTPs) when CMP=1 (less on P), or plus it when CMP=0; while VCs is be
 w("* Ms. The two never conduct together, and each settles through at least 25 time constants; what")
 w("* is left is Newton's tolerance on the largest steps. VSTPs changes at the CMPCLK rise, before its")
 w("* window. GATEs passes As to INJB during its segment. RMs gives the pair a DC path (a 1 s time")
-w("* constant against a segment of a few us).")
+w("* constant against a segment of a few us). The second orientation starts at the mirror of the")
+w("* first one's held flip point, which its Ms takes from the first As while VIs is high, just before")
+w("* the segment starts. Every node here that only a source drives has 1 Mohm to ground, since KLU")
+w("* cannot place a nodeset on a node without a diagonal entry.")
 for n, sg in enumerate(segs):
     cpts = [(0.0, 0.0)]
-    spts = [(0.0, WINDOW * sg['il'] / 2 * 1e6)]
-    for k in range(1, NDEC + 1):
+    span = sg['half'] * sg['il'] * 1e6
+    spts = [(0.0, span / 2)]
+    for k in range(1, sg['ndec'] + 1):
         tr = clock_rise(sg, k)
         fall = tr + HIGH
-        step = WINDOW * sg['il'] / 2 ** k * 1e6
         if k > 1:
-            spts += [(tr, WINDOW * sg['il'] / 2 ** (k - 1) * 1e6), (tr + EDGE, step)]
+            spts += [(tr, span / 2 ** (k - 1)), (tr + EDGE, span / 2 ** k)]
         cpts += [(fall - TWIN, 0.0), (fall - TWIN / 2, 1.0), (fall, 0.0)]
     for name, pts in ((f"VSTP{n} STP{n}", spts), (f"VC{n} C{n}", cpts)):
         body = " ".join(f"{fmt(t)} {v:.6g}" for t, v in pts)
         for l in wrap("", f"{name} 0 pwl({body})"):
             w(l)
-    w(f"BM{n} 0 M{n} I = {GHOLD:g} * max(0, 2 * V(C{n}) - 1) * (V(A{n}) + V(STP{n}) * (1 - 2 * V(CMP) / {{dvdd}}) - V(M{n}))")
+        w(f"R{name.split()[1]} {name.split()[1]} 0 1meg")
+    centre = ""
+    if sg['o'] == 1 and sg['half'] < WINDOW:
+        end = sg['t0']
+        body = " ".join(f"{fmt(t)} {v:g}" for t, v in ((0.0, 0), (end - 2 * TWIN, 0), (end - 1.5 * TWIN, 1),
+                                                          (end - TWIN, 0)))
+        w(f"VI{n} I{n} 0 pwl({body})")
+        w(f"RI{n} I{n} 0 1meg")
+        centre = f" + {GHOLD:g} * max(0, 2 * V(I{n}) - 1) * (-V(A{n - 1}) - V(M{n}))"
+    w(f"BM{n} 0 M{n} I = {GHOLD:g} * max(0, 2 * V(C{n}) - 1) * (V(A{n}) + V(STP{n}) * (1 - 2 * V(CMP) / {{dvdd}}) - V(M{n}))"
+      + centre)
     w(f"CM{n} M{n} 0 1p")
     w(f"RM{n} M{n} 0 1e12")
     w(f"BA{n} 0 A{n} I = {GHOLD:g} * max(0, 1 - 2 * V(C{n})) * (V(M{n}) - V(A{n}))")
@@ -206,7 +230,9 @@ for n, sg in enumerate(segs):
     levels = [(x['t0'], m == n) for m, x in enumerate(segs)]
     for l in wrap("", f"VGATE{n} GATE{n} 0 " + pwl(levels).replace("{dvdd}", "1")):
         w(l)
+    w(f"RGATE{n} GATE{n} 0 1meg")
 w("BINJ INJB 0 V = " + " + ".join(f"V(A{n}) * V(GATE{n})" for n in range(len(segs))))
+w("RINJB INJB 0 1meg")
 w("")
 w("* current injected at the P sense node, 1 uA per volt of INJC, with a 1 ns edge; VINJ is the")
 w("* input of the noise analysis")
@@ -228,8 +254,10 @@ seg_il = " ".join(f"{s['il']:.6g}" for s in segs)
 ctl = ctl.replace('@T0@', seg_t0).replace('@TDEC@', seg_T).replace('@ILSB@', seg_il)
 ctl = ctl.replace('@NSEG@', str(len(segs))).replace('@TEND@', f"{tend:.6g}")
 ctl = ctl.replace('@NAMES@', " ".join(combos))
-ctl = ctl.replace('@NSET@', " ".join(str(s['settle']) for s in segs)).replace('@NDEC@', str(NDEC))
-ctl = ctl.replace('@NPER@', " ".join(str(s['periods']) for s in segs)).replace('@WINDOW@', f"{WINDOW:g}")
+ctl = ctl.replace('@NSET@', " ".join(str(s['settle']) for s in segs)).replace('@NDEC@', " ".join(str(s['ndec']) for s in segs))
+ctl = ctl.replace('@HALF@', " ".join(f"{s['half']:g}" for s in segs)).replace('@MAXDEC@', str(NDEC))
+ctl = ctl.replace('@CENTRED@', " ".join(str(int(s['o'] == 1 and s['half'] < WINDOW)) for s in segs))
+ctl = ctl.replace('@NPER@', " ".join(str(s['periods']) for s in segs))
 ctl = ctl.replace('@TWIN@', f"{TWIN:.6g}").replace('@TWEND@', f"{TWEND:.6g}")
 ctl = ctl.replace('@TSTEP@', f"{TSTEP:.6g}").replace('@TMAX@', f"{TMAX:.6g}")
 w(ctl.rstrip())

@@ -339,8 +339,8 @@ def test_settle_bench_with_one_range_missing_fails(tmp_path):
     assert result.returncode != 0
 
 
-def bisection(flip, span, segment, count=14):
-    low, high, rows = -span, span, []
+def bisection(flip, span, segment, count=14, centre=0.0):
+    low, high, rows = centre - span, centre + span, []
     for _ in range(count):
         level = 0.5 * (low + high)
         decision = int(level > flip)
@@ -367,6 +367,32 @@ def test_sense_bench_on_a_written_record(tmp_path):
     assert float(figures["err_mv"]) == pytest.approx(0.4, rel=1e-6)
     # 32 kohm x 0.2 uA = 6.4 mV against 8 kohm x 0.6 uA = 4.8 mV
     assert float(figures["offset_mv"]) == pytest.approx(6.4, rel=2e-3)
+
+
+def test_sense_bench_with_a_centred_second_search(tmp_path):
+    # the second orientation searches half the window around the first one's mirror, one decision less
+    record = (["segment level decision"] + bisection(0.3e-6, 1e-6, 0, 9)
+              + bisection(-0.1e-6, 0.5e-6, 1, 8, centre=-0.3e-6))
+    (tmp_path / "sense_record.txt").write_text("\n".join(record) + "\n")
+    (tmp_path / "sense_levels.txt").write_text(
+        "segment_a segment_b vstar_a vstar_b rsense\n0 1 1.0e-3 0.2e-3 32e3\n")
+    result = run_bench("sense", tmp_path, tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert float(figures["err_mv"]) == pytest.approx(0.4, rel=1e-6)
+    # 32 kohm x 0.1 uA, to the last interval of 2 uA / 512
+    assert float(figures["offset_mv"]) == pytest.approx(3.2, abs=32e3 * 2e-6 / 512 * 1e3)
+
+
+def test_sense_bench_refuses_a_broken_bisection(tmp_path):
+    record = (["segment level decision"] + bisection(0.3e-6, 1e-6, 0, 9) + bisection(-0.1e-6, 0.5e-6, 1, 8)
+              + ["bisection broke: 1 decisions unsettled or levels off"])
+    (tmp_path / "sense_record.txt").write_text("\n".join(record) + "\n")
+    (tmp_path / "sense_levels.txt").write_text(
+        "segment_a segment_b vstar_a vstar_b rsense\n0 1 1.0e-3 0.2e-3 32e3\n")
+    result = run_bench("sense", tmp_path, tmp_path)
+    assert result.returncode != 0
+    assert "err_mv" not in result.stdout
 
 
 def test_sense_bench_with_a_search_that_never_flipped_fails(tmp_path):
