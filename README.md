@@ -101,20 +101,21 @@ every figure of run O, in 30.3 minutes of wall time and 197.0 CPU minutes.
 | msb_settle_hi (ts_array's own row, full extraction) | 10 ns | 3.45 ns | 2.98 ns | 4.22 ns |
 
 Every one of the 24 sense runs gave a figure in runs L and M. The sense bench finds each flip point to
-within 0.06 mV at the sense nodes (9 decisions over 2 LSB either side), which sets the size of these
+within 0.06 mV at the sense nodes (9 decisions over 2 LSB either side, and in the second
+orientation 8 over 1 LSB either side of the mirror of the first flip point), which sets the size of these
 figures; the earlier deck, with 11 decisions, read 0.0056, 0.0092 and 0.0123 mV in run C.
 
 The raw sense offset before the swap, which the trim range must hold, read 2.17 mV worst of 8
 samples at typ (2.14 slow, 2.32 fast, run M), and no search clipped.
 
-The sense deck paces its time step for about 0.5 ns after each CMPCLK rise, while the latch
-regenerates (design notes). On a seed that the design never saw (`signoff sim
+The sense deck paces its time step after each CMPCLK rise for as long as the latch regenerates, and
+for about 0.3 ns after (design notes). With the fixed 0.5 ns of pacing that came before, on a seed that the design never saw (`signoff sim
 signoff/tick_steer.toml sense --corner typ --samples 16 --seed 101`, and the same at slow and fast,
 outside CI, on the deck of commit e17c4bd but for its comments), 47 of the 48 runs gave a figure, with sense_error 0.0011
 to 0.0251 mV (typ), 0.0034 to 0.0458 mV (slow) and 0.0034 to 0.0232 mV (fast), noise_mv 0.157 to
 0.163, 0.169 to 0.178 and 0.138 to 0.141 mV, and no clipped search. Slow sample 6 stopped with
-'timestep too small' at 15.14 us, on the first decision on the 1 mA range, and gave no figure. It is
-listed in `signoff/pending`. Before the pacing, typ sample 1 of the same seed stopped at 10.44 us.
+'timestep too small' at 15.14 us, on the first decision on the 1 mA range, and gave no figure. With
+the pacing that follows the latch it gave one (design notes). Before the pacing, typ sample 1 of the same seed stopped at 10.44 us.
 
 The crossed corners of process, supply, temperature and passives are in doc/corners.md.
 
@@ -435,13 +436,13 @@ slow, as in run N.
 the plan's 240 for `make test` (run M: 201.7 and 30.8, without the logic's benches; run I: 180 and 26,
 without the model). The faults took 147 s of run O, the trim_step fault's six model runs most of it.
 The sense bench is still over its line (listed in `signoff/pending`): a
-sample is about 9,000 to 10,400 Newton iterations, about 3 % more with the pacing, at some 20 ms of
-device evaluation each, and its decision periods need about 58 time points each at trtol 10 (trtol 30
-cost less but moved err_mv too far at fast; design notes). The model bench is over its 40 s, also
+sample is about 9,900 to 11,400 Newton iterations with the pacing that follows the latch, at some 20 ms
+of device evaluation each, and its decision periods need about 72 time points each at trtol 10 (trtol
+30 cost less but moved err_mv too far at fast; design notes). The model bench is over its 40 s, also
 listed.
 Simulator options and steps that changed, each with its figures before and after in the design notes:
 xtrtol 7, reltol 1e-3, a 2.5 ns step and a 10 ns maximum step in the ramp, a 2 ns step and reltol
-1e-3 in power, the sparse solver, trtol 10, reltol 1e-3, nodesets and the step pacing in sense, a
+1e-3 in power, KLU for the transient, trtol 10, reltol 1e-3, nodesets and the step pacing in sense, a
 10 ns step with xtrtol 7 in wakeup, reltol 1e-3 in the trim deck, and nodesets in fs, psr and settle.
 
 ## Blocks

@@ -457,6 +457,118 @@ about 100 ps, and its SR output flipped 0.57 ns after the rise, after the pulse 
 twice as long ran that decision through in a run up to 15.16 us, but costs about 16 % more iterations
 and is not checked on the CI seed, so it is not in the deck (signoff/pending).
 
+## Pacing that follows the latch, and the transient on KLU
+Seed 101 slow sample 6 still stopped with the deck of commit a6772d4 when we reran its deck by hand on
+this netlist (seed 1010006, the number that signoff gives that sample): 'timestep too small' at
+15140.77 ns, 0.57 ns after the CMPCLK rise, after 6,670 Newton iterations. The fixed 0.5 ns of pacing
+had ended, and the next step failed. At slow a decision near the flip point takes up to about 1 ns
+to resolve, so any fixed pulse is a guess. The pacing now follows the latch instead. It is on while
+CMPCLK is high and the lower of the latch nodes VOP and VON is above 15 % of DVDD, and a node of its
+own (PACEOPEN, 0.15 fF charged through 100 uS and discharged through 1 uS) holds it on for about
+0.3 ns after that, which covers the SR flip. The pacing only reads the two latch nodes. The same
+sample then ran through (err_mv 0.01262, offset_mv 0.2987, noise_mv 0.17751, 11,809 iterations,
+otherwise the deck of a6772d4).
+
+The transient now runs on KLU. On typ sample 1 with the deck of a6772d4 otherwise unchanged, KLU took
+the same 9,270 iterations and wrote the same record and levels to the last digit. Most of a step is
+device evaluation, and KLU only cuts the factoring and solving. The kept deck on typ sample 1, run
+twice side by side, took 10,051 iterations on either solver with the same figures, 221 CPU seconds on
+KLU and 252 s on the sparse solver: the transient's matrix load took 173 and 178 s, its factoring and
+solving 15 and 43 s. KLU cannot place a nodeset on a node with no diagonal
+entry (see KLU takes no nodeset on a node that nothing loads), and the first KLU run stopped with
+'doAnalyses: out of memory' for that reason. Every node that only a source drives (STPn, Cn, GATEn,
+In, PACEGATE and INJB) therefore has 1 Mohm to ground. The operating point and .noise stay on the
+sparse solver, and the switch to KLU before the transient works. The KLU operating point that once
+failed on a slow sample started from zero bias, while every operating point now starts from the
+nodesets.
+
+The second orientation's search now starts at the mirror of the first one's held flip point and
+searches 1 LSB either side in 8 decisions, which ends on the same step as the first search (2 LSB
+either side in 9). Before the swap, the flip point of orientation B sits at twice the raw offset less
+that of orientation A, and the raw offset reads up to 2.32 mV, about 0.3 LSB (README), so B lies within
+about 0.6 LSB of the mirror. In a window before B starts, and after A's flip point has been read, its
+hold settles to minus A's held level. The control block checks the first level of B against that
+mirror, and a centred search that ends at the edge of its window is counted as a fault, so the
+measurement refuses the run.
+
+Each attempt ran typ sample 1, slow sample 1 or seed 101 slow sample 6 by hand with ngspice, from the
+run decks that signoff wrote for this netlist (commit a6772d4), up to three at a time. The machine
+carried other runs as well, so the CPU seconds vary by up to a half between runs of the same work;
+the iteration counts do not.
+
+| Attempt | typ 1 iterations, CPU | slow iterations, CPU | Figures moved | Kept |
+|---|---|---|---|---|
+| deck of a6772d4 (signoff run) | 9,270, 302 s | 10,159, 316 s (slow 1) | | |
+| pacing that follows the latch, sparse | | 11,809, 289 s (seed 101 slow 6) | seed 101 slow 6 ran through | yes |
+| KLU for the transient | 9,270, 190 s (302 s sparse, not side by side) | | none | yes |
+| both, with the centred second search | 10,051, 222 s | 11,356, 237 s (seed 101 slow 6) | err_mv 0.01148 to 0.01697 (typ 1) | yes |
+| pacing flag through PACEOPEN | 10,344, 242 s | 11,971, 268 s (seed 101 slow 6) | none on seed 101 slow 6 | no |
+| decision periods 300 and 150 ns, maximum step 200 ns | 9,968, 225 s | 11,105, 240 s (slow 1) | noise_mv 0.16204 to 0.16376 (typ 1) | no |
+| pacing tail 75 ps | 9,805, 236 s | 11,380, 269 s (slow 1) | err_mv 0.01697 to 0.01682 (typ 1) | no |
+| itl4 20 | 9,805, 296 s | | none | no |
+
+The pacing flag replaced the state of the latch by a flag that drops when the lower latch node falls
+from 20 % to 10 % of DVDD. The pacing then lasted longer, and the steps through the SR flip fell to 15
+to 20 ps. The shorter decision periods left the sense nodes less settled before the first decisions:
+the sense resistance read 32,235 ohm instead of 31,897 ohm, which moved noise_mv by 0.0017 mV, for
+0.8 % fewer iterations, since every decision period still costs its edges. A tail of 75 ps saved 2.4 %
+at typ and nothing at slow, and leaves less margin over the SR flip. With itl4 20 the run took the
+same steps, 2,594 accepted and 307 rejected, so no time point had failed on Newton's limit of 10.
+Noise at 5 points a decade instead of 10 would save about 3 s of the 8.5 s that .noise takes, but moved
+its total by 0.6 % in a run of the operating point and .noise alone, and was not taken.
+
+A decision period of the kept deck costs about 72 time points at typ (from the accepted points of typ
+sample 1): some 31 at the CMPCLK rise, 13 in the hold window, 17 at the fall and 11 in between. At
+about 3.8 Newton iterations a point and 19 ms an iteration of device evaluation, the 34 decisions cost
+most of the run.
+
+The kept deck against the deck of a6772d4 on the CI seed, samples 1 and 2 at each corner, on the
+same netlist (`signoff sim signoff/tick_steer.toml sense --corner typ,slow,fast --samples 2`, before
+at commit a6772d4 and after at commit f6cec36, whose nodesets came from a run of the same deck with
+the old ones; that run read the same iterations and figures):
+
+| Sample | err_mv before | after | offset_mv before | after | noise_mv before | after | iterations before | after |
+|---|---|---|---|---|---|---|---|---|
+| typ 1 | 0.01148 | 0.01697 | 0.3952 | 0.3795 | 0.16204 | 0.16204 | 9,270 | 10,051 |
+| typ 2 | 0.01891 | 0.00339 | 0.3960 | 0.3805 | 0.15977 | 0.15978 | 9,165 | 9,914 |
+| slow 1 | 0.02676 | 0.02302 | 0.2316 | 0.2467 | 0.17602 | 0.17603 | 10,159 | 11,333 |
+| slow 2 | 0.02217 | 0.01503 | 0.3978 | 0.3809 | 0.17339 | 0.17339 | 10,196 | 11,403 |
+| fast 1 | 0.01725 | 0.01807 | 0.6162 | 0.6021 | 0.14083 | 0.14083 | 10,010 | 10,766 |
+| fast 2 | 0.01006 | 0.01123 | 0.3929 | 0.3786 | 0.13993 | 0.13993 | 9,857 | 10,811 |
+
+The largest move of err_mv is 0.0155 mV (typ 2) against a tenth of its margin of about 0.097 mV, and
+the worst of the six went from 0.02676 to 0.02302 mV. noise_mv moved by 0.00001 mV at most against
+0.012, and offset_mv by 0.017 mV at most.
+
+Seeds that the deck had not seen, run with the kept deck and its nodesets: seed 101 slow sample 6
+and typ sample 1 by hand (seeds 1010006 and 1010001 in the run deck), and `signoff sim
+signoff/tick_steer.toml sense --corner C --samples 3 --seed 202` at each corner. Every run gave a
+figure, and no search clipped:
+
+| Run | err_mv | offset_mv | noise_mv | iterations | CPU |
+|---|---|---|---|---|---|
+| seed 101 slow 6 | 0.01319 | 0.3125 | 0.17751 | 11,356 | 303 s |
+| seed 101 typ 1 | 0.01635 | 0.6297 | 0.16168 | 9,734 | 240 s |
+| seed 202 typ 1 | 0.00827 | 0.5337 | 0.16190 | 10,294 | 226 s |
+| seed 202 typ 2 | 0.02925 | 0.3189 | 0.16298 | 10,047 | 209 s |
+| seed 202 typ 3 | 0.01240 | 1.3346 | 0.16032 | 9,902 | 227 s |
+| seed 202 slow 1 | 0.01443 | 0.5808 | 0.17589 | 11,633 | 261 s |
+| seed 202 slow 2 | 0.02304 | 0.4784 | 0.17740 | 11,388 | 294 s |
+| seed 202 slow 3 | 0.01794 | 1.2576 | 0.17403 | 11,587 | 229 s |
+| seed 202 fast 1 | 0.00944 | 0.4919 | 0.14063 | 10,861 | 266 s |
+| seed 202 fast 2 | 0.02053 | 0.4399 | 0.14112 | 10,631 | 235 s |
+| seed 202 fast 3 | 0.01648 | 1.3736 | 0.14030 | 10,374 | 213 s |
+
+The largest raw offset, 1.37 mV, puts orientation B about 0.35 LSB from the mirror, inside its 1 LSB.
+
+The bench is still over the plan's 3.5 CPU minutes a sample. Run side by side with the
+deck of a6772d4, at a machine load of about 3 to 5 (our three runs and some others), the kept deck
+took 221 s (3.7 minutes) on typ sample 1 against 231 s, and 233 s (3.9 minutes) on slow sample 1
+against 254 s, with the same figures as in the signoff runs above. In the signoff run of the table,
+with more beside it, it took 270 to 272 s at typ and 264 to 270 s at slow. The pacing that follows the
+latch costs 7 to 12 % more iterations than the fixed pulse (on seed 101 slow sample 6, 36 time points
+at each CMPCLK rise against 25), and takes back most of what KLU and the two fewer decisions save.
+
 ## The analog range came from the pin
 ts_logic stored a trim in the bank that RANGE selected at TRIM_START, but ts_bias and ts_sense took
 RANGE from the pin. A RANGE change during a 1 mA trim would have trimmed the later sources on the
