@@ -303,7 +303,9 @@ while s < nseg
   if abs(heldflip * 1e-6 - last - move) > 0.3 * step
     let faults = faults + 1
   end
-  if abs(istar[s] - centre) > 0.995 * half[s] * ilsb[s]
+  * a search that never turned back ends (1 - 2^-n) of its half-width from its centre, the next
+  * held level in 2^-(n-1) less
+  if abs(istar[s] - centre) > (1 - 2 ^ (1 - ndec[s])) * half[s] * ilsb[s]
     let clipped = clipped + 1
     if centred[s] > 0
       let faults = faults + 1

@@ -489,7 +489,11 @@ that of orientation A, and the raw offset reads up to 2.32 mV, about 0.3 LSB (RE
 about 0.6 LSB of the mirror. In a window before B starts, and after A's flip point has been read, its
 hold settles to minus A's held level. The control block checks the first level of B against that
 mirror, and a centred search that ends at the edge of its window is counted as a fault, so the
-measurement refuses the run.
+measurement refuses the run. A search that never turns back ends (1 - 2^-n) of its half-width from its
+centre after n decisions, so the edge is now taken at (1 - 2^(1-n)) of it instead of 0.995, which
+holds for 9 decisions but not for fewer than 8. With the second window cut to 1/16 LSB (4 decisions)
+as a check of the check, typ sample 1 counted both centred searches as clipped and wrote the line
+that the measurement refuses. No search of the runs below came near either edge.
 
 Each attempt ran typ sample 1, slow sample 1 or seed 101 slow sample 6 by hand with ngspice, from the
 run decks that signoff wrote for this netlist (commit a6772d4), up to three at a time. The machine
@@ -524,8 +528,9 @@ most of the run.
 
 The kept deck against the deck of a6772d4 on the CI seed, samples 1 and 2 at each corner, on the
 same netlist (`signoff sim signoff/tick_steer.toml sense --corner typ,slow,fast --samples 2`, before
-at commit a6772d4 and after at commit f6cec36, whose nodesets came from a run of the same deck with
-the old ones; that run read the same iterations and figures):
+at commit a6772d4 and after with the deck of commit f6cec36 but for some of its comments). The
+nodesets of f6cec36 came from a run of the same deck with the old ones, which read the same
+iterations and figures:
 
 | Sample | err_mv before | after | offset_mv before | after | noise_mv before | after | iterations before | after |
 |---|---|---|---|---|---|---|---|---|
