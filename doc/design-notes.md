@@ -491,7 +491,7 @@ hold settles to minus A's held level. The control block checks the first level o
 mirror, and a centred search that ends at the edge of its window is counted as a fault, so the
 measurement refuses the run. A search that never turns back ends (1 - 2^-n) of its half-width from its
 centre after n decisions, so the edge is now taken at (1 - 2^(1-n)) of it instead of 0.995, which
-holds for 9 decisions but not for fewer than 8. With the second window cut to 1/16 LSB (4 decisions)
+holds for 8 or more decisions but not for fewer. With the second window cut to 1/16 LSB (4 decisions)
 as a check of the check, typ sample 1 counted both centred searches as clipped and wrote the line
 that the measurement refuses. No search of the runs below came near either edge.
 
