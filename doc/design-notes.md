@@ -570,7 +570,10 @@ The bench is still over the plan's 3.5 CPU minutes a sample. Run side by side wi
 deck of a6772d4, at a machine load of about 3 to 5 (our three runs and some others), the kept deck
 took 221 s (3.7 minutes) on typ sample 1 against 231 s, and 233 s (3.9 minutes) on slow sample 1
 against 254 s, with the same figures as in the signoff runs above. In the signoff run of the table,
-with more beside it, it took 270 to 272 s at typ and 264 to 270 s at slow. The pacing that follows the
+with more beside it, it took 270 to 272 s at typ and 264 to 270 s at slow. The deck of commit 63add00
+(`signoff sim signoff/tick_steer.toml sense --corner typ --samples 2`, then the same at slow, two runs
+at a time at a load average of about 2) read the same iterations and figures, in 207 s on both typ
+samples (3.4 minutes) and 255 and 258 s at slow (4.3 minutes). The pacing that follows the
 latch costs 7 to 12 % more iterations than the fixed pulse (on seed 101 slow sample 6, 36 time points
 at each CMPCLK rise against 25), and takes back most of what KLU and the two fewer decisions save.
 
