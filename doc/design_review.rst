@@ -266,3 +266,161 @@ the numbering.
      - The ``logic`` bench changes RANGE three times during a trim on each range and checks the
        stored codes against the trim bank's currents. On every clock edge it also checks that
        the range select and the bank in CODE stay together.
+
+A review after the model and the logic landed took the netlists, benches, model and logic with
+small decks of its own at tt (findings 26 to 32), and a reading of the plan's steps beyond the
+specification followed (33 to 40). Their findings continue the numbering. The later steps of the
+plan bring the rows of those not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Full scale moves with the mismatch of the nFET reference mirror of ts_bias (32 um2 a
+       finger), which no row samples. 100 copies of the mirror at tt gave the ratio a sigma of
+       1.43 %, and the model bench's currents gave full scale a worst of +2.85 % of 16 samples, so
+       about 2 to 5 % of parts fall outside the specification's 3 %.
+     - serious
+     - The reference mirror and the mirrors of VBC and VBPRE have fingers of 32u/8u, 16 times the
+       area at the same W/L, which gives full scale a sigma of about 0.38 % (100-copy estimate of
+       the chain, scripts/mirror_mismatch.py). The model bench prints full scale with every trim
+       code at 8 from the transistor currents it reads.
+     - The project rows ``full_scale_hi_samples`` and ``full_scale_lo_samples`` (worst of 16
+       samples at three corners, within 3 %): @R26@
+   * - 27
+     - With AVDD up and DVDD at 0 every level shifter's state is set by leakage only, so the
+       power-down shifter can hold the bias on and full-scale current can flow to the pins or the
+       sense loads with the core off.
+     - serious
+     - The power-down shifter of ts_bias has defaults that need no DVDD (PDH weakly up through a
+       pFET whose gate is on DVDD, ENABLE weakly down through an nFET gated by PDH), so the bias
+       turns off and VBP, VBC and VBPRE go to AVDD. The preamp's enable has a pull-up of the same
+       kind, since its supply switch and pull-down both conduct when the shifter's output rests
+       midway (34.6 uA at slow without it).
+     - The ``nodvdd`` bench and its rows ``nodvdd_avdd`` (10 uA), ``nodvdd_ioutp``,
+       ``nodvdd_ioutn`` and ``nodvdd_load`` (0.1 uA each) at three corners, every shifter started
+       where it would conduct: @R27@ The fault ``power_down_defaults_missing.patch`` fails
+       ``nodvdd_ioutp`` (1,003 uA into IOUTP at typ when it was made).
+   * - 28
+     - The model bench trims at 42.5 C, not 27 C, since an evenly spaced temperature sweep from
+       -40 to 125 C in three points visits 42.5 C, and the sense slice runs at the corner's own
+       temperature.
+     - moderate
+     - The trim and hold conditions run at exactly -40, 27 and 125 C (the two temperatures other
+       than the corner's as one sweep at their own step, then the corner's own after ``option
+       temp``), the sense slice at 27 C and 3.3 V. A probe resistor with a temperature coefficient
+       in each deck prints the temperature of every analysis, and the bench stops if it is off.
+     - The model rows at three corners on 16 samples in @RUNQ@, and the temperatures printed in
+       each run's log.
+   * - 29
+     - make trim SEED=3 and the model's typ sample 3 are compared as if they shared a mismatch
+       draw, but make trim simulates the schematic array and the model bench the extracted one,
+       so the same seed draws other values. On the 1 mA bank the model stores one code lower on
+       8 of 17 sources, always in the same direction, and no systematic cause was ruled out.
+     - serious
+     - make trim on the netlist and draw of the model bench's sample, both ranges, set against
+       the model's codes with its noise off and on, and any systematic difference traced.
+     - Not built yet. It comes with the start-up self-trim, which builds on the model (plan,
+       Beyond the specification, step 2).
+   * - 30
+     - The level shifters need 0.8 to 0.9 V of input swing to flip at 3.6 V, about 0.2 V under
+       the 1.08 V minimum DVDD, and the corner that weakens the pull-down against the pull-up
+       (slow nFET, fast pFET) was never run, nor its mirror.
+     - moderate
+     - The kit's sf and fs corners at -40 and 125 C, AVDD 3.6 and 2.7 V, DVDD 1.08 V, on each
+       block's shortest bench. A shifter that fails to flip is resized.
+     - @F30@
+   * - 31
+     - The sense deck still stops on draws it has not seen: seed 101 slow sample 6 at 15.14 us,
+       after the fixed 0.5 ns of step pacing had ended while the latch was still resolving, and one
+       fast sample of another seed. A netlist change that redraws CI's 24 sense runs then fails CI
+       by chance.
+     - serious
+     - The step pacing follows the latch: it stays on while CMPCLK is high and the lower latch
+       node is above 15 % of DVDD, and for about 0.3 ns after. The transient runs on KLU, and the
+       second orientation's search is centred on the mirror of the first one's flip point.
+     - The README's record of seeds 101 (16 samples) and 202 (8 samples) at three corners on the
+       final netlist: @R31@
+   * - 32
+     - ``model_agreement`` compares the model with a superposition of the same swept currents,
+       which sees the output resistance and nothing that couples the sources. The true DC sweep
+       of the codes (``make agree-check``) ran once, at typ.
+     - moderate
+     - ``make agree-check`` once at slow and once at fast, recorded beside the typ run.
+     - Not run yet. It comes with the start-up self-trim (plan, Beyond the specification,
+       step 2).
+   * - 33
+     - A weak pull-down on ENABLE alone holds only when AVDD rises with DVDD already at 0. When
+       DVDD falls while the DAC converts, PDH stays low on XN2's off leakage and XP1 keeps ENABLE
+       at AVDD with its full Vsg, so 1 mA keeps flowing into IOUTP.
+     - serious
+     - Both nodes of the power-down shifter have defaults (see finding 27), each weak enough that
+       DVDD's pull-down still flips the shifter at 0.9 V on the sf corner at -40 C and 3.6 V.
+     - The ``nodvdd`` bench's three scenarios (AVDD up with every shifter in its worst state,
+       DVDD falling while converting code 1023, DVDD falling during a trim) at three corners and
+       at the eight sf and fs crossings of doc/corners.md.
+   * - 34
+     - The self-trim's 85 us counts the two trims alone. With the wake-ups after the release and
+       the two range changes, TRIM_DONE rises at about 96 us and the output is right at about
+       101 us at 20 MHz, and about 385 us at 5 MHz.
+     - serious
+     - The self-trim is budgeted in clock cycles (at most 2,200 from the release), TRIM_DONE
+       rises only once the final range has woken, and the wake-up bench gains the change into
+       1 mA.
+     - Not built yet. It comes with the start-up self-trim (step 2): the logic bench's count of
+       cycles and the wake-up bench's new figure.
+   * - 35
+     - A self-trim at an extreme condition judged over the whole range breaks the DNL budget:
+       trimmed at -40 C on the slow corner and held at 125 C, the 250 uA sum reaches about
+       0.65 LSB.
+     - serious
+     - The self-trim is judged where it serves: trimmed at each temperature and supply of the
+       corner from the currents the model bench reads, held over the supply range at the
+       temperature of the trim, with the drift over the whole temperature range printed.
+     - Not built yet. It comes with the start-up self-trim (step 2): the model bench's
+       self-trim rows and its printed drift.
+   * - 36
+     - CI on 2 cores allows about 234 CPU minutes of make test, and step 1 as planned would have
+       taken run O's 213 to 237 to 245.
+     - serious
+     - make test within 225 CPU minutes. The sense deck's changes (KLU for the transient, a
+       shorter second search) pay for the longer pacing that its robustness needed; a sample still
+       takes about 3.4 to 4.3 CPU minutes against the 3 asked (``signoff/pending``,
+       ``bench_cpu_budget``).
+     - make test's CPU minutes in @RUNQ@: @R36@
+   * - 37
+     - With AUTO_TRIM high the MCU's register writes are lost: a flash load made before the
+       self-trim is overwritten by it, and one made during it is dropped with no flag.
+     - moderate
+     - Writes take effect only after TRIM_DONE, and the datasheet says so.
+     - Not built yet. It comes with the start-up self-trim (step 2): the logic bench writes
+       during the self-trim and checks the codes after it.
+   * - 38
+     - A search that clips during a self-trim has no one to read its flag.
+     - moderate
+     - The flags stay readable, and the datasheet says what the MCU should do with them.
+     - Not built yet. It comes with the start-up self-trim (step 2): the logic bench forces a
+       clip during a self-trim.
+   * - 39
+     - Drawing the cell row adds its extracted coupling to every whole-DAC bench. With the
+       array's drain-to-drain coupling kept, the ramp with the logic took over 45 CPU minutes
+       against 9, and lumping the cell row's coupling to ground would hide the switches'
+       gate-to-output feedthrough from the settling rows.
+     - moderate
+     - Each whole-DAC bench is costed on the extracted cell row at typ and slow before it is
+       taken, keeping the switches' gate-to-output coupling.
+     - Not built yet. It comes with the drawn cell row (step 3): make test's CPU minutes.
+   * - 40
+     - In the 12-bit sketch neither a finer trim element nor a trim at the operating condition
+       reaches 1 LSB at 12 bits alone (1.41 and 1.34 LSB), and a fifth trim bit adds 34
+       decisions.
+     - moderate
+     - The 12-bit plan is worked out with its own budget before its issue, and the model's 1 mV
+       sense term (a measured 0.04 mV) is revisited first.
+     - Not built yet. It comes with the 12-bit range (step 4): the review of its plan.

@@ -136,6 +136,17 @@ not simulated.
 
 {{wakeup}}
 
+## Supplies
+
+AVDD and DVDD may come up and go down in either order. While DVDD is absent the DAC rests in
+power-down whatever state its level shifters held, with the bias off and neither output nor the
+sense loads carrying current. Weak defaults on the power-down shifter of the bias and on the
+preamplifier's enable take over from the logic once DVDD is gone, and they cost about 0.25 uA of
+AVDD current while DVDD is present. After DVDD returns, hold RST_N low for at least two CLK edges
+and wait out the wake-up below, as after any reset. The rows nodvdd_avdd, nodvdd_ioutp,
+nodvdd_ioutn and nodvdd_load under Results hold these currents with DVDD at 0, from every shifter
+started where it would conduct, from a conversion of code 1023 and from a trim.
+
 ## Power
 
 Power at the {{power_corner}} corner on the 1 mA range at 20 MS/s, with the codes of a 1 MHz
