@@ -48,3 +48,49 @@ bisection runs in the circuit, every operating point starts from nodesets chosen
 reltol 1e-3, trtol 10; see the design notes), and it was not rerun at these crossings. At a crossing
 its nodesets come from the locked corner of the same AVDD, a guess made at another process and
 temperature.
+
+## The skewed MOS corners
+
+The locked corners move the nFETs and pFETs together, so a level shifter's pull-down is never
+weakened against its pull-up there. The kit's sf corner (slow nFET, fast pFET) does that, with DVDD
+at its 1.08 V minimum, and fs is its mirror. Both were added to tests/cases/crossed_corners.toml at
+-40 and 125 C and AVDD 3.6 and 2.7 V, with typical passives:
+
+| Corner | Process | AVDD | DVDD | Temp |
+|---|---|---|---|---|
+| sf_cold_high | sf | 3.6 V | 1.08 V | -40 C |
+| sf_hot_high | sf | 3.6 V | 1.08 V | 125 C |
+| sf_cold_low | sf | 2.7 V | 1.08 V | -40 C |
+| sf_hot_low | sf | 2.7 V | 1.08 V | 125 C |
+| fs_cold_high | fs | 3.6 V | 1.08 V | -40 C |
+| fs_hot_high | fs | 3.6 V | 1.08 V | 125 C |
+| fs_cold_low | fs | 2.7 V | 1.08 V | -40 C |
+| fs_hot_low | fs | 2.7 V | 1.08 V | 125 C |
+
+Each shifter that a bench drives has to flip for its figure to come out right: every P, N and D
+shifter for full scale at code 1023 (IOUTN then carries only leakage) and for the settling step, the
+range shifter for the 250 uA full scale and the wake-up, the trim, load-select and preamp-enable
+shifters for the sense bench, and the power-down shifter for all of them. Every shifter flipped at
+every corner, and every figure that has a row holds its limit, so no shifter was resized.
+
+| Corner | ifs_hi_ma | ifs_lo_ma | IOUTN at 1023, 1 mA | t_hi_ns | t_lo_ns | t_wake_range_us | err_mv | noise_mv | AVDD without DVDD | IOUTP without DVDD |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold_high | 1.0032 | 0.25081 | 0.0109 nA | 8.05 | 9.67 | 2.54 | 0.0109 | 0.160 | 0.00063 uA | 0.0012 uA |
+| sf_hot_high | 1.0041 | 0.25095 | 0.678 nA | 10.59 | 12.76 | 3.48 | 0.0122 | 0.154 | 0.02 uA | 0.01 uA |
+| sf_cold_low | 1.0031 | 0.25079 | 0.000997 nA | 6.28 | 9.37 | 2.55 | 0.0136 | 0.158 | 0.00051 uA | 0.0011 uA |
+| sf_hot_low | 1.0038 | 0.25096 | 0.447 nA | 8.90 | 12.79 | 3.49 | 0.0098 | 0.153 | 0.013 uA | 0.0065 uA |
+| fs_cold_high | 1.0035 | 0.25087 | 0.000169 nA | 6.50 | 9.14 | 2.52 | 0.0138 | 0.157 | 0.00064 uA | 0.0011 uA |
+| fs_hot_high | 1.0043 | 0.25100 | 0.412 nA | 9.00 | 12.48 | 3.45 | 0.0041 | 0.155 | 0.034 uA | 0.0064 uA |
+| fs_cold_low | 1.0033 | 0.25085 | 2.79e-05 nA | 6.48 | 9.48 | 2.52 | 0.0113 | 0.155 | 0.00063 uA | 0.0012 uA |
+| fs_hot_low | 1.0039 | 0.25101 | 0.362 nA | 8.68 | 12.92 | 3.47 | 0.0059 | 0.154 | 0.024 uA | 0.0051 uA |
+
+The runs, outside CI:
+- fs, settle and wakeup: `signoff sim tests/cases/crossed_corners.toml fs settle wakeup --corner
+  sf_cold_high,sf_hot_high,sf_cold_low,sf_hot_low,fs_cold_high,fs_hot_high,fs_cold_low,fs_hot_low -j 2`
+  on commit 2a46ace, which has the final bias (the power-down defaults and the larger mirror) but
+  not yet the preamp's enable default, which these benches do not reach (2,762 CPU s in all).
+- nodvdd, the bench of the defined state without DVDD, worst of its three scenarios: the same
+  command with `nodvdd` on commit eedd1db (1,418 CPU s).
+- sense, with no mismatch: `signoff sim tests/cases/crossed_corners.toml sense --corner ... --samples 0
+  -j 3` on commit 1098b38, the final sense deck (each run 278 to 559 s of analysis beside seven
+  other runs). No search clipped.

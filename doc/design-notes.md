@@ -922,3 +922,19 @@ read 0.00048 uA at slow, and the three corners gave:
 
 (`signoff sim signoff/tick_steer.toml nodvdd --corner typ,slow,fast -j 3`, on the netlist committed
 with XDENB, 286 CPU s for the three corners.)
+
+## The unseen seeds on the final netlist
+On the netlist and deck of commit 1098b38 (the larger bias mirror, the defaults without DVDD and the
+sense deck with pacing that follows the latch) we ran the sense bench outside CI on seed 101, 16
+samples, and seed 202, 8 samples, at typ, slow and fast (`signoff sim signoff/tick_steer.toml sense
+--corner typ,slow,fast --samples 16 --seed 101 -j 5`, and `--samples 8 --seed 202 -j 3`, eight runs
+at a time on the 8-core machine). 71 of the 72 runs gave a figure. Seed 101 fast sample 7 stopped with
+'timestep too small' at 18240.4 ns, 0.4 ns after the start of the CMPCLK rise of the last decision
+of the m8 step's second search, with the trouble reported at IOUTP, after 11,241 Newton iterations. The rerun
+of its deck by hand stopped at the same point. The same deck with the transient on the sparse solver
+instead of KLU, and nothing else changed, ran through in 10,467 iterations and 476 s (on a loaded
+machine) and read err_mv 0.00609, offset_mv 0.3777 and noise_mv 0.1388. So the stop sits in the step
+sequence that KLU's slightly different solutions lead to, at the clock edge. We did not look at the
+latch nodes or the pacing around the stop. We have not changed the deck again in this round,
+since every change to it redraws the 72 runs and the CI seed's comparison; the stop stays listed in
+signoff/pending.
