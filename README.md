@@ -111,13 +111,25 @@ The raw sense offset before the swap, which the trim range must hold, read 2.17 
 samples at typ (2.14 slow, 2.32 fast, run M), and no search clipped.
 
 The sense deck paces its time step after each CMPCLK rise for as long as the latch regenerates, and
-for about 0.3 ns after (design notes). With the fixed 0.5 ns of pacing that came before, on a seed that the design never saw (`signoff sim
-signoff/tick_steer.toml sense --corner typ --samples 16 --seed 101`, and the same at slow and fast,
-outside CI, on the deck of commit e17c4bd but for its comments), 47 of the 48 runs gave a figure, with sense_error 0.0011
-to 0.0251 mV (typ), 0.0034 to 0.0458 mV (slow) and 0.0034 to 0.0232 mV (fast), noise_mv 0.157 to
-0.163, 0.169 to 0.178 and 0.138 to 0.141 mV, and no clipped search. Slow sample 6 stopped with
-'timestep too small' at 15.14 us, on the first decision on the 1 mA range, and gave no figure. With
-the pacing that follows the latch it gave one (design notes). Before the pacing, typ sample 1 of the same seed stopped at 10.44 us.
+for about 0.3 ns after, and runs its transient on KLU (design notes). On seeds that the design never
+saw, on the netlist and deck of commit 1098b38 and outside CI (`signoff sim signoff/tick_steer.toml
+sense --corner typ,slow,fast --samples 16 --seed 101`, and `--samples 8 --seed 202`), 71 of the 72
+runs gave a figure, and no search clipped:
+
+| Seed, samples | Corner | Runs with a figure | Worst err_mv | Largest offset_mv | Worst noise_mv |
+|---|---|---|---|---|---|
+| 101, 16 | typ | 16 of 16 | 0.0270 | 2.50 | 0.160 |
+| 101, 16 | slow | 16 of 16 | 0.0197 | 2.40 | 0.175 |
+| 101, 16 | fast | 15 of 16 | 0.0272 | 2.90 | 0.139 |
+| 202, 8 | typ | 8 of 8 | 0.0207 | 1.64 | 0.159 |
+| 202, 8 | slow | 8 of 8 | 0.0324 | 1.59 | 0.174 |
+| 202, 8 | fast | 8 of 8 | 0.0242 | 1.54 | 0.139 |
+
+Seed 101 fast sample 7 stopped with 'timestep too small' at 18.24 us, at a CMPCLK rise of the last
+decision, and gave no figure. Its deck with the transient on the sparse solver ran through (err_mv
+0.00609). It is listed in `signoff/pending`. Each run took 227 to 380 CPU seconds of analysis with
+eight runs on the machine at once. With the fixed 0.5 ns of pacing that came before, seed 101 slow
+sample 6 had stopped at 15.14 us and typ sample 1 before any pacing at 10.44 us.
 
 The crossed corners of process, supply, temperature and passives are in doc/corners.md.
 
