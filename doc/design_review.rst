@@ -292,7 +292,9 @@ plan bring the rows of those not built yet.
        the chain, scripts/mirror_mismatch.py). The model bench prints full scale with every trim
        code at 8 from the transistor currents it reads.
      - The project rows ``full_scale_hi_samples`` and ``full_scale_lo_samples`` (worst of 16
-       samples at three corners, within 3 %): @R26@
+       samples at three corners, within 3 %): in run Q (a clean clone of commit 2ff818c)
+       full scale read 0.9919 to 1.0102 mA and 0.24797 to 0.25282 mA, with a sigma of 0.33 to
+       0.43 %.
    * - 27
      - With AVDD up and DVDD at 0 every level shifter's state is set by leakage only, so the
        power-down shifter can hold the bias on and full-scale current can flow to the pins or the
@@ -305,7 +307,8 @@ plan bring the rows of those not built yet.
        midway (34.6 uA at slow without it).
      - The ``nodvdd`` bench and its rows ``nodvdd_avdd`` (10 uA), ``nodvdd_ioutp``,
        ``nodvdd_ioutn`` and ``nodvdd_load`` (0.1 uA each) at three corners, every shifter started
-       where it would conduct: @R27@ The fault ``power_down_defaults_missing.patch`` fails
+       where it would conduct: in run Q the worst case read 0.076 uA from AVDD and 0.016 uA
+       into IOUTP (fast). The fault ``power_down_defaults_missing.patch`` fails
        ``nodvdd_ioutp`` (1,003 uA into IOUTP at typ when it was made).
    * - 28
      - The model bench trims at 42.5 C, not 27 C, since an evenly spaced temperature sweep from
@@ -316,7 +319,7 @@ plan bring the rows of those not built yet.
        than the corner's as one sweep at their own step, then the corner's own after ``option
        temp``), the sense slice at 27 C and 3.3 V. A probe resistor with a temperature coefficient
        in each deck prints the temperature of every analysis, and the bench stops if it is off.
-     - The model rows at three corners on 16 samples in @RUNQ@, and the temperatures printed in
+     - The model rows at three corners on 16 samples in run Q, and the temperatures printed in
        each run's log.
    * - 29
      - make trim SEED=3 and the model's typ sample 3 are compared as if they shared a mismatch
@@ -335,7 +338,8 @@ plan bring the rows of those not built yet.
      - moderate
      - The kit's sf and fs corners at -40 and 125 C, AVDD 3.6 and 2.7 V, DVDD 1.08 V, on each
        block's shortest bench. A shifter that fails to flip is resized.
-     - @F30@
+     - doc/corners.md: fs, settle, wakeup, sense without mismatch and nodvdd at the eight sf and
+       fs crossings. Every shifter flipped and every figure held its limit, so none was resized.
    * - 31
      - The sense deck still stops on draws it has not seen: seed 101 slow sample 6 at 15.14 us,
        after the fixed 0.5 ns of step pacing had ended while the latch was still resolving, and one
@@ -346,7 +350,9 @@ plan bring the rows of those not built yet.
        node is above 15 % of DVDD, and for about 0.3 ns after. The transient runs on KLU, and the
        second orientation's search is centred on the mirror of the first one's flip point.
      - The README's record of seeds 101 (16 samples) and 202 (8 samples) at three corners on the
-       final netlist: @R31@
+       final netlist: 71 of 72 runs gave a figure. Seed 101 fast sample 7 still
+       stopped at a CMPCLK rise, and ran through with the transient on the sparse solver; it stays
+       in ``signoff/pending`` (``sense_unseen_seed``).
    * - 32
      - ``model_agreement`` compares the model with a superposition of the same swept currents,
        which sees the output resistance and nothing that couples the sources. The true DC sweep
@@ -393,7 +399,7 @@ plan bring the rows of those not built yet.
        shorter second search) pay for the longer pacing that its robustness needed; a sample still
        takes about 3.4 to 4.3 CPU minutes against the 3 asked (``signoff/pending``,
        ``bench_cpu_budget``).
-     - make test's CPU minutes in @RUNQ@: @R36@
+     - make test's CPU minutes in run R: @R36@
    * - 37
      - With AUTO_TRIM high the MCU's register writes are lost: a flash load made before the
        self-trim is overwritten by it, and one made during it is dropped with no flag.

@@ -352,6 +352,14 @@ def bisection(flip, span, segment, count=14, centre=0.0):
     return rows
 
 
+def run_sense_step(folder, record):
+    """The sense measurement on one step's record, with the levels of a 32 kohm load."""
+    (folder / "sense_record.txt").write_text("\n".join(record) + "\n")
+    (folder / "sense_levels.txt").write_text(
+        "segment_a segment_b vstar_a vstar_b rsense\n0 1 1.0e-3 0.2e-3 32e3\n")
+    return run_bench("sense", folder, folder)
+
+
 def test_sense_bench_on_a_written_record(tmp_path):
     # two steps; the larger error sits in the first, the larger offset in the second
     record = (["segment level decision"] + bisection(0.3e-6, 1e-6, 0) + bisection(0.1e-6, 1e-6, 1)
@@ -373,10 +381,7 @@ def test_sense_bench_with_a_centred_second_search(tmp_path):
     # the second orientation searches half the window around the first one's mirror, one decision less
     record = (["segment level decision"] + bisection(0.3e-6, 1e-6, 0, 9)
               + bisection(-0.1e-6, 0.5e-6, 1, 8, centre=-0.3e-6))
-    (tmp_path / "sense_record.txt").write_text("\n".join(record) + "\n")
-    (tmp_path / "sense_levels.txt").write_text(
-        "segment_a segment_b vstar_a vstar_b rsense\n0 1 1.0e-3 0.2e-3 32e3\n")
-    result = run_bench("sense", tmp_path, tmp_path)
+    result = run_sense_step(tmp_path, record)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
     assert float(figures["err_mv"]) == pytest.approx(0.4, rel=1e-6)
@@ -387,20 +392,14 @@ def test_sense_bench_with_a_centred_second_search(tmp_path):
 def test_sense_bench_refuses_a_broken_bisection(tmp_path):
     record = (["segment level decision"] + bisection(0.3e-6, 1e-6, 0, 9) + bisection(-0.1e-6, 0.5e-6, 1, 8)
               + ["bisection broke: 1 decisions unsettled or levels off"])
-    (tmp_path / "sense_record.txt").write_text("\n".join(record) + "\n")
-    (tmp_path / "sense_levels.txt").write_text(
-        "segment_a segment_b vstar_a vstar_b rsense\n0 1 1.0e-3 0.2e-3 32e3\n")
-    result = run_bench("sense", tmp_path, tmp_path)
+    result = run_sense_step(tmp_path, record)
     assert result.returncode != 0
     assert "err_mv" not in result.stdout
 
 
 def test_sense_bench_with_a_search_that_never_flipped_fails(tmp_path):
     record = ["segment level decision"] + bisection(0.3e-6, 1e-6, 0) + bisection(5e-6, 1e-6, 1)
-    (tmp_path / "sense_record.txt").write_text("\n".join(record) + "\n")
-    (tmp_path / "sense_levels.txt").write_text(
-        "segment_a segment_b vstar_a vstar_b rsense\n0 1 1.0e-3 0.2e-3 32e3\n")
-    result = run_bench("sense", tmp_path, tmp_path)
+    result = run_sense_step(tmp_path, record)
     assert result.returncode != 0
     assert "err_mv" not in result.stdout
 

@@ -53,48 +53,57 @@ about 0.8 % sigma on the 250 uA range). Larger weights are more fingers of U on 
 
 ## Results
 
-Every figure below is from run O unless its row says otherwise: `.ci/run` (`make test`) in a clean
-clone of commit 199b488 with an empty HOME on this 8-core machine, 31.8 minutes of wall time and
-212.5 CPU minutes by `/usr/bin/time`, with a `make trim` run on one core beside it for its first 27
-minutes. Both configurations ended SIGNOFF PASS. Every row of the specification is met, the four
-faults of tick_steer and the layout fault of ts_array are caught, and the stretch row dnl_lo_fine,
-which gates nothing, is missed (it stays in `signoff/pending`). The transistor rows simulate the
+Every figure below is from run Q unless its row says otherwise: `.ci/run` (`make test`) in a clean
+clone of commit 2ff818c with an empty HOME on this 8-core machine. Both configurations ended SIGNOFF
+PASS. Every row of the specification is met, the five faults of tick_steer and the layout fault of
+ts_array are caught, and the stretch row dnl_lo_fine, which gates nothing, is missed (it stays in
+`signoff/pending`). Run R, `.ci/run` in a clean clone of commit 7391e2a, which differs from 2ff818c
+only in documents and `signoff/pending`, ran on an otherwise idle machine, ended SIGNOFF PASS on both
+configurations with every figure of run Q, and took @R_CPU@ CPU minutes by `/usr/bin/time` in
+@R_WALL@ minutes of wall time. Run Q read 225.1 CPU minutes in 39.4 minutes, with up to eight sense
+runs of the unseen-seed record beside it for its first ten minutes. The transistor rows simulate the
 whole DAC as transistors, every block as its schematic except ts_array, which is its extraction with
 the parallel fingers merged and the coupling between drain nets lumped to ground (see the design
 notes). Trim codes are at 8 unless the row says otherwise. The model rows judge the real-number model
 with parameters from transistor runs at the same corner and sample, worst of 16 samples (see
-Post-trim linearity). The logic's rows run once, since no analog corner bears on them. Against run N
-(a clean clone of commit 9caa883, 31.1 minutes and 204.2 CPU minutes), where the bench still set the
-analog range, wake_range moved by 0.025 us at every corner, since a RANGE change now waits for the
-next clock edge, and power by -0.24 mW, from the logic's corrected Liberty figure (see Power). Every
-other figure is equal. `make datasheet` writes every figure of run O at every corner into
-doc/datasheet.md. Run P, `.ci/run` in a clean clone of commit 89ead2e (the datasheet's spectrum drawn
-from the model bench's own tone) with an empty HOME, ended SIGNOFF PASS on both configurations with
-every figure of run O, in 30.3 minutes of wall time and 197.0 CPU minutes.
+Post-trim linearity). The logic's rows run once, since no analog corner bears on them.
+
+Against run O (a clean clone of commit 199b488), the bias has a larger reference mirror and
+defaults that hold it off without DVDD, the preamp's enable has a default too, and the model bench
+runs at exactly -40, 27 and 125 C. The devices added to ts_bias come before the others in the
+netlist, so every mismatch sample is a new draw, and the sample rows moved with it. The rows without
+samples moved by little: supply_shift_hi rose to 0.69 LSB at fast and supply_shift_lo fell to
+0.12 LSB or less, with the mirror's lower output conductance (see the design notes), and the others
+moved in their third digit or less. `make datasheet` writes every figure of run R at every corner
+into doc/datasheet.md.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| ramp_typ and ramp, step error, 1 mA, 20 MS/s | 0.5 LSB (typ), 1.0 LSB | 0.165 LSB | 0.163 LSB | 0.159 LSB |
-| full_scale_hi | 0.97 to 1.03 mA | 1.0035 mA | 1.0028 mA | 1.0048 mA |
-| full_scale_lo | 0.2425 to 0.2575 mA | 0.25088 mA | 0.25073 mA | 0.25106 mA |
-| full_scale_hi_samples (project row), worst of 16 (model bench, commit d7a5cc3, not run O) | 0.97 to 1.03 mA | 1.0120 mA | 1.0124 mA | 1.0118 mA |
-| full_scale_lo_samples (project row), worst of 16 (as above) | 0.2425 to 0.2575 mA | 0.25294 mA | 0.25302 mA | 0.25277 mA |
-| supply_shift_hi, AVDD 2.7 to 3.6 V, worst of -40, 27, 125 C | 1 LSB | 0.38 LSB | 0.35 LSB | 0.52 LSB |
-| supply_shift_lo | 1 LSB | 0.25 LSB | 0.24 LSB | 0.26 LSB |
+| ramp_typ and ramp, step error, 1 mA, 20 MS/s | 0.5 LSB (typ), 1.0 LSB | 0.165 LSB | 0.163 LSB | 0.154 LSB |
+| full_scale_hi | 0.97 to 1.03 mA | 1.0035 mA | 1.0030 mA | 1.0051 mA |
+| full_scale_lo | 0.2425 to 0.2575 mA | 0.25088 mA | 0.25076 mA | 0.25104 mA |
+| full_scale_hi_samples (project row), 16 samples (model bench) | 0.97 to 1.03 mA | 0.9933 to 1.0102 mA | 0.9919 to 1.0102 mA | 0.9959 to 1.0101 mA |
+| full_scale_lo_samples (project row), 16 samples (model bench) | 0.2425 to 0.2575 mA | 0.24829 to 0.25277 mA | 0.24797 to 0.25282 mA | 0.24881 to 0.25265 mA |
+| supply_shift_hi, AVDD 2.7 to 3.6 V, worst of -40, 27, 125 C | 1 LSB | 0.33 LSB | 0.20 LSB | 0.69 LSB |
+| supply_shift_lo | 1 LSB | 0.076 LSB | 0.117 LSB | 0.085 LSB |
 | settling_hi, 511 to 512, 500 ohm and 5 pF | 40 ns | 7.1 ns | 6.6 ns | 8.1 ns |
-| settling_lo | 150 ns | 10.4 ns | 10.0 ns | 11.8 ns |
-| sense_error, after the swap, worst of 8 samples | 1 mV | 0.026 mV | 0.040 mV | 0.017 mV |
-| sense_noise (stretch), .noise estimate, worst of 8 | 0.3 mV | 0.164 mV | 0.178 mV | 0.141 mV |
-| dnl_hi, post-trim, 1 mA, worst of 16 (model) | 0.5 LSB | 0.274 LSB | 0.257 LSB | 0.377 LSB |
-| dnl_lo, 250 uA (model) | 0.5 LSB | 0.331 LSB | 0.318 LSB | 0.329 LSB |
-| inl_hi (model) | 1.0 LSB | 0.268 LSB | 0.312 LSB | 0.356 LSB |
-| inl_lo (model) | 1.0 LSB | 0.454 LSB | 0.477 LSB | 0.441 LSB |
-| dnl_lo_fine (stretch, model) | 0.25 LSB | 0.331 LSB, missed | 0.318 LSB, missed | 0.329 LSB, missed |
-| sfdr (stretch, model), static, 1 MHz at 20 MS/s | 60 dBc | 76.0 dBc | 74.5 dBc | 73.2 dBc |
-| model_agreement, 15 MSB steps, worst of 16 | 0.25 LSB | 0.0009 LSB | 0.0012 LSB | 0.00004 LSB |
-| trim_step (project row), worst of 2 | 0.0625 LSB | 0.022 LSB | 0.022 LSB | 0.023 LSB |
+| settling_lo | 150 ns | 10.4 ns | 10.0 ns | 11.9 ns |
+| sense_error, after the swap, worst of 8 samples | 1 mV | 0.021 mV | 0.028 mV | 0.020 mV |
+| sense_noise (stretch), .noise estimate, worst of 8 | 0.3 mV | 0.158 mV | 0.174 mV | 0.139 mV |
+| dnl_hi, post-trim, 1 mA, worst of 16 (model) | 0.5 LSB | 0.330 LSB | 0.294 LSB | 0.363 LSB |
+| dnl_lo, 250 uA (model) | 0.5 LSB | 0.320 LSB | 0.321 LSB | 0.334 LSB |
+| inl_hi (model) | 1.0 LSB | 0.485 LSB | 0.464 LSB | 0.379 LSB |
+| inl_lo (model) | 1.0 LSB | 0.518 LSB | 0.437 LSB | 0.589 LSB |
+| dnl_lo_fine (stretch, model) | 0.25 LSB | 0.320 LSB, missed | 0.321 LSB, missed | 0.334 LSB, missed |
+| sfdr (stretch, model), static, 1 MHz at 20 MS/s | 60 dBc | 71.7 dBc | 72.3 dBc | 74.4 dBc |
+| model_agreement, 15 MSB steps, worst of 16 | 0.25 LSB | 0.0000017 LSB | 0.0000004 LSB | 0.00006 LSB |
+| trim_step (project row), worst of 2 | 0.0625 LSB | 0.031 LSB | 0.031 LSB | 0.032 LSB |
 | power, 1 mA, 20 MS/s, 1 MHz full-scale sine | 8 mW | 3.72 mW | | |
 | wake_range (project row), RANGE into 250 uA | 10 us | 2.90 us | 2.52 us | 3.50 us |
+| nodvdd_avdd (project row), AVDD current without DVDD, worst of three cases | 10 uA | 0.0008 uA | 0.0006 uA | 0.076 uA |
+| nodvdd_ioutp (project row), into IOUTP without DVDD | 0.1 uA | 0.0017 uA | 0.0011 uA | 0.016 uA |
+| nodvdd_ioutn (project row), into IOUTN without DVDD | 0.1 uA | 0.0006 uA | 0.0003 uA | 0.0077 uA |
+| nodvdd_load (project row), into any sense load without DVDD | 0.1 uA | 0.00006 uA | 0.00005 uA | 0.0011 uA |
 | logic_bench, failed checks of the logic testbench, run once | 0 | 0 of 6,519 | | |
 | logic_reset, output bits unknown after reset, run once | 0 | 0 | | |
 | flow_setup_slack, worst of slow and fast, 5 % derate | 0 ns | 24.725 ns | | |
@@ -102,13 +111,13 @@ every figure of run O, in 30.3 minutes of wall time and 197.0 CPU minutes.
 | flow_route, violations after detailed routing | 0 | 0 | | |
 | msb_settle_hi (ts_array's own row, full extraction) | 10 ns | 3.45 ns | 2.98 ns | 4.22 ns |
 
-Every one of the 24 sense runs gave a figure in runs L and M. The sense bench finds each flip point to
+Every one of the 24 sense runs gave a figure in runs Q and R. The sense bench finds each flip point to
 within 0.06 mV at the sense nodes (9 decisions over 2 LSB either side, and in the second
 orientation 8 over 1 LSB either side of the mirror of the first flip point), which sets the size of these
 figures; the earlier deck, with 11 decisions, read 0.0056, 0.0092 and 0.0123 mV in run C.
 
-The raw sense offset before the swap, which the trim range must hold, read 2.17 mV worst of 8
-samples at typ (2.14 slow, 2.32 fast, run M), and no search clipped.
+The raw sense offset before the swap, which the trim range must hold, read 1.52 mV worst of 8
+samples at typ (1.43 slow, 2.03 fast, run Q), and no search clipped.
 
 The sense deck paces its time step after each CMPCLK rise for as long as the latch regenerates, and
 for about 0.3 ns after, and runs its transient on KLU (design notes). On seeds that the design never
@@ -147,31 +156,34 @@ The swap cancels the comparator's offset and load mismatch, so we add the 1 mV t
 allows at the comparator input, on the side of the source under test in both orientations, where
 it survives the swap. The bench trims once with +1 mV and once with -1 mV and keeps the worse of each
 figure. An MSB inherits the errors of b4 and b5 through its reference, so the two signs move the MSB
-codes about four codes (1 LSB) apart, and the DNL still stays within 0.34 LSB.
+codes about four codes (1 LSB) apart, and the DNL still stays within 0.37 LSB.
 
-The table is `signoff sim signoff/tick_steer.toml model --corner typ,slow,fast --samples 16 -j 2` on
-commit d7a5cc3, where the bench runs the trim and hold conditions at exactly -40, 27 and 125 C, worst
-of 16 samples. The last column is run O, on the bench that swept -40, 42.5 and 125 C (see the design
-notes) and the earlier bias mirror.
+The table is run Q (see Results), where the bench runs the trim and hold conditions at exactly -40,
+27 and 125 C, worst of 16 samples. The last column is run O, on the bench that swept -40, 42.5 and
+125 C (see the design notes) and the earlier bias. The new devices of ts_bias come first in the
+netlist, so run Q's samples are other mismatch draws than run O's.
 
 | Row | Limit | typ | slow | fast | run O, typ, slow, fast |
 |---|---|---|---|---|---|
-| dnl_hi, 1 mA | 0.5 LSB | 0.274 | 0.258 | 0.288 | 0.274, 0.257, 0.377 |
-| dnl_lo, 250 uA | 0.5 LSB | 0.331 | 0.314 | 0.328 | 0.331, 0.318, 0.329 |
-| inl_hi | 1.0 LSB | 0.268 | 0.333 | 0.301 | 0.268, 0.312, 0.356 |
-| inl_lo | 1.0 LSB | 0.453 | 0.530 | 0.529 | 0.454, 0.477, 0.441 |
-| dnl_lo_fine (stretch) | 0.25 LSB | 0.331, missed | 0.314, missed | 0.328, missed | 0.331, 0.318, 0.329, missed |
-| sfdr (stretch), static, 1 MHz at 20 MS/s | 60 dBc | 76.0 | 75.5 | 76.2 | 76.0, 74.5, 73.2 |
-| model_agreement, MSB steps | 0.25 LSB | 0.0000016 | 0.0000004 | 0.000053 | 0.0009, 0.0012, 0.00004 |
-| trim_step (project row), worst of 16 | 0.0625 LSB | 0.032 | 0.031 | 0.033 | 0.031, 0.031, 0.032 (run K) |
-| full_scale_hi_samples (project row), worst of 16 | 0.97 to 1.03 mA | 1.0120 | 1.0124 | 1.0118 | |
-| full_scale_lo_samples (project row), worst of 16 | 0.2425 to 0.2575 mA | 0.25294 | 0.25302 | 0.25277 | |
-| search_margin_lsb (printed), least of 16 | | 0.75 | 0.875 | 0.75 | 0.75, 0.875, 0.75 (run K) |
+| dnl_hi, 1 mA | 0.5 LSB | 0.330 | 0.294 | 0.363 | 0.274, 0.257, 0.377 |
+| dnl_lo, 250 uA | 0.5 LSB | 0.320 | 0.321 | 0.334 | 0.331, 0.318, 0.329 |
+| inl_hi | 1.0 LSB | 0.485 | 0.464 | 0.379 | 0.268, 0.312, 0.356 |
+| inl_lo | 1.0 LSB | 0.518 | 0.437 | 0.589 | 0.454, 0.477, 0.441 |
+| dnl_lo_fine (stretch) | 0.25 LSB | 0.320, missed | 0.321, missed | 0.334, missed | 0.331, 0.318, 0.329, missed |
+| sfdr (stretch), static, 1 MHz at 20 MS/s | 60 dBc | 71.7 | 72.3 | 74.4 | 76.0, 74.5, 73.2 |
+| model_agreement, MSB steps | 0.25 LSB | 0.0000017 | 0.0000004 | 0.00006 | 0.0009, 0.0012, 0.00004 |
+| trim_step (printed), worst of 16 | 0.0625 LSB | 0.032 | 0.031 | 0.033 | 0.031, 0.031, 0.032 (run K) |
+| full_scale_hi_samples (project row), lowest and highest of 16 | 0.97 to 1.03 mA | 0.9933, 1.0102 | 0.9919, 1.0102 | 0.9959, 1.0101 | |
+| full_scale_lo_samples (project row), lowest and highest of 16 | 0.2425 to 0.2575 mA | 0.24829, 0.25277 | 0.24797, 0.25282 | 0.24881, 0.25265 | |
+| search_margin_lsb (printed), least of 16 | | 0.75 | 1.0 | 0.75 | 0.75, 0.875, 0.75 (run K) |
 
-Full scale over the 16 samples has a sigma of 0.37 % (typ), 0.41 % (slow) and 0.32 % (fast) of
-1 mA, and 0.38, 0.41 and 0.32 % of 250 uA. Its worst sample, the same draw at every corner, is
-1.2 % high on both ranges, of which about 0.4 % is the corners' systematic error. The model bench
-reads it from the same transistor currents as the model (see The model bench below).
+Full scale over the 16 samples has a sigma of 0.40 % (typ), 0.43 % (slow) and 0.33 % (fast) of
+1 mA, and 0.40, 0.43 and 0.34 % of 250 uA, against the 0.5 % that the mirror was sized for. The
+worst sample is the same draw at every corner (sample 15), 1.0 to 1.1 % high on both ranges, and
+without mismatch the fs bench reads 0.30 to 0.51 % high at the three corners. The model bench reads
+full scale from the same transistor currents as the model (see The model bench below). The same
+bench on commit d7a5cc3, before the defaults without DVDD were added and so on other draws, gave a
+sigma of 0.32 to 0.41 % and a worst of +1.2 % (design notes).
 
 No search of any run ended at either end of its range, and no source was flagged. The SFDR is
 static: a coherent full-scale tone (205 cycles in 4,096 samples) through the held transfer curve at
@@ -499,14 +511,14 @@ xtrtol 7, reltol 1e-3, a 2.5 ns step and a 10 ns maximum step in the ramp, a 2 n
 
 | Block | File | Function |
 |---|---|---|
-| ts_bias | spice/ts_bias.spice | cascode mirror from IREF, 40 uA into a diode of 41 U (1 mA) or 164 U (250 uA), the reference mirror sized for a full-scale sigma of about 0.4 %; VBP, VBC and the preamp bias |
+| ts_bias | spice/ts_bias.spice | cascode mirror from IREF, 40 uA into a diode of 41 U (1 mA) or 164 U (250 uA), the reference mirror sized for a full-scale sigma of about 0.4 %, and defaults that power it down without DVDD; VBP, VBC and the preamp bias |
 | ts_array | spice/ts_array.spice, layout/ts_array.py | the current-source fingers, one instance and one drain net per source; drawn as a common centroid with a dummy ring |
 | ts_cell | spice/ts_cell.spice | cascode and the three steering switches of a source, sized by weight |
 | ts_trimdac | spice/ts_trimdac.spice | fixed 2.125 LSB element and binary 0.25 to 2 LSB trim elements |
 | ts_driver | spice/ts_driver.spice | DVDD to AVDD shift of P, N and D, make before break |
 | ts_lshift | spice/ts_lshift.spice | static level shifter, outputs from its cross-coupled nodes |
 | ts_sense | spice/ts_sense.spice | output isolation and the 8 kohm and 32 kohm rppd sense loads |
-| ts_preamp | spice/ts_preamp.spice | two-stage pFET preamplifier, gain 28 to 78 over the corners |
+| ts_preamp | spice/ts_preamp.spice | two-stage pFET preamplifier, gain 28 to 78 over the corners, off without DVDD |
 | ts_latch | spice/ts_latch.spice | StrongARM latch with an SR output latch |
 | ts_dac | spice/ts_dac.spice | analog top with every block above |
 | ts_logic | rtl/ts_logic.sv | input register, decoder, unit controls, trim banks, trim FSM |
@@ -535,6 +547,13 @@ together and a RANGE change during a trim cannot trim later sources on the other
 The RANGE_SEL register has no reset: with CLK running it takes RANGE on the first edge of a reset, so
 the bias leaves power-down already in the range on the pin. RST_N should therefore be held low for at
 least two CLK edges, which the reset synchroniser needs anyway.
+
+AVDD and DVDD may come and go in either order. With DVDD absent the bias rests in power-down,
+whatever its level shifters held: the power-down shifter of ts_bias has a weak pull-up on PDH whose
+gate is on DVDD and a weak pull-down on ENABLE gated by PDH, and the preamp's enable shifter has a
+pull-up of the same kind on ENB. The pull-up on PDH costs about 0.25 uA from AVDD while the DAC is
+enabled, the one on ENB about the same during a trim, and the pull-down on ENABLE nothing. The bench nodvdd holds the AVDD current and the currents into
+the pins and sense loads with DVDD at 0 (see Results and the design notes).
 
 A trim takes 170 decisions of REG_WAIT + 2 cycles each: 34 us with REG_WAIT = 2 at 20 MHz on the
 1 mA range and 51 us with REG_WAIT = 4 on the 250 uA range. The sense node settles with a time
