@@ -399,7 +399,8 @@ plan bring the rows of those not built yet.
        shorter second search) pay for the longer pacing that its robustness needed; a sample still
        takes about 3.4 to 4.3 CPU minutes against the 3 asked (``signoff/pending``,
        ``bench_cpu_budget``).
-     - make test's CPU minutes in run R: @R36@
+     - make test's CPU minutes in run R (a clean clone of commit 7391e2a): 213.2 CPU minutes in
+       34.0 minutes of wall time on 8 cores.
    * - 37
      - With AUTO_TRIM high the MCU's register writes are lost: a flash load made before the
        self-trim is overwritten by it, and one made during it is dropped with no flag.

@@ -59,8 +59,8 @@ PASS. Every row of the specification is met, the five faults of tick_steer and t
 ts_array are caught, and the stretch row dnl_lo_fine, which gates nothing, is missed (it stays in
 `signoff/pending`). Run R, `.ci/run` in a clean clone of commit 7391e2a, which differs from 2ff818c
 only in documents and `signoff/pending`, ran on an otherwise idle machine, ended SIGNOFF PASS on both
-configurations with every figure of run Q, and took @R_CPU@ CPU minutes by `/usr/bin/time` in
-@R_WALL@ minutes of wall time. Run Q read 225.1 CPU minutes in 39.4 minutes, with up to eight sense
+configurations with every figure of run Q, and took 213.2 CPU minutes by `/usr/bin/time` in
+34.0 minutes of wall time. Run Q read 225.1 CPU minutes in 39.4 minutes, with up to eight sense
 runs of the unseen-seed record beside it for its first ten minutes. The transistor rows simulate the
 whole DAC as transistors, every block as its schematic except ts_array, which is its extraction with
 the parallel fingers merged and the coupling between drain nets lumped to ground (see the design
@@ -201,7 +201,7 @@ seed. The runs took 40.3 to 57.2 CPU seconds.
 
 ![Post-trim DNL and INL of the model](doc/model_dnl_inl.png)
 
-The plot holds, for each of the 48 runs of run K and each range, the curve of the hold condition and
+The plot holds, for each of the 48 runs of run R and each range, the curve of the hold condition and
 sense-error sign with the worst DNL.
 
 ### The comparator's terms beside the sense row
@@ -469,34 +469,34 @@ it has no DRC error, LVS matches, and its extracted wiring adds 5157 fF (VBP 3.4
 
 ## Benches and CPU time
 
-CPU time of one run, one ngspice thread. The columns "run M" are each deck's own time in run M, with
-every core busy with CI's own runs; "alone" is user time from `/usr/bin/time` with at most two other runs
-beside it, on the netlists of the run named. A busy machine costs about a fifth to a half more.
+CPU time of one run, one ngspice thread. The columns "run R" are each deck's own analysis time in
+run R (ngspice's `Total analysis time`, without reading the netlist), with every core busy with CI's
+own runs; "alone" is user time from `/usr/bin/time` with at most two other runs beside it, on the
+netlists of the run named. A busy machine costs about a fifth to a half more.
 
-| Bench | What it runs | run M, typ | run M, slow | alone | Budget of the plan |
+| Bench | What it runs | run R, typ | run R, slow | alone | Budget of the plan |
 |---|---|---|---|---|---|
-| ramp | whole DAC with ts_logic in d_cosim, release, 10 us wake-up, 64 codes in steps of 16, then 0, 1, 2, 4, 8 | 6.7 min | 6.3 min | | 10 min |
-| fs | code 1023, one operating point a range from nodesets | | | 23 s typ, 19 s slow (run C) | 45 s |
-| psr | fs with AVDD swept 2.7 to 3.6 V, both ranges, one temperature | | | 24 s typ, 21 s slow (run C) | 60 s |
+| ramp | whole DAC with ts_logic in d_cosim, release, 10 us wake-up, 64 codes in steps of 16, then 0, 1, 2, 4, 8 | 7.0 min | 6.4 min | | 10 min |
+| fs | code 1023, one operating point a range from nodesets | 6 s | 6 s | 23 s typ, 19 s slow (run C) | 45 s |
+| psr | fs with AVDD swept 2.7 to 3.6 V, both ranges, one temperature | 7 to 8 s | 7 to 8 s | 24 s typ, 21 s slow (run C) | 60 s |
 | settle | 511 to 512, both sides, both ranges | | | 77 s typ, 81 s slow (run C) | 2 min |
-| wakeup | RANGE into 250 uA, 9 us after the change | 2.3 min | 2.5 min | 2.6 min typ (run C) | 5 min |
-| sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 4.1 to 4.6 min | 4.4 to 4.8 min | 4.9 min, typ sample 1, before the pacing | 3.5 min |
-| power | one period of the sine, plus the Liberty run of the logic | 3.5 min | | | 6 min |
-| nodvdd | three 100 us transients without DVDD: AVDD up from the worst shifter states, DVDD falling while converting and during a trim | | | 98 s typ, 100 s slow, 80 s fast (ngspice analysis time, with -j 2 on the shared machine) | about 7 min for the three corners |
-| model | a DC sweep of the whole DAC a range, the sense slice, two trims in Icarus | 40.9 to 50.3 s | 46.8 to 51.0 s | | 40 s |
+| wakeup | RANGE into 250 uA, 9 us after the change | 2.4 min | 2.6 min | 2.6 min typ (run C) | 5 min |
+| sense | one mismatch sample, b4 step at 250 uA and m8 at 1 mA, both orientations, .noise | 3.6 to 4.0 min | 4.3 to 4.6 min | 3.4 min typ, 4.3 min slow (samples 1 and 2, commit 63add00) | 3 min |
+| power | one period of the sine, plus the Liberty run of the logic | 3.4 min | | | 6 min |
+| nodvdd | three 100 us transients without DVDD: AVDD up from the worst shifter states, DVDD falling while converting and during a trim | 85 s | 84 s | | about 7 min for the three corners |
+| model | DC sweeps of the whole DAC a range, the sense slice, two trims in Icarus | 34 to 40 s | 37 to 43 s | | 40 s a run, the ledger's 33 to 46 min plus up to 8 for the 48 runs |
 | make trim | the trim FSM in d_cosim on the whole DAC, seed 3, outside CI | | | 70.0 min (1 mA) and 86.3 min (250 uA), every core busy | 60 and 90 min |
-| make agree-check | the 32 codes around the MSB steps as a DC sweep of the whole DAC, outside CI | 20.2 min (typ sample 1) | | | |
+| make agree-check | the 32 codes around the MSB steps as a DC sweep of the whole DAC, outside CI | 20.2 min (typ sample 1, run M) | | | |
 | msb_settle (ts_array) | m8 step through its own cell on the full extraction | | | 53 to 85 s (run B) | 10 min with DRC, LVS and extraction |
 | logic | ts_logic around the model in Icarus, 27 trims | | | 9.4 s | 8 min for the three |
 | reset | ts_logic alone in Icarus | | | 0.05 s | |
 | flow | ts_logic from RTL to a routed database, then timing at two corners | | | 283 s (191 s wall on two threads) | |
 
-In run O, with the analog range select coming from the logic, the ramp, wakeup and power decks took
-6.6, 2.4 and 3.8 CPU minutes at typ (ngspice's analysis time) and the ramp and wakeup 6.6 and 2.5 at
-slow, as in run N.
-`/usr/bin/time` read 212.5 CPU minutes for the whole of run O and 31.8 minutes of wall time, against
-the plan's 240 for `make test` (run M: 201.7 and 30.8, without the logic's benches; run I: 180 and 26,
-without the model). The faults took 147 s of run O, the trim_step fault's six model runs most of it.
+`/usr/bin/time` read 213.2 CPU minutes for the whole of run R and 34.0 minutes of wall time, against
+the 225 of the plan for `make test` (run O: 212.5 and 31.8). The faults took 352 s of run R, of
+which the new nodvdd fault reruns the bench at three corners. The 24 sense runs went from 4.1 to 5.5
+CPU minutes each in run O to 3.6 to 4.6 in run R, and the bench of the state without DVDD and the
+model bench's two analyses a range took that back.
 The sense bench is still over its line (listed in `signoff/pending`): a
 sample is about 9,900 to 11,400 Newton iterations with the pacing that follows the latch, at some 20 ms
 of device evaluation each, and its decision periods need about 72 time points each at trtol 10 (trtol

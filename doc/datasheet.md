@@ -1,4 +1,4 @@
-Written by scripts/datasheet.py from doc/datasheet_template.md and the sign-off run (commit 199b488, clean tree, 2026-12-21); edit the template, not this file.
+Written by scripts/datasheet.py from doc/datasheet_template.md and the sign-off run (commit 7391e2a, clean tree, 2026-12-21); edit the template, not this file.
 
 # tick-steer datasheet
 
@@ -138,9 +138,20 @@ not simulated.
 
 | Corner | After the RST_N release | After RANGE changes into 250 uA |
 |---|---|---|
-| typ | 6.36 us | 2.90 us |
-| slow | 5.62 us | 2.52 us |
-| fast | 7.69 us | 3.50 us |
+| typ | 6.31 us | 2.90 us |
+| slow | 5.57 us | 2.52 us |
+| fast | 7.78 us | 3.50 us |
+
+## Supplies
+
+AVDD and DVDD may come up and go down in either order. While DVDD is absent the DAC rests in
+power-down whatever state its level shifters held, with the bias off and neither output nor the
+sense loads carrying current. Weak defaults on the power-down shifter of the bias and on the
+preamplifier's enable take over from the logic once DVDD is gone, and they cost about 0.25 uA of
+AVDD current while DVDD is present. After DVDD returns, hold RST_N low for at least two CLK edges
+and wait out the wake-up below, as after any reset. The rows nodvdd_avdd, nodvdd_ioutp,
+nodvdd_ioutn and nodvdd_load under Results hold these currents with DVDD at 0, from every shifter
+started where it would conduct, from a conversion of code 1023 and from a trim.
 
 ## Power
 
@@ -165,12 +176,12 @@ the 1.1 pF of flip-flop clock pins at 20 MHz and 1.2 V (C V^2 f, not simulated).
 
 ## Results
 
-Every figure here comes from one sign-off run (`make test`) of commit 199b488 on a clean tree, made on 2026-12-21 at 11:51 UTC, as its stamp run.txt records it.
+Every figure here comes from one sign-off run (`make test`) of commit 7391e2a on a clean tree, made on 2026-12-21 at 18:39 UTC, as its stamp run.txt records it.
 
 | Configuration | Verdict | Checks | Report written |
 |---|---|---|---|
-| tick_steer | SIGNOFF PASS | lock pass, spec pass, faults pass | 2026-12-21 11:49 UTC |
-| ts_array | SIGNOFF PASS | lock pass, drc pass, lvs pass, pex pass, spec pass, faults pass | 2026-12-21 11:51 UTC |
+| tick_steer | SIGNOFF PASS | lock pass, spec pass, faults pass | 2026-12-21 18:38 UTC |
+| ts_array | SIGNOFF PASS | lock pass, drc pass, lvs pass, pex pass, spec pass, faults pass | 2026-12-21 18:39 UTC |
 
 The corners of the specification:
 
@@ -193,41 +204,47 @@ corner and sample.
 
 | Row | Limit | typ | slow | fast | Status | From | Netlist |
 |---|---|---|---|---|---|---|---|
-| ramp_typ | at most 0.5 LSB | 0.1654 |  |  | met | transistors | schematic, ts_array extracted |
-| ramp | at most 1 LSB | 0.1654 | 0.1627 | 0.1588 | met | transistors | schematic, ts_array extracted |
-| full_scale_hi | 0.97 to 1.03 mA | 1.0035 | 1.0028 | 1.0048 | met | transistors | schematic, ts_array extracted |
-| full_scale_lo | 0.2425 to 0.2575 mA | 0.25088 | 0.25073 | 0.25106 | met | transistors | schematic, ts_array extracted |
-| supply_shift_hi, -40 C | at most 1 LSB | 0.33275 | 0.34748 | 0.32963 | met | transistors | schematic, ts_array extracted |
-| supply_shift_hi, 27 C | at most 1 LSB | 0.30703 | 0.31575 | 0.31689 | met | transistors | schematic, ts_array extracted |
-| supply_shift_hi, 125 C | at most 1 LSB | 0.37785 | 0.3332 | 0.51978 | met | transistors | schematic, ts_array extracted |
-| supply_shift_lo, -40 C | at most 1 LSB | 0.2513 | 0.23923 | 0.25962 | met | transistors | schematic, ts_array extracted |
-| supply_shift_lo, 27 C | at most 1 LSB | 0.19886 | 0.15923 | 0.21751 | met | transistors | schematic, ts_array extracted |
-| supply_shift_lo, 125 C | at most 1 LSB | 0.085336 | 0.05295 | 0.13268 | met | transistors | schematic, ts_array extracted |
-| settling_hi | at most 40 ns | 7.096 | 6.583 | 8.131 | met | extracted array | schematic, ts_array extracted |
-| settling_lo | at most 150 ns | 10.365 | 10.011 | 11.841 | met | extracted array | schematic, ts_array extracted |
-| sense_error, 8 samples | at most 1 mV | 0.00898 to 0.02586 | 0.01714 to 0.04001 | 0.00474 to 0.01725 | met | transistors | schematic, ts_array extracted |
-| sense_noise, 8 samples (stretch) | at most 0.3 mV | 0.15941 to 0.1635 | 0.17253 to 0.17779 | 0.13901 to 0.141 | met | sense bench | schematic, ts_array extracted |
-| dnl_hi, 16 samples | at most 0.5 LSB | 0.19462 to 0.274 | 0.19595 to 0.2569 | 0.19166 to 0.37731 | met | model | schematic, ts_array extracted |
-| dnl_lo, 16 samples | at most 0.5 LSB | 0.21953 to 0.3305 | 0.20286 to 0.31826 | 0.24339 to 0.32857 | met | model | schematic, ts_array extracted |
-| inl_hi, 16 samples | at most 1 LSB | 0.18642 to 0.2679 | 0.17118 to 0.31231 | 0.18733 to 0.35649 | met | model | schematic, ts_array extracted |
-| inl_lo, 16 samples | at most 1 LSB | 0.23606 to 0.45353 | 0.23301 to 0.47714 | 0.23899 to 0.44147 | met | model | schematic, ts_array extracted |
-| dnl_lo_fine, 16 samples (stretch) | at most 0.25 LSB | 0.21953 to 0.3305 | 0.20286 to 0.31826 | 0.24339 to 0.32857 | missed | model | schematic, ts_array extracted |
-| sfdr, 16 samples (stretch) | at least 60 dBc | 75.978 to 82.096 | 74.476 to 82.096 | 73.239 to 82.072 | met | model | schematic, ts_array extracted |
-| model_agreement, 16 samples | at most 0.25 LSB | 0.00057862 to 0.00092324 | 2.2402e-07 to 0.001199 | 5.7706e-06 to 4.0168e-05 | met | model bench | schematic, ts_array extracted |
-| power | at most 8 mW | 3.7162 |  |  | met | transistors | schematic, ts_array extracted |
+| ramp_typ | at most 0.5 LSB | 0.1652 |  |  | met | transistors | schematic, ts_array extracted |
+| ramp | at most 1 LSB | 0.1652 | 0.1627 | 0.1543 | met | transistors | schematic, ts_array extracted |
+| full_scale_hi | 0.97 to 1.03 mA | 1.0035 | 1.003 | 1.0051 | met | transistors | schematic, ts_array extracted |
+| full_scale_lo | 0.2425 to 0.2575 mA | 0.25088 | 0.25076 | 0.25104 | met | transistors | schematic, ts_array extracted |
+| supply_shift_hi, -40 C | at most 1 LSB | 0.12017 | 0.11705 | 0.13522 | met | transistors | schematic, ts_array extracted |
+| supply_shift_hi, 27 C | at most 1 LSB | 0.14 | 0.12111 | 0.20315 | met | transistors | schematic, ts_array extracted |
+| supply_shift_hi, 125 C | at most 1 LSB | 0.33409 | 0.201 | 0.69402 | met | transistors | schematic, ts_array extracted |
+| supply_shift_lo, -40 C | at most 1 LSB | 0.075939 | 0.059885 | 0.085313 | met | transistors | schematic, ts_array extracted |
+| supply_shift_lo, 27 C | at most 1 LSB | 0.05161 | 0.030043 | 0.071432 | met | transistors | schematic, ts_array extracted |
+| supply_shift_lo, 125 C | at most 1 LSB | 0.05301 | 0.1169 | 0.027675 | met | transistors | schematic, ts_array extracted |
+| settling_hi | at most 40 ns | 7.098 | 6.584 | 8.123 | met | extracted array | schematic, ts_array extracted |
+| settling_lo | at most 150 ns | 10.381 | 10.02 | 11.859 | met | extracted array | schematic, ts_array extracted |
+| sense_error, 8 samples | at most 1 mV | 0.00298 to 0.02071 | 0.01011 to 0.02789 | 0.00761 to 0.01975 | met | transistors | schematic, ts_array extracted |
+| sense_noise, 8 samples (stretch) | at most 0.3 mV | 0.15682 to 0.15832 | 0.17125 to 0.17364 | 0.13749 to 0.13915 | met | sense bench | schematic, ts_array extracted |
+| dnl_hi, 16 samples | at most 0.5 LSB | 0.21928 to 0.32967 | 0.20458 to 0.29385 | 0.23051 to 0.36291 | met | model | schematic, ts_array extracted |
+| dnl_lo, 16 samples | at most 0.5 LSB | 0.20916 to 0.31995 | 0.20642 to 0.3211 | 0.21171 to 0.33399 | met | model | schematic, ts_array extracted |
+| inl_hi, 16 samples | at most 1 LSB | 0.20614 to 0.48469 | 0.17925 to 0.46438 | 0.21686 to 0.37861 | met | model | schematic, ts_array extracted |
+| inl_lo, 16 samples | at most 1 LSB | 0.22129 to 0.51755 | 0.21845 to 0.4365 | 0.22394 to 0.58875 | met | model | schematic, ts_array extracted |
+| dnl_lo_fine, 16 samples (stretch) | at most 0.25 LSB | 0.20916 to 0.31995 | 0.20642 to 0.3211 | 0.21171 to 0.33399 | missed | model | schematic, ts_array extracted |
+| sfdr, 16 samples (stretch) | at least 60 dBc | 71.723 to 81.97 | 72.312 to 81.972 | 74.437 to 82.008 | met | model | schematic, ts_array extracted |
+| model_agreement, 16 samples | at most 0.25 LSB | 3.1253e-07 to 1.698e-06 | 2.1655e-07 to 3.9642e-07 | 1.6751e-05 to 5.9714e-05 | met | model bench | schematic, ts_array extracted |
+| power | at most 8 mW | 3.7155 |  |  | met | transistors | schematic, ts_array extracted |
 | logic_bench | at most 0 | 0 |  |  | met | logic bench | configured |
 | logic_reset | at most 0 | 0 |  |  | met | reset bench | configured |
 | flow_setup_slack | at least 0 ns | 24.725 |  |  | met | flow bench | configured |
 | flow_hold_slack | at least 0 ns | 0.113 |  |  | met | flow bench | configured |
 | flow_route | at most 0 | 0 |  |  | met | flow bench | configured |
-| wake_range | at most 10 us | 2.8963 | 2.5157 | 3.4957 | met | transistors | schematic, ts_array extracted |
-| trim_step, 2 samples | at most 0.0625 LSB | 0.020552 to 0.022315 | 0.020078 to 0.021826 | 0.021007 to 0.02278 | met | transistors | schematic, ts_array extracted |
+| wake_range | at most 10 us | 2.897 | 2.5159 | 3.4979 | met | transistors | schematic, ts_array extracted |
+| nodvdd_avdd | at most 10 uA | 0.0008209 | 0.0005948 | 0.0761 | met | transistors | schematic, ts_array extracted |
+| nodvdd_ioutp | at most 0.1 uA | 0.001687 | 0.001116 | 0.01623 | met | transistors | schematic, ts_array extracted |
+| nodvdd_ioutn | at most 0.1 uA | 0.0006366 | 0.000299 | 0.007664 | met | transistors | schematic, ts_array extracted |
+| nodvdd_load | at most 0.1 uA | 5.671e-05 | 4.525e-05 | 0.001062 | met | transistors | schematic, ts_array extracted |
+| trim_step, 2 samples | at most 0.0625 LSB | 0.018683 to 0.031492 | 0.018378 to 0.030858 | 0.018975 to 0.032107 | met | transistors | schematic, ts_array extracted |
+| full_scale_hi_samples, 16 samples | 0.97 to 1.03 mA | 0.99329 to 1.0102 | 0.99192 to 1.0102 | 0.99594 to 1.0101 | met | model | schematic, ts_array extracted |
+| full_scale_lo_samples, 16 samples | 0.2425 to 0.2575 mA | 0.24829 to 0.25277 | 0.24797 to 0.25282 | 0.24881 to 0.25265 | met | model | schematic, ts_array extracted |
 
 ### ts_array
 
 | Row | Limit | typ | slow | fast | Status | From | Netlist |
 |---|---|---|---|---|---|---|---|
-| msb_settle_hi | at most 10 ns | 3.4495 | 2.9818 | 4.2163 | met | extracted array | layout |
+| msb_settle_hi | at most 10 ns | 3.4498 | 2.9817 | 4.2184 | met | extracted array | layout |
 
 These rows run at fewer corners than the specification's three:
 
@@ -269,26 +286,32 @@ These rows run at fewer corners than the specification's three:
 | flow_hold_slack | tick_steer | worst hold slack of the routed logic, slow and fast corners, 5% derate |
 | flow_route | tick_steer | violations left by the detailed router |
 | wake_range | tick_steer | from a RANGE change into 250 uA to IOUTP + IOUTN within 0.5 LSB of its final full scale, code 0, every trim code at 8 (transistors) |
+| nodvdd_avdd | tick_steer | largest AVDD current with DVDD at 0, from 80 to 100 us into each 100 us run (transistors) |
+| nodvdd_ioutp | tick_steer | largest current into IOUTP over the same window, 500 ohm load (transistors) |
+| nodvdd_ioutn | tick_steer | largest current into IOUTN over the same window, 500 ohm load (transistors) |
+| nodvdd_load | tick_steer | largest current into any of the four trim sense loads over the same window (transistors) |
 | trim_step | tick_steer | largest error of a trim element against its weight of 0.25, 0.5, 1 or 2 LSB at 27 C and 3.3 V, both ranges, in LSB of the measured b0 to b3 and spare (transistors) |
+| full_scale_hi_samples | tick_steer | full-scale current on the 1 mA range, code 1023 into 500 ohm, every trim code at 8, at the corner's supply and temperature, worst of 16 mismatch samples (transistor currents read by the model bench) |
+| full_scale_lo_samples | tick_steer | full-scale current on the 250 uA range, as full_scale_hi_samples (transistor currents read by the model bench) |
 | msb_settle_hi | ts_array | MSB m8 steered to OUTP at code 448, 1 mA range: from the half step of the output current, ahead of the load pole, to its last exit from 0.5 LSB of its final value (extracted array, trim codes at 8) |
 
 ## Plots
 
 ![Ramp and step errors](datasheet_ramp.png)
 
-Output currents over the ramp bench's run (left), with the release of RST_N, the wake-up and the ramp, and the error of each step of 16 codes (right), from the run of commit 199b488, the ramp bench at typ.
+Output currents over the ramp bench's run (left), with the release of RST_N, the wake-up and the ramp, and the error of each step of 16 codes (right), from the run of commit 7391e2a, the ramp bench at typ.
 
 ![Settling on both ranges](datasheet_settling.png)
 
-Error of each output from its final value after the midscale carry step, in LSB, with the 0.5 LSB band shaded, from the run of commit 199b488, the settle bench at typ, slow, fast.
+Error of each output from its final value after the midscale carry step, in LSB, with the 0.5 LSB band shaded, from the run of commit 7391e2a, the settle bench at typ, slow, fast.
 
 ![Post-trim DNL and INL of the model](datasheet_dnl_inl.png)
 
-Post-trim DNL and INL of the model, for each run the curve of the hold condition and sense-error sign with the worst DNL, from the run of commit 199b488, the model bench, every one of its 48 runs.
+Post-trim DNL and INL of the model, for each run the curve of the hold condition and sense-error sign with the worst DNL, from the run of commit 7391e2a, the model bench, every one of its 48 runs.
 
 ![Spectrum of the 1 MHz tone](datasheet_spectrum.png)
 
-Static spectrum of a coherent full-scale tone (205 cycles in 4,096 samples at 20 MS/s, 1 mA range) through the model's held transfer curve, from the run of commit 199b488, the model bench at fast sample 10, the run with the least SFDR, with the codes of its -1 mV trim held at 2.7 V and 125 C.
+Static spectrum of a coherent full-scale tone (205 cycles in 4,096 samples at 20 MS/s, 1 mA range) through the model's held transfer curve, from the run of commit 7391e2a, the model bench at typ sample 10, the run with the least SFDR, with the codes of its +1 mV trim held at 2.7 V and 125 C.
 
 ![ts_array placement](ts_array_layout.png)
 
@@ -301,8 +324,8 @@ writing:
 
 | Item | Reason |
 |---|---|
-| bench_cpu_budget | a sense sample takes about 9,000 Newton iterations, 4.9 CPU minutes alone at typ (typ sample 1) and 4.3 to 6.0 with every core busy (run I), against the plan's 3.5; trtol 30 with itl4 40 took 3.5 and 4.1 minutes alone at typ and slow but moved err_mv by up to 0.17 mV at fast (design notes) |
+| bench_cpu_budget | a sense sample takes 3.4 CPU minutes at typ and 4.3 at slow with at most two runs beside it (commit 63add00), and 3.6 to 4.0 and 4.3 to 4.6 minutes in run R, against the 3 minutes of the plan's ledger; KLU for the transient and a shorter second search saved what the pacing that follows the latch costs, and each decision period still takes about 72 time points at trtol 10 (design notes, every attempt recorded) |
 | array_empty_places | each quadrant of the drawn array leaves one unit place empty at its outer edge, since a dummy there would share a gate contact with an active unit and need devices added to the schematic |
-| sense_unseen_seed | on seed 101 (outside CI) the sense deck with step pacing after each CMPCLK rise ran all 16 samples at typ, but slow sample 6 stopped with 'timestep too small' at 15.14 us, on the first decision on the 1 mA range, where the latch's SR output flipped after the pacing pulse had ended; a pulse twice as long ran it through but is not checked on the CI seed (design notes) |
-| model_bench_cpu | a model run takes 40.9 to 51.4 CPU seconds in run M (a clean clone, every core busy with its own runs), against the plan's 40: two whole-DAC runs of about 20 to 25 s each, mostly reading the netlist and the setup of each analysis and temperature (design notes) |
-| stretch_dnl_lo_fine | the stretch row dnl_lo_fine (0.25 LSB) is missed at every corner: worst of 16 samples 0.331 (typ), 0.318 (slow), 0.329 (fast) LSB in run K |
+| sense_unseen_seed | on the final netlist (commit 1098b38, outside CI) 71 of the 72 runs of seeds 101 (16 samples) and 202 (8 samples) at typ, slow and fast gave a figure; seed 101 fast sample 7 stopped with 'timestep too small' at 18.24 us, 0.4 ns after the start of a CMPCLK rise, and ran through with the transient on the sparse solver instead of KLU (err_mv 0.00609), which was not taken into the deck in this round (design notes) |
+| model_bench_cpu | a model run takes 34 to 43 s of ngspice analysis in run R, and 46.6 to 65.9 CPU seconds in all with the netlist reading and Icarus (commit d7a5cc3, two runs beside each other), against the plan's 40; the two whole-DAC runs spend most of it reading the netlist and in the nodeset phase of each of their two analyses (design notes) |
+| stretch_dnl_lo_fine | the stretch row dnl_lo_fine (0.25 LSB) is missed at every corner: worst of 16 samples 0.320 (typ), 0.321 (slow), 0.334 (fast) LSB in runs Q and R |

@@ -938,3 +938,7 @@ sequence that KLU's slightly different solutions lead to, at the clock edge. We 
 latch nodes or the pacing around the stop. We have not changed the deck again in this round,
 since every change to it redraws the 72 runs and the CI seed's comparison; the stop stays listed in
 signoff/pending.
+
+The largest raw offset of the record, 2.90 mV (seed 101 at fast), puts orientation B about 0.74 LSB
+from the mirror of A, inside the 1 LSB either side that its centred search covers. A raw offset above
+about 3.9 mV would clip that search, and the deck then refuses the run rather than give a figure.
