@@ -48,7 +48,8 @@ for c in combos:
         ndec = NDEC_B if o else NDEC
         periods = settle + ndec + NHOLD
         segs.append(dict(combo=c, step=step, rng=rng, o=o, t0=t, T=TDEC[rng], il=ILSB[rng],
-                         settle=settle, periods=periods, ndec=ndec, half=WINDOW_B if o else WINDOW))
+                         settle=settle, periods=periods, ndec=ndec, half=WINDOW_B if o else WINDOW,
+                         centred=o == 1 and WINDOW_B < WINDOW))
         t += periods * TDEC[rng]
 tend = t
 
@@ -214,7 +215,7 @@ for n, sg in enumerate(segs):
             w(l)
         w(f"R{name.split()[1]} {name.split()[1]} 0 1meg")
     centre = ""
-    if sg['o'] == 1 and sg['half'] < WINDOW:
+    if sg['centred']:
         end = sg['t0']
         body = " ".join(f"{fmt(t)} {v:g}" for t, v in ((0.0, 0), (end - 2 * TWIN, 0), (end - 1.5 * TWIN, 1),
                                                           (end - TWIN, 0)))
@@ -256,7 +257,7 @@ ctl = ctl.replace('@NSEG@', str(len(segs))).replace('@TEND@', f"{tend:.6g}")
 ctl = ctl.replace('@NAMES@', " ".join(combos))
 ctl = ctl.replace('@NSET@', " ".join(str(s['settle']) for s in segs)).replace('@NDEC@', " ".join(str(s['ndec']) for s in segs))
 ctl = ctl.replace('@HALF@', " ".join(f"{s['half']:g}" for s in segs)).replace('@MAXDEC@', str(NDEC))
-ctl = ctl.replace('@CENTRED@', " ".join(str(int(s['o'] == 1 and s['half'] < WINDOW)) for s in segs))
+ctl = ctl.replace('@CENTRED@', " ".join(str(int(s['centred'])) for s in segs))
 ctl = ctl.replace('@NPER@', " ".join(str(s['periods']) for s in segs))
 ctl = ctl.replace('@TWIN@', f"{TWIN:.6g}").replace('@TWEND@', f"{TWEND:.6g}")
 ctl = ctl.replace('@TSTEP@', f"{TSTEP:.6g}").replace('@TMAX@', f"{TMAX:.6g}")
